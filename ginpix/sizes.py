@@ -1,0 +1,101 @@
+"""Reading and checking sizes/<kit>.json, the one source of every view."""
+
+import json
+import math
+from pathlib import Path
+
+from . import kits, topology
+
+
+class SizesError(ValueError):
+    pass
+
+
+MIN_WIDTH_UM = {"sky130": 0.42, "sg13g2": 0.15}
+MIN_LENGTH_UM = {"sky130": 0.15, "sg13g2": 0.13}
+
+
+def path_for(kit_name, root="."):
+    return Path(root) / "sizes" / f"{kit_name}.json"
+
+
+def load(kit_name, root="."):
+    kit = kits.kit(kit_name)
+    path = path_for(kit.name, root)
+    if not path.is_file():
+        raise SizesError(f"{path}: no sizes file for kit {kit.name}")
+    try:
+        data = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise SizesError(f"{path}: not valid JSON ({error})") from None
+    check(data, kit.name, str(path))
+    return data
+
+
+def _number(where, value, low=0.0):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= low:
+        raise SizesError(f"{where}: expected a number above {low:g}, found {value!r}")
+    return float(value)
+
+
+def _count(where, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise SizesError(f"{where}: expected a whole number of at least 1, found {value!r}")
+    return value
+
+
+def check(data, kit_name, where="sizes"):
+    if not isinstance(data, dict):
+        raise SizesError(f"{where}: expected a JSON object at the top")
+    if data.get("kit") != kit_name:
+        raise SizesError(f"{where}: kit is {data.get('kit')!r}, expected {kit_name!r}")
+    for key in ("i_ref_ua", "i_b_ua"):
+        _number(f"{where}: {key}", data.get(key))
+
+    devices = data.get("devices")
+    if not isinstance(devices, dict):
+        raise SizesError(f"{where}: 'devices' must map device names to sizes")
+    missing = [name for name in topology.BY_NAME if name not in devices]
+    unknown = [name for name in devices if name not in topology.BY_NAME]
+    if missing or unknown:
+        raise SizesError(f"{where}: devices missing {missing}, unknown {unknown}")
+
+    for name, size in devices.items():
+        if not isinstance(size, dict):
+            raise SizesError(f"{where}: {name} must be an object")
+        width = _number(f"{where}: {name}.w_um", size.get("w_um"))
+        length = _number(f"{where}: {name}.l_um", size.get("l_um"))
+        fingers = _count(f"{where}: {name}.fingers", size.get("fingers"))
+        _count(f"{where}: {name}.units", size.get("units"))
+        if width / fingers < MIN_WIDTH_UM[kit_name] - 1e-9:
+            raise SizesError(f"{where}: {name} finger width {width / fingers:g} um is under the kit minimum")
+        if length < MIN_LENGTH_UM[kit_name] - 1e-9:
+            raise SizesError(f"{where}: {name} length {length:g} um is under the kit minimum")
+
+    unit, output = devices["N1"], devices["N2"]
+    if any(unit[key] != output[key] for key in ("w_um", "l_um", "fingers")):
+        raise SizesError(f"{where}: N1 and N2 must be built from the same unit device")
+    if output["units"] != topology.GAIN * unit["units"]:
+        raise SizesError(f"{where}: N2 must hold {topology.GAIN} times the units of N1")
+
+    layout = data.get("layout", {})
+    if not isinstance(layout, dict):
+        raise SizesError(f"{where}: 'layout' must be an object")
+    dummies = layout.get("mirror_dummies", 2)
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0 or dummies % 2:
+        raise SizesError(f"{where}: layout.mirror_dummies must be an even whole number")
+    return data
+
+
+def instances(data, kit_name):
+    """Every device instance as it goes into the schematic: units become separate instances."""
+    kit = kits.kit(kit_name)
+    rows = []
+    for device in topology.DEVICES:
+        size = data["devices"][device.name]
+        model = kit.nmos if device.polarity == "n" else kit.pmos
+        for unit in range(size["units"]):
+            name = device.name if size["units"] == 1 else f"{device.name}_{unit + 1}"
+            rows.append(dict(name=name, device=device, model=model, w=size["w_um"], l=size["l_um"],
+                             fingers=size["fingers"]))
+    return rows
