@@ -13,7 +13,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout check-layout test signoff pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test pending clean
 
 all: layout
 	$(BIN)/ginpix table --kit $(KIT)
@@ -35,7 +35,9 @@ $(XSCHEM_HOME)/.xschem:
 netlist: render $(XSCHEM_HOME)/.xschem
 	mkdir -p build/netlist/$(KIT)
 	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist/$(KIT) -N rccm.spice xschem/$(KIT)/rccm.sch
-	sed '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/netlist/$(KIT)/rccm.spice > netlist/$(KIT)/rccm.spice
+	sed -e '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+	    -e '1a ** Netlisted by xschem from the schematic (make netlist); edit sizes/$(KIT).json, not this file' \
+	    build/netlist/$(KIT)/rccm.spice > netlist/$(KIT)/rccm.spice
 
 benches: netlist
 	mkdir -p build/benches/$(KIT)
@@ -44,11 +46,17 @@ benches: netlist
 	    -o $(CURDIR)/build/benches/$(KIT) -N $$bench.spice xschem/benches/$$bench.sch || exit 1; \
 	done
 
-layout: netlist
-	mkdir -p build/gds build/lef build/mag
+layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/$(KIT)/rccm.tcl < /dev/null
+	test -s build/gds/rccm.gds
 
-check-layout: layout
+# the committed LEF is a copy of the built one, and signoff compares the two
+lef: layout
+	mkdir -p lef/$(KIT)
+	cp build/lef/rccm.lef lef/$(KIT)/rccm.lef
+
+# checks the layout last built, so a fault's build can come first
+check-layout:
 	$(PYTHON_EXE) layout/check_layout.py build/gds/rccm.gds
 
 test: benches layout
