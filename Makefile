@@ -2,6 +2,8 @@ KIT := sky130
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
+# the tree's own package, not the one the venv was installed from, so that a patched copy runs its patch
+GINPIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m ginpix
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -16,7 +18,7 @@ BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 .PHONY: all venv render netlist benches layout lef check-layout test pending clean
 
 all: layout
-	$(BIN)/ginpix table --kit $(KIT)
+	$(GINPIX) table --kit $(KIT)
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -26,7 +28,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 render: venv
-	$(BIN)/ginpix render --kit $(KIT)
+	$(GINPIX) render --kit $(KIT)
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@

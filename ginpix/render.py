@@ -37,7 +37,7 @@ def schematic_items(data, kit):
         y = -200 if device.polarity == "p" else 0
         labels = []
         for pin, (dx, dy) in PIN_OFFSETS[device.polarity].items():
-            labels.append(dict(pin=pin[0], net=getattr(device, pin), x=x + dx, y=y + dy, flip=1 if pin == "gate" else 0))
+            labels.append(dict(pin=pin[0], net=row["nets"][pin], x=x + dx, y=y + dy, flip=1 if pin == "gate" else 0))
         symbol = kit.nmos_symbol if device.polarity == "n" else kit.pmos_symbol
         items.append(dict(index=index, name=row["name"], symbol=symbol, model=row["model"], x=x, y=y,
                           w=_number(row["w"]), l=_number(row["l"]), fingers=row["fingers"], labels=labels))

@@ -25,11 +25,23 @@ def load(kit_name, root="."):
     if not path.is_file():
         raise SizesError(f"{path}: no sizes file for kit {kit.name}")
     try:
-        data = json.loads(path.read_text())
+        data = json.loads(path.read_text(), object_pairs_hook=_unique_keys)
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizesError(f"{path}: not valid JSON ({error})") from None
+    except SizesError as error:
+        raise SizesError(f"{path}: {error}") from None
+    except OSError as error:
+        raise SizesError(f"{path}: can't be read ({error.strerror})") from None
     check(data, kit.name, str(path))
     return data
+
+
+def _unique_keys(pairs):
+    keys = [key for key, _ in pairs]
+    repeated = sorted({key for key in keys if keys.count(key) > 1})
+    if repeated:
+        raise SizesError(f"key {repeated[0]!r} appears more than once")
+    return dict(pairs)
 
 
 def _number(where, value, low=0.0):
@@ -66,7 +78,10 @@ def check(data, kit_name, where="sizes"):
         width = _number(f"{where}: {name}.w_um", size.get("w_um"))
         length = _number(f"{where}: {name}.l_um", size.get("l_um"))
         fingers = _count(f"{where}: {name}.fingers", size.get("fingers"))
-        _count(f"{where}: {name}.units", size.get("units"))
+        units = _count(f"{where}: {name}.units", size.get("units"))
+        series = _count(f"{where}: {name}.series", size.get("series", 1))
+        if series > 1 and units > 1:
+            raise SizesError(f"{where}: {name} can have units in parallel or in series, not both")
         if width / fingers < MIN_WIDTH_UM[kit_name] - 1e-9:
             raise SizesError(f"{where}: {name} finger width {width / fingers:g} um is under the kit minimum")
         if length < MIN_LENGTH_UM[kit_name] - 1e-9:
@@ -78,24 +93,35 @@ def check(data, kit_name, where="sizes"):
     if output["units"] != topology.GAIN * unit["units"]:
         raise SizesError(f"{where}: N2 must hold {topology.GAIN} times the units of N1")
 
-    layout = data.get("layout", {})
+    layout = data.get("layout")
     if not isinstance(layout, dict):
-        raise SizesError(f"{where}: 'layout' must be an object")
-    dummies = layout.get("mirror_dummies", 2)
-    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0 or dummies % 2:
-        raise SizesError(f"{where}: layout.mirror_dummies must be an even whole number")
+        raise SizesError(f"{where}: 'layout' must be an object holding mirror_dummies")
+    dummies = layout.get("mirror_dummies")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 2 or dummies % 2:
+        raise SizesError(f"{where}: layout.mirror_dummies must be an even whole number of at least 2, "
+                         f"one or more at each end of the mirror row")
     return data
 
 
 def instances(data, kit_name):
-    """Every device instance as it goes into the schematic: units become separate instances."""
+    """Every device instance as it goes into the schematic, with its own D G S B nets.
+
+    Parallel units share the device's nets. Series units are chained from the source to the drain
+    through inner nets named after the device (P5_1 to P5_2 meet on net P5_A1).
+    """
     kit = kits.kit(kit_name)
     rows = []
     for device in topology.DEVICES:
         size = data["devices"][device.name]
         model = kit.nmos if device.polarity == "n" else kit.pmos
-        for unit in range(size["units"]):
-            name = device.name if size["units"] == 1 else f"{device.name}_{unit + 1}"
+        series = size.get("series", 1)
+        count = max(size["units"], series)
+        for unit in range(count):
+            name = device.name if count == 1 else f"{device.name}_{unit + 1}"
+            nets = dict(drain=device.drain, gate=device.gate, source=device.source, body=device.body)
+            if series > 1:
+                nets["source"] = device.source if unit == 0 else f"{device.name}_A{unit}"
+                nets["drain"] = device.drain if unit == series - 1 else f"{device.name}_A{unit + 1}"
             rows.append(dict(name=name, device=device, model=model, w=size["w_um"], l=size["l_um"],
-                             fingers=size["fingers"]))
+                             fingers=size["fingers"], nets=nets))
     return rows

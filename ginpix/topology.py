@@ -26,6 +26,7 @@ DEVICES = (
     Device("P3", "p", "IBIAS", "IBIAS", "A", "VDD", "bias cascode, reference side"),
     Device("P2", "p", "B", "IBIAS", "VDD", "VDD", "bias mirror, output side"),
     Device("P4", "p", "G4", "IBIAS", "B", "VDD", "bias cascode, output side"),
+    Device("P5", "p", "IIN", "IBIAS", "VDD", "VDD", "standing input current source"),
 )
 
 BY_NAME = {device.name: device for device in DEVICES}

@@ -226,7 +226,6 @@ box values 0 0 0 0
 
 # mirror row: dummy, five N2 units, N1, five N2 units, dummy
 set unit_w [size N1 w_um]
-set unit_l [size N1 l_um]
 set n2_units [size N2 units]
 set dummies [dict get $sizes layout mirror_dummies]
 set half_dummies [expr {$dummies / 2}]
@@ -246,7 +245,8 @@ set row_edge [expr {$r1_inner_bottom + $ring_gap_supply + $unit_w}]
 set x [expr {$r1_x1 + $ring_width + $ring_gap_supply}]
 set actives {}
 foreach name $row {
-    mos $name n $x $row_edge $unit_w $unit_l 1 1
+    set device [expr {[string match N2_* $name] ? "N2" : "N1"}]
+    mos $name n $x $row_edge [size $device w_um] [size $device l_um] 1 1
     set x [expr {$x + [dict get $dev($name) length] + $unit_gap}]
     if {![string match D* $name]} { lappend actives $name }
 }
@@ -315,9 +315,49 @@ foreach name $pmos {
     mos $name p $x $upper_edge [size $name w_um] [size $name l_um] [size $name fingers] -1
     set x [expr {$x + [dict get $dev($name) length] + $device_gap}]
 }
-set n_x2 [expr {$x - $device_gap + $ring_gap_supply + $ring_width}]
 set n_top 0
 foreach name $pmos { set n_top [expr {max($n_top, [dict get $dev($name) y2])}] }
+
+# P5 is a series stack folded into lines under one poly gate, IIN at the bottom left
+# and VDD at the top left. The bottom line's IIN stub runs down past the mirror row's
+# stubs, so the stack moves right until that stub is clear of them.
+set stack {}
+if {[dict exists $sizes devices P5]} {
+    set stack_l [size P5 l_um]
+    set stack_w [size P5 w_um]
+    set lines [dict get $sizes devices P5 series]
+    set line_pitch [expr {$stack_w + 0.6}]
+    set low_stubs [concat $track_x(IIN) $track_x(X)]
+    while {[llength [lmap s $low_stubs {expr {abs($s - $x - $sd / 2) < $stub_width + 0.2 ? 1 : [continue]}}]]} {
+        set x [expr {$x + 0.5}]
+    }
+    set left_x [expr {$x + $sd / 2}]
+    set right_x [expr {$x + 1.5 * $sd + $stack_l}]
+    for {set k 0} {$k < $lines} {incr k} {
+        set y1 [expr {$upper_edge + $k * $line_pitch}]
+        set y2 [expr {$y1 + $stack_w}]
+        rect pdiff $x $y1 [expr {$x + 2 * $sd + $stack_l}] $y2
+        foreach xc [list $left_x $right_x] {
+            rect locali [expr {$xc - $cut / 2}] [expr {$y1 - 0.02}] [expr {$xc + $cut / 2}] [expr {$y2 + 0.02}]
+            rect pdc [expr {$xc - $cut / 2}] [expr {$y1 + 0.06}] [expr {$xc + $cut / 2}] [expr {$y2 - 0.06}]
+        }
+        # neighbouring lines share the inner net at alternate ends
+        if {$k > 0} {
+            set xc [expr {$k % 2 == 1 ? $right_x : $left_x}]
+            rect locali [expr {$xc - $cut / 2}] [expr {$y1 - $line_pitch}] [expr {$xc + $cut / 2}] $y2
+        }
+    }
+    set stack_top [expr {$upper_edge + ($lines - 1) * $line_pitch + $stack_w}]
+    lassign [bar_span P1] bar_y1 bar_y2
+    rect poly [expr {$x + $sd}] $bar_y1 [expr {$x + $sd + $stack_l}] [expr {$stack_top + 0.13}]
+    rect poly [lindex [dict get $dev(P4) gates] end] $bar_y1 [expr {$x + $sd + 0.1}] $bar_y2
+    set ::dev(P5) [dict create x0 $x y1 $upper_edge y2 [expr {$upper_edge + $stack_w}] dir -1 l $stack_l nf 1 \
+                       columns [list $left_x $right_x] gates [list [expr {$x + $sd}]] length [expr {2 * $sd + $stack_l}] polarity p]
+    set top_x [expr {($lines - 1) % 2 == 1 ? $left_x : $right_x}]
+    set n_top [expr {max($n_top, $stack_top)}]
+    set x [expr {$x + 2 * $sd + $stack_l + $device_gap}]
+}
+set n_x2 [expr {$x - $device_gap + $ring_gap_supply + $ring_width}]
 set n_top [expr {$n_top + $ring_gap_supply}]
 set n_y2 [expr {$n_top + $ring_width}]
 
@@ -331,6 +371,10 @@ column_to_ring P2 0 $n_top
 column_to_channel P2 1 B
 column_to_channel P4 0 B
 column_to_channel P4 1 G4
+if {[dict exists $sizes devices P5]} {
+    rect locali [expr {$top_x - $cut / 2}] [expr {$stack_top - 0.1}] [expr {$top_x + $cut / 2}] [expr {$n_top + 0.01}]
+    column_to_channel P5 0 IIN
+}
 ring n $n_x1 $r2_y1 $n_x2 $n_y2
 rect nwell $well_x1 [expr {$r2_y1 - 0.18}] [expr {$n_x2 + 0.18}] [expr {$n_y2 + 0.18}]
 

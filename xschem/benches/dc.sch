@@ -36,6 +36,7 @@ print gain gain_err_pct
 alter iin dc = 0
 op
 let iq_ua = -i(vdd) * 1e6
-print iq_ua
+let dark_na = -i(vout) * 1e9
+print iq_ua dark_na
 .endc
 "}

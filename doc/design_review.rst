@@ -1,0 +1,63 @@
+Design review findings
+======================
+
+The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 7 30 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
+     - high
+     - THD is predicted from the input node's dynamics, and THD at 50 nA on slow_hot is a sizing constraint beside gain_mc. The 0.5 pF detector stays on the thd bench. If no size meets both rows, the thd row stays binding and pending. A standing input current would help but changes the paper's circuit, so it is not built.
+     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
+   * - F2
+     - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
+     - high
+     - The rout bench checks its own operating point. When I_OUT is outside 9.7 to 10.3 times I_IN it prints rout_mohm = 0 with the current it found. A high rshunt in the ``[spice]`` options lets the open net solve.
+     - Two fault entries open N4's gate net in the Magic script. One must fail lvs and the other spec:rout, both in the sign-off run.
+   * - F3
+     - Eq. 5 puts the lower compliance edge at 0.87 to 0.92 V, above the 0.75 V row, while a first cut holds 1 % down to about 0.60 V. Below N4's saturation edge the loop drives G4 up and N4 into triode, which eq. 5 does not cover.
+     - high
+     - The engine solves the DC loop from the tables and feeds the solution to the compliance, gain and rout predictions. Eq. 5 is printed only as the paper's relation.
+     - The compliance and compliance_low rows (compliance bench) in the sign-off run. The DC-loop solution for compliance and gain belongs to the sizing engine and is not built yet.
+   * - F4
+     - The noise bench integrates the pole-shaped spectrum from 1 Hz to pi/2 f-3dB, but the plan multiplied flat densities by that band and read 22 % high in RMS. A wrong gm in the noise sum could then not be told from an ordinary miss.
+     - medium
+     - The engine predicts the bench's own figure, integrating the terms of eqs. 7 and 8 with thermal and flicker fits from the tables over the same band.
+     - The noise bench gives out_na for the noise stretch row in the sign-off run. The noise prediction over the bench's band, and the fault that puts gm of N2 in place of gm of N1, belong to the sizing engine and are not built yet.
+   * - F5
+     - The unit's gm/I_D is 18 to 26 % higher at fast_cold than at typical, so fast_cold is the worst gain_mc corner. The plan's 4.4 um2 unit gave a true 3 sigma near 5.5 % there, and a 30-seed estimate can land above 6 %.
+     - medium
+     - Pelgrom coefficients are fitted for each kit and corner, and the unit is sized at fast_cold for a true 3 sigma near 5 %. Bandwidth and THD are rechecked in the same pass.
+     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run. Until the engine exists the unit comes from the hand sizing in "First-cut sizes of the SKY130 RCCM". The Pelgrom fit and the gm/I_D tables belong to the sizing engine and are not built yet.
+   * - F6
+     - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
+     - medium
+     - Only the xschem schematic and symbol are rendered from the sizes (``ginpix render``). ``make netlist`` netlists ``netlist/sky130/rccm.spice`` from that schematic with xschem. N2 is ten instances, and m is never set on a subcircuit of our own.
+     - ``make netlist``, then the gain row of the dc bench, which reads the netlisted schematic. LVS in the sign-off run compares the layout with the same netlist.
+   * - F7
+     - signoff fails a figure that meets a lone maximum only by being negative, unless the bench lists it in as_printed. Every passing thd_db is negative.
+     - low
+     - The thd bench lists thd_db in as_printed.
+     - The thd row in the sign-off run.
+   * - F8
+     - Without an SG13G2 layout, every binding row of rccm_sg13g2 fails as having no layout yet. A blanket rccm_sg13g2:spec:* entry on the pending list would also hide a schematic regression.
+     - medium
+     - The locked pending list names the seven SG13G2 rows one by one, and the ROW/schematic items keep holding the schematic to each row until the layout exists.
+     - The locked pending list. The SG13G2 layout belongs to a later issue and is not built yet.
+
+Second review
+-------------
+
+Placeholder entries. Their text and status will be filled in.
+
+1. A standing input current for THD at 50 nA.
+
+2. No row select in the pixel.

@@ -1,0 +1,216 @@
+"""Bench decks against ideal stand-ins for rccm, with figures known by hand."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "build" / "benches" / "sky130"
+CASES = Path(__file__).resolve().parent / "cases"
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 300.15
+VMID = (0.75 + 1.8) / 2
+
+MIRROR = {"gain": 10, "fpole": 7e6, "shelf": 0, "square": 0, "i0": 1e-6, "rout": 1e15, "rnoise": 1e15}
+KNEE = {"gain": 10, "vmid": VMID, "tilt": 0, "bow": 0, "droop": 0, "knee": 0.5,
+        "dip": 0, "dip_at": 1.0, "dip_width": 0.03}
+
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
+CELL = re.compile(r"^\.subckt\s+rccm\b.*?^\.ends\b[^\n]*\n", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+
+
+class BenchError(Exception):
+    pass
+
+
+def load_deck(name):
+    path = DECKS / f"{name}.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run make benches")
+    return path.read_text()
+
+
+def run_deck(deck, standin, params, folder):
+    """Runs a bench deck with the rccm cell swapped for a stand-in and returns its figures."""
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not installed")
+    body, count = CELL.subn("", deck)
+    if count != 1:
+        raise BenchError(f"expected one .subckt rccm in the deck, found {count}")
+    lines = ["* bench against a stand-in", ".param vdd=1.8 iref=0.5u"]
+    lines += [f".param {name}={value!r}" for name, value in params.items()]
+    lines.append((CASES / standin).read_text())
+    (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
+
+    # one thread for every ngspice run
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*error", log, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(log[-3000:])
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def bench(name, standin, params, folder, *wanted, deck=None):
+    figures = run_deck(load_deck(name) if deck is None else deck, standin, params, folder)
+    missing = [figure for figure in wanted if figure not in figures]
+    if missing:
+        raise BenchError(f"{name} printed no {', '.join(missing)}: {figures}")
+    return figures
+
+
+def mirror(**changes):
+    return {**MIRROR, **changes}
+
+
+def knee(**changes):
+    return {**KNEE, **changes}
+
+
+def minus_3db(fpole, shelf=0.0):
+    """Frequency where gain*(shelf + (1 - shelf)/(1 + jf/fpole)) is 3 dB down, by bisection."""
+    target = 10 ** (-3 / 20)
+    low, high = 0.0, 1e4 * fpole
+    for _ in range(200):
+        middle = (low + high) / 2
+        response = abs(shelf + (1 - shelf) / complex(1, middle / fpole))
+        low, high = (middle, high) if response > target else (low, middle)
+    return low
+
+
+# harness
+
+
+def test_missing_deck_fails(tmp_path):
+    with pytest.raises(BenchError):
+        bench("nodeck", "rccm_mirror.spice", mirror(), tmp_path, "bw_mhz")
+
+
+@pytest.mark.parametrize("garble", [("meas ac bw_hz when", "meas ac bw_hz whenn"), ("ac dec 50 1k 10G", "ac dec 50 1k"),
+                                    ("print gain_db bw_mhz", "print gain_db")])
+def test_garbled_deck_fails(tmp_path, garble):
+    deck = load_deck("ac").replace(*garble)
+    with pytest.raises(BenchError):
+        bench("ac", "rccm_mirror.spice", mirror(), tmp_path, "gain_db", "bw_mhz", deck=deck)
+
+
+def test_deck_without_cell_fails(tmp_path):
+    deck = CELL.sub("", load_deck("ac"))
+    with pytest.raises(BenchError):
+        run_deck(deck, "rccm_mirror.spice", mirror(), tmp_path)
+
+
+# ac
+
+
+def test_ac_single_pole(tmp_path):
+    figures = bench("ac", "rccm_mirror.spice", mirror(), tmp_path, "gain_db", "bw_mhz")
+    assert figures["gain_db"] == pytest.approx(20.0, abs=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(minus_3db(7e6) / 1e6, rel=2e-3)
+
+
+def test_ac_shelf_just_below_3db_sets_bandwidth(tmp_path):
+    shelf = 10 ** (-3.1 / 20)
+    figures = bench("ac", "rccm_mirror.spice", mirror(shelf=shelf), tmp_path, "bw_mhz")
+    assert figures["bw_mhz"] == pytest.approx(minus_3db(7e6, shelf) / 1e6, rel=5e-3)
+
+
+def test_ac_shelf_just_above_3db_never_passes(tmp_path):
+    with pytest.raises(BenchError):
+        bench("ac", "rccm_mirror.spice", mirror(shelf=10 ** (-2.9 / 20)), tmp_path, "bw_mhz")
+
+
+# thd
+
+
+@pytest.mark.parametrize("iin", [50e-9, 10e-6])
+@pytest.mark.parametrize("thd_db", [-39.9, -40.1])
+def test_thd_second_harmonic(tmp_path, iin, thd_db):
+    # square law: the second harmonic is square * modulation / 2, at 50 % modulation
+    square = 4 * 10 ** (thd_db / 20)
+    figures = bench("thd", "rccm_mirror.spice", mirror(square=square, i0=iin, iin=iin), tmp_path, "thd_db")
+    assert figures["thd_db"] == pytest.approx(thd_db, abs=0.02)
+
+
+def test_thd_of_a_linear_mirror_is_low(tmp_path):
+    figures = bench("thd", "rccm_mirror.spice", mirror(iin=10e-6), tmp_path, "thd_db")
+    assert figures["thd_db"] < -100
+
+
+# rout
+
+
+@pytest.mark.parametrize("gain, mirroring", [(10.31, False), (10.29, True), (9.69, False), (9.71, True)])
+def test_rout_checks_its_operating_point(tmp_path, gain, mirroring):
+    figures = bench("rout", "rccm_mirror.spice", mirror(gain=gain, rout=1e9), tmp_path, "rout_mohm", "iout_ua")
+    assert figures["iout_ua"] == pytest.approx(gain + VMID / 1e9 / 1e-6, rel=1e-5)
+    if mirroring:
+        assert figures["rout_mohm"] == pytest.approx(1000, rel=1e-4)
+    else:
+        assert figures["rout_mohm"] == 0
+
+
+# compliance
+
+
+def test_compliance_knee(tmp_path):
+    figures = bench("compliance", "rccm_knee.spice", knee(droop=0.16), tmp_path,
+                    "err_pct", "vout_low_v", "vout_high_v")
+    assert figures["err_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["vout_low_v"] == pytest.approx(0.5 - 0.01 / 0.16, abs=1e-4)
+    assert figures["vout_high_v"] == pytest.approx(1.8, abs=1e-6)
+
+
+@pytest.mark.parametrize("tilt", [0.01, -0.01])
+def test_compliance_error_picks_the_larger_end(tmp_path, tilt):
+    # the bow makes the two ends unequal, the tilt's sign picks which one is larger
+    figures = bench("compliance", "rccm_knee.spice", knee(tilt=tilt, bow=0.01), tmp_path, "err_pct")
+    span = 1.8 - VMID
+    assert figures["err_pct"] == pytest.approx(100 * (0.01 * span + 0.01 * span ** 2), rel=1e-4)
+
+
+@pytest.mark.parametrize("dip_at, low", [(0.602, 0.617), (0.3, 0.4375)])
+def test_compliance_low_edge_is_the_highest_miss(tmp_path, dip_at, low):
+    figures = bench("compliance", "rccm_knee.spice", knee(droop=0.16, dip=0.02, dip_at=dip_at),
+                    tmp_path, "vout_low_v")
+    assert figures["vout_low_v"] == pytest.approx(low, abs=1e-4)
+
+
+def test_compliance_top_just_inside(tmp_path):
+    tilt = 0.0099 / (1.8 - VMID)
+    figures = bench("compliance", "rccm_knee.spice", knee(tilt=tilt), tmp_path,
+                    "err_pct", "vout_low_v", "vout_high_v")
+    assert figures["err_pct"] == pytest.approx(0.99, rel=1e-4)
+    assert figures["vout_high_v"] == pytest.approx(1.8, abs=1e-6)
+    assert figures["vout_low_v"] == pytest.approx(VMID - 0.01 / tilt, abs=1e-4)
+
+
+def test_compliance_top_just_outside(tmp_path):
+    tilt = 0.0101 / (1.8 - VMID)
+    figures = bench("compliance", "rccm_knee.spice", knee(tilt=tilt), tmp_path,
+                    "err_pct", "vout_low_v", "vout_high_v")
+    assert figures["err_pct"] == pytest.approx(1.01, rel=1e-4)
+    assert figures["vout_high_v"] == pytest.approx(VMID + 0.01 / tilt, abs=1e-4)
+    assert figures["vout_low_v"] == pytest.approx(1.8, abs=1e-6)
+
+
+# noise
+
+
+@pytest.mark.parametrize("fpole", [7e6, 3.5e6])
+def test_noise_band_follows_the_pole(tmp_path, fpole):
+    rnoise = 1800.0
+    figures = bench("noise", "rccm_mirror.spice", mirror(fpole=fpole, rnoise=rnoise), tmp_path, "out_na")
+    band = math.pi / 2 * minus_3db(fpole) - 1
+    expected = math.sqrt(4 * BOLTZMANN * KELVIN / rnoise * band) * 1e9
+    assert figures["out_na"] == pytest.approx(expected, rel=5e-3)

@@ -1,0 +1,42 @@
+# ginpix-sizer
+
+ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS" (Section 3, Figure 4) for InGaAs short-wave infrared arrays that are flip-chip bonded onto a CMOS readout. The photodiode current I_IN flows into IIN, and the pixel sinks I_OUT = 10 I_IN from the column line at IOUT. The same topology is sized for SKY130 and IHP SG13G2, and every view of the block is made from one sizes file, sizes/<kit>.json.
+
+The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation (doc/first_cut_sizes.md), which the sizing engine will replace.
+
+| Port | Direction | Description |
+|---|---|---|
+| IIN | input | photodiode anode, I_IN flows into the pin |
+| IOUT | output | amplified current, sunk from the column line |
+| IBIAS | input | bias reference, the column sinks I_REF from this pin |
+| VDD | supply | 1.8 V on SKY130 |
+| VSS | ground | substrate and sources |
+
+## Set-up and use
+
+```
+make            # renders and lays out the sized pixel, prints its size table
+make test       # tests, then the whole sign-off of the SKY130 pixel
+```
+
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one) and `make check-layout`. `.ci/run` is what CI runs.
+
+## Tools
+
+The project needs these tools on PATH, with the SKY130 PDK under PDK_ROOT (default /opt/pdk):
+
+| Tool | Used for |
+|---|---|
+| xschem | netlisting the schematic and the testbenches |
+| ngspice | every simulation |
+| Magic | drawing the layout, GDS and LEF |
+| KLayout (Python module, through PYTHON_EXE) | the layout check |
+| netgen | LVS, called by `signoff` |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
+| Python 3.11, make, patch | the package, the build and the fault patches |
+
+`signoff run signoff/rccm_sky130.toml` judges what has just been built. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
+
+## Layout
+
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P4 in an n-well with an n-tap ring. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
