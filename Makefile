@@ -15,7 +15,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test mc-long pending clean
 
 all: layout
 	$(GINPIX) table --kit $(KIT)
@@ -64,6 +64,10 @@ check-layout:
 test: benches layout
 	$(BIN)/python -m pytest -q
 	signoff run signoff/rccm_$(KIT).toml
+
+# 300 mismatch seeds a corner on the dc bench, outside CI
+mc-long: benches layout
+	signoff sim signoff/rccm_$(KIT).toml dc --samples 300
 
 pending:
 	@cat signoff/pending

@@ -15,8 +15,8 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
    * - F1
      - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
      - high
-     - THD is predicted from the input node's dynamics, and THD at 50 nA on slow_hot is a sizing constraint beside gain_mc. The 0.5 pF detector stays on the thd bench. If no size meets both rows, the thd row stays binding and pending. A standing input current would help but changes the paper's circuit, so it is not built.
-     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
+     - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current of about 13 to 18 nA from P5 now raises N1's current at low light (second review, case 1). THD prediction from the input node's dynamics stays with the sizing engine.
+     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction with -40.2 dB at 50 nA and slow_hot. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
    * - F2
      - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
      - high
@@ -56,8 +56,8 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
 Second review
 -------------
 
-Placeholder entries. Their text and status will be filled in.
+A second reading of the plan raised two cases. The first was run on the thd bench, and the second needs the column tile, which is not built yet.
 
-1. A standing input current for THD at 50 nA.
+1. **The thd row at 50 nA was given up although a standing input current meets it.** The thd bench on the schematic at 50 nA gave -37.3 dB (typical), -36.0 dB (slow_hot) and -39.1 dB (fast_cold), so the row failed at every corner, by more than the review expected. A standing current of about 10 nA, as suggested, gave -39.6 dB at slow_hot and still missed. P5, four W 0.42, L 20 pfets in series from VDD to IIN with their gates on IBIAS, feeds 13 nA at slow_hot and 18 nA at fast_cold. After extraction the row holds with -40.2 dB at slow_hot. The cost is a dark output offset of 0.14 to 0.19 uA, a gain of 10.03 at 5 uA, and an I_OUT / I_IN of up to 10.265 on the rout bench at 1 uA, inside its 9.7 to 10.3 window. Status: fixed, and covered by the thd, gain and rout rows in the sign-off run.
 
-2. No row select in the pixel.
+2. **The pixel has no row select.** Eight pixels on one column line would add their output currents, and every bench holds a single pixel on its own voltage source, so no row catches it. A select input with switches that steer IOUT either to the column line or to a biased dump line, so that the loop stays regulated while a pixel is not read, belongs to the eight-pixel column tile. Its switch must be counted in the pixel's compliance, gain and area figures, and a bench must hold two pixels on one line. Status: not built yet, and listed on the pending list as column_tile_sky130:row_select.

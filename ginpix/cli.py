@@ -10,13 +10,15 @@ def size_table(kit_name, root="."):
     data = sizes.load(kit_name, root)
     lines = [f"RCCM sizes for {kit_name} ({data.get('made_by', 'no origin given')})",
              f"I_REF = {data['i_ref_ua']:g} uA, I_B = {data['i_b_ua']:g} uA",
-             f"{'device':<8}{'W (um)':>9}{'L (um)':>9}{'fingers':>9}{'units':>7}{'gate area (um2)':>17}"]
+             f"{'device':<8}{'W (um)':>9}{'L (um)':>9}{'fingers':>9}{'units':>7}{'series':>8}{'gate area (um2)':>17}"]
     total = 0.0
     for name, size in data["devices"].items():
-        area = size["w_um"] * size["l_um"] * size["units"]
+        series = size.get("series", 1)
+        area = size["w_um"] * size["l_um"] * size["units"] * series
         total += area
-        lines.append(f"{name:<8}{size['w_um']:>9g}{size['l_um']:>9g}{size['fingers']:>9}{size['units']:>7}{area:>17.2f}")
-    lines.append(f"{'total':<52}{total:>9.2f}")
+        lines.append(f"{name:<8}{size['w_um']:>9g}{size['l_um']:>9g}{size['fingers']:>9}{size['units']:>7}"
+                     f"{series:>8}{area:>17.2f}")
+    lines.append(f"{'total':<51}{total:>17.2f}")
     return "\n".join(lines)
 
 

@@ -125,3 +125,28 @@ def test_render_with_unknown_kit_exits_2_with_one_line(tmp_path):
     assert result.stdout == ""
     assert result.stderr.splitlines() == ["ginpix: unknown kit 'nokit' (known kits: sg13g2, sky130)"]
     assert not (tmp_path / "xschem").exists()
+
+
+def test_series_stack_is_chained_from_source_to_drain(tmp_path):
+    write_sizes(tmp_path)
+    data = sizes.load("sky130", tmp_path)
+    stack = [row for row in sizes.instances(data, "sky130") if row["device"].name == "P5"]
+    count = data["devices"]["P5"]["series"]
+    assert [row["name"] for row in stack] == [f"P5_{k}" for k in range(1, count + 1)]
+    assert stack[0]["nets"]["source"] == "VDD"
+    assert stack[-1]["nets"]["drain"] == "IIN"
+    for upper, lower in zip(stack, stack[1:]):
+        assert upper["nets"]["drain"] == lower["nets"]["source"]
+        assert upper["nets"]["drain"] not in ("VDD", "IIN")
+    assert all(row["nets"]["gate"] == "IBIAS" for row in stack)
+
+
+def test_units_in_parallel_and_series_together(tmp_path):
+    write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(units=2))
+    refused(tmp_path, "P5 can have units in parallel or in series, not both")
+
+
+@pytest.mark.parametrize("series", [0, 1.5, True])
+def test_bad_series_count(tmp_path, series):
+    write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(series=series))
+    refused(tmp_path, "P5.series", "expected a whole number of at least 1")

@@ -2,7 +2,9 @@
 
 ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS" (Section 3, Figure 4) for InGaAs short-wave infrared arrays that are flip-chip bonded onto a CMOS readout. The photodiode current I_IN flows into IIN, and the pixel sinks I_OUT = 10 I_IN from the column line at IOUT. The same topology is sized for SKY130 and IHP SG13G2, and every view of the block is made from one sizes file, sizes/<kit>.json.
 
-The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation (doc/first_cut_sizes.md), which the sizing engine will replace.
+N1 is diode connected at IIN and N2, ten units of the same device, mirrors it into node X. N4 cascodes N2 up to IOUT, and N3 regulates N4's gate so that X sits at N3's V_GS. P1 to P4 form a self-biased cascode mirror that copies I_REF into N3 as I_B. P5, four long pfets in series from VDD with their gates on IBIAS, feeds a standing current of 13 to 18 nA into IIN. It keeps THD at 50 nA under -40 dB at the price of a dark output offset of 0.14 to 0.19 uA.
+
+The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation, which the sizing engine will replace. Under doc/, the note "First-cut sizes of the SKY130 RCCM" gives that calculation and the sign-off figures after extraction, and "Design review findings" lists the review findings with the test or run that covers each.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -39,4 +41,4 @@ The project needs these tools on PATH, with the SKY130 PDK under PDK_ROOT (defau
 
 ## Layout
 
-The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P4 in an n-well with an n-tap ring. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.

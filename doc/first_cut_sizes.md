@@ -10,8 +10,9 @@ The first cut of the regulated cascode current mirror on SKY130 was sized by han
 | N4 | output cascode | 20 | 0.5 | 4 | 1 | 10 |
 | P1, P2 | bias mirror | 2 | 2 | 1 | 1 each | 4 each |
 | P3, P4 | bias cascode | 0.5 | 2 | 1 | 1 each | 1 each |
+| P5 | standing input current, four devices in series | 0.42 | 20 each | 1 | 4 in series | 33.6 |
 
-I_REF and I_B are both 0.5 uA. The total gate area is 121.5 um2, most of it in the mirror.
+I_REF and I_B are both 0.5 uA. The total gate area is 155 um2, most of it in the mirror and in P5.
 
 ## Sources of the numbers
 
@@ -58,7 +59,15 @@ The mirror's gate area loads IIN, so the unit should be no larger than gain_mc n
 
 The bandwidth corner is slow_hot, at about 6.5 MHz against the 5 MHz row. The hand pole leaves out N1's drain junction and the wiring at IIN, so the ac bench has the final word.
 
-THD at 50 nA is tighter. At ss, 85 C the unit's gm/I_D at 50 nA is 19.9 and its Cgg falls to 37.6 fF, so C_in is about 0.91 pF and the input pole sits near 173 kHz. The review's rule THD = 0.30 f/f_p (F1) then gives about -35 dB at slow_hot and -37 dB at typical, against the -40 dB row. With the 0.5 pF detector alone the same rule gives -40.5 dB. The first cut is therefore expected to miss the thd row at 50 nA, and the thd bench will tell by how much.
+THD at 50 nA is tighter. At ss, 85 C the unit's gm/I_D at 50 nA is 19.9 and its Cgg falls to 37.6 fF, so C_in is about 0.91 pF and the input pole sits near 173 kHz. The review's rule THD = 0.30 f/f_p (F1) then gives about -35 dB at slow_hot and -37 dB at typical, against the -40 dB row. The thd bench on the schematic without P5 gave -37.3 dB (typical), -36.0 dB (slow_hot) and -39.1 dB (fast_cold), so the mirror alone misses the row at every corner, and no mirror that meets gain_mc can close the gap.
+
+## Standing input current (P5)
+
+P5 feeds a small standing current I_S from VDD into IIN, so N1 never runs at the bare photocurrent. In weak inversion the error current at the input node is C_in n U_T d/dt ln(I_D1). With a DC input I and a sine of amplitude 25 nA, the second harmonic of that error current is about C_in n U_T omega m^2 / 2 with m = 25 nA / I, while the fundamental stays at 25 nA. THD therefore falls as 1/I^2, and every 10 % of extra DC current buys about 0.8 dB. Going from -36.0 dB to below -40 dB at slow_hot needs I of about 63 nA, so I_S near 13 nA.
+
+I_S also shows up at the output, multiplied by 10. The rout bench refuses to measure when I_OUT is outside 9.7 to 10.3 times I_IN at 1 uA, and the schematic already reads 10.08 to 10.10 there, so I_S must stay under about 20 nA at fast_cold. The gain at 5 uA moves by only 10 I_S / 5 uA, about 0.3 %.
+
+P5's gate sits on IBIAS, where P1 runs at a V_SG of about 1.2 V with only a few tens of mV across it. A single W 0.42, L 20 device (the longest the model accepts) carries 53 nA at slow_hot, far too much. Four such devices in series give 13 nA at slow_hot and 18 nA at fast_cold. Five in series gave 10.4 nA at slow_hot and left THD at -39.6 dB, so four it is. The price is a dark output offset of 0.14 to 0.19 uA on the schematic, which the column sees as a fixed pedestal, and 34 um2 of gate area. The stack's mismatch adds little to gain_mc because I_S is under 0.4 % of the 5 uA input.
 
 ## Regulation loop (N3, N4)
 
@@ -74,18 +83,25 @@ The quiescent current is I_REF + I_B = 1 uA, a third of the 3 uA stretch row.
 
 ## Results
 
-Schematic figures from `signoff sim signoff/rccm_sky130.toml dc --schematic --corner C`:
+The sign-off run `signoff run signoff/rccm_sky130.toml` holds every row on the netlist extracted from the Magic layout, at the three corners and with 30 mismatch seeds a corner. On the layout of the commit that added P5 it ended SIGNOFF PASS with these figures:
 
 | Figure | typical | slow_hot | fast_cold | Row |
 |---|---|---|---|---|
-| gain | 9.9984 | 10.001 | 9.9941 | 9.7 to 10.3 |
-| gain_mc, mean + 3 sigma (%) | 4.21 | 3.75 | 4.95 | at most 6 |
-| gain_mc, mean - 3 sigma (%) | -4.56 | -4.02 | -5.45 | |
-| iq (uA) | 0.998 | 0.997 | 0.998 | at most 3 (stretch) |
+| gain | 10.030 | 10.027 | 10.030 | 9.7 to 10.3 |
+| gain_mc, mean + 3 sigma (%) | 4.34 | 3.85 | 5.10 | at most 6 |
+| gain_mc, mean - 3 sigma (%) | -4.22 | -3.73 | -5.05 | |
+| bw (MHz) | 7.17 | 6.38 | 8.45 | at least 5 |
+| thd at 50 nA (dB) | -42.3 | -40.2 | -44.7 | at most -40 |
+| thd at 500 nA, 5 uA, 10 uA, worst (dB) | -55.5 | -54.4 | -56.7 | at most -40 |
+| rout (MOhm) | 3695 | 2450 | 4189 | at least 1 |
+| compliance error (%) | 0.125 | 0.162 | 0.100 | at most 1 |
+| compliance low edge (V) | 0.552 | 0.551 | 0.569 | at most 0.75 |
+| iq (uA) | 1.010 | 1.006 | 1.013 | at most 3 (stretch) |
+| noise (nA RMS) | 46.0 | 44.4 | 48.5 | at most 10 (stretch) |
 
-The gain_mc row has only a maximum, so it judges the upper edge (mean + 3 sigma). The lower edge is printed as the least value, and at fast_cold it is the edge closer to 6 % in size.
+The layout's bounding box is 52.94 um by 19.54 um, 1050 um2 against the 300 um2 stretch row. The thd row at 50 nA and slow_hot holds by only 0.18 dB, and the rout bench's own operating-point window by 0.035 (I_OUT / I_IN = 10.265 at 1 uA and fast_cold), so both are the first things to watch when the sizes change. The dc bench also prints the dark output offset, I_OUT at I_IN = 0, which came to 136 nA (slow_hot) to 189 nA (fast_cold) at the three corners without mismatch in the same run.
 
-Operating points and the V_OUT sweep of the netlisted schematic in ngspice:
+Operating points and the V_OUT sweep of the netlisted schematic without P5, from the exploration runs:
 
 | Figure | typical | slow_hot | fast_cold |
 |---|---|---|---|
@@ -96,5 +112,3 @@ Operating points and the V_OUT sweep of the netlisted schematic in ngspice:
 | V(IBIAS) (V) | 0.602 | 0.650 | 0.538 |
 | V_DSsat of N4 (V) | 0.101 | 0.122 | 0.078 |
 | Lowest V_OUT within 1 % (V) | 0.555 | 0.555 | 0.570 |
-
-Figures after extraction come from `signoff run signoff/rccm_sky130.toml` and are kept in its report.
