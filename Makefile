@@ -17,7 +17,7 @@ BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
 .PHONY: all venv render netlist benches layout lef check-layout test mc-long pending clean
 
-all: layout
+all: netlist layout
 	$(GINPIX) table --kit $(KIT)
 
 $(VENV)/.installed: pyproject.toml

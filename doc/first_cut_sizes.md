@@ -99,6 +99,8 @@ The sign-off run `signoff run signoff/rccm_sky130.toml` holds every row on the n
 | iq (uA) | 1.010 | 1.006 | 1.013 | at most 3 (stretch) |
 | noise (nA RMS) | 46.0 | 44.4 | 48.5 | at most 10 (stretch) |
 
+`make mc-long` ran the dc bench with 300 seeds a corner on the same extracted netlist. Its edges at fast_cold were -3.91 % and +4.65 %, so the mean sits at +0.37 % (mostly P5's standing current) and the true 3 sigma is about 4.3 %. The 30-seed figure of 5.10 % above lies within the spread that finding F5 expects of a 30-sample estimate.
+
 The layout's bounding box is 52.94 um by 19.54 um, 1050 um2 against the 300 um2 stretch row. The thd row at 50 nA and slow_hot holds by only 0.18 dB, and the rout bench's own operating-point window by 0.035 (I_OUT / I_IN = 10.265 at 1 uA and fast_cold), so both are the first things to watch when the sizes change. The dc bench also prints the dark output offset, I_OUT at I_IN = 0, which came to 136 nA (slow_hot) to 189 nA (fast_cold) at the three corners without mismatch in the same run.
 
 Operating points and the V_OUT sweep of the netlisted schematic without P5, from the exploration runs:
