@@ -24,16 +24,24 @@ def load(kit_name, root="."):
     path = path_for(kit.name, root)
     if not path.is_file():
         raise SizesError(f"{path}: no sizes file for kit {kit.name}")
+    data = read(path)
+    check(data, kit.name, str(path))
+    return data
+
+
+def read(path):
+    """The JSON of a sizes file, unchecked."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no sizes file")
     try:
-        data = json.loads(path.read_text(), object_pairs_hook=_unique_keys)
+        return json.loads(path.read_text(), object_pairs_hook=_unique_keys)
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizesError(f"{path}: not valid JSON ({error})") from None
     except SizesError as error:
         raise SizesError(f"{path}: {error}") from None
     except OSError as error:
         raise SizesError(f"{path}: can't be read ({error.strerror})") from None
-    check(data, kit.name, str(path))
-    return data
 
 
 def _unique_keys(pairs):

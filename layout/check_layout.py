@@ -2,7 +2,6 @@
 """Layout check of the RCCM mirror row."""
 
 import argparse
-import json
 import statistics
 import sys
 from dataclasses import dataclass
@@ -57,7 +56,6 @@ class Unit:
     width: float
     length: float
     dummies: int
-    problem: str = ""
 
 
 @dataclass(eq=False)
@@ -91,28 +89,19 @@ def load_unit(path):
         from ginpix import kits, sizes, topology
     except ImportError as error:
         raise CheckError(f"cannot import the ginpix sizes loader from {ROOT} ({error})") from None
-    if not path.is_file():
-        raise CheckError(f"{path}: no sizes file")
     try:
-        data = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise CheckError(f"{path}: not readable as JSON ({error})") from None
-    if not isinstance(data, dict):
-        raise CheckError(f"{path}: expected a JSON object at the top")
-    try:
+        data = sizes.read(path)
+        if not isinstance(data, dict):
+            raise sizes.SizesError(f"{path}: expected a JSON object at the top")
         kit = kits.kit(data.get("kit"))
         sizes.check(data, kit.name, str(path))
     except (kits.KitError, sizes.SizesError) as error:
         raise CheckError(str(error)) from None
 
     n1, n2 = data["devices"]["N1"], data["devices"]["N2"]
-    problem = ""
-    if any(n1[key] != n2[key] for key in ("w_um", "l_um", "fingers")):
-        problem = (f"the sizes give N2 units of W {n2['w_um']:g} L {n2['l_um']:g} um in {n2['fingers']} fingers "
-                   f"and N1 units of W {n1['w_um']:g} L {n1['l_um']:g} um in {n1['fingers']}")
     return Unit(sizes_path=path, n1_gates=n1["units"] * n1["fingers"], n2_gates=n2["units"] * n2["fingers"],
                 gain=topology.GAIN, width=n1["w_um"] / n1["fingers"], length=n1["l_um"],
-                dummies=data.get("layout", {}).get("mirror_dummies", 2), problem=problem)
+                dummies=data["layout"]["mirror_dummies"])
 
 
 def read_layout(db, path, top_name):
@@ -322,8 +311,6 @@ def check(db, extraction, unit):
         problems.append(f"N2 has {plural(len(n2), 'gate', 'gates')}, not {unit.gain} times the {len(n1)} of N1")
     if len(n2) != unit.n2_gates:
         problems.append(f"N2 has {plural(len(n2), 'gate', 'gates')}, the sizes ask for {unit.n2_gates}")
-    if unit.problem:
-        problems.append(unit.problem)
     groups = {}
     for fet in wrong:
         role = "N1" if fet in n1 else "N2"
@@ -359,10 +346,8 @@ def check(db, extraction, unit):
                                            f"({len(n1)} N1, {len(n2)} N2, {plural(len(dummies), 'dummy', 'dummies')})"))
 
     # end dummies
-    per_end = max(1, unit.dummies // 2)
+    per_end = unit.dummies // 2
     problems = []
-    if unit.dummies < 2:
-        problems.append(f"the sizes ask for {unit.dummies} mirror dummies, the row needs one at each end")
     if len(row) < 2 * per_end:
         problems.append(f"only {len(row)} devices in the row")
     else:

@@ -137,7 +137,7 @@ def test_unit_count_comes_from_the_sizes(cases, tmp_path):
     assert "N2 has 10 gates, the sizes ask for 20" in result.stdout
 
 
-@pytest.mark.parametrize("content,reason", [(None, "no sizes file"), ("{", "not readable as JSON"),
+@pytest.mark.parametrize("content,reason", [(None, "no sizes file"), ("{", "not valid JSON"),
                                             ('{"kit": "nokit"}', "unknown kit 'nokit'")])
 def test_unusable_sizes_never_pass(cases, tmp_path, content, reason):
     sizes = tmp_path / "sky130.json"

@@ -53,3 +53,18 @@ def test_stub_just_inside_the_spacing_collides(tmp_path, offset):
 def test_stub_just_clear_does_not_collide(tmp_path, offset):
     result = run_script(tmp_path, offset)
     assert "collide" not in result.stderr
+
+
+@pytest.mark.parametrize("text", ['{"kit": "sky130", "devices": ', ""])
+def test_garbled_sizes_leave_no_layout(tmp_path, text):
+    for folder in ("mag", "sizes"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    (tmp_path / "sizes" / "sky130.json").write_text(text)
+    stale = tmp_path / "build" / "gds" / "rccm.gds"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("left from an earlier build")
+    result = subprocess.run(["make", "-s", "layout"], cwd=tmp_path, stdin=subprocess.DEVNULL,
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode != 0
+    assert not stale.exists()

@@ -3,6 +3,7 @@
 
 package require json
 
+file delete -force build/gds/rccm.gds build/lef/rccm.lef
 set root [pwd]
 set handle [open [file join $root sizes sky130.json]]
 set sizes [json::json2dict [read $handle]]
@@ -220,7 +221,6 @@ proc port_label {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
-file delete -force build/gds/rccm.gds build/lef/rccm.lef
 load rccm -silent
 box values 0 0 0 0
 
