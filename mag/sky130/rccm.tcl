@@ -378,10 +378,24 @@ if {[dict exists $sizes devices P5]} {
 ring n $n_x1 $r2_y1 $n_x2 $n_y2
 rect nwell $well_x1 [expr {$r2_y1 - 0.18}] [expr {$n_x2 + 0.18}] [expr {$n_y2 + 0.18}]
 
-# VSS reaches the channel from both p-tap rings, VDD is strapped on the n-tap ring
-set vss_low [expr {$r1_x2 - $ring_width - 1.5}]
-ring_strap [expr {$vss_low - 0.085}] [expr {$vss_low + 0.085}] [expr {$r1_y2 - $ring_width}]
-stub VSS $vss_low [expr {$r1_y2 - $ring_width / 2}]
+# mirror source bus
+# N2 carries ten times N1's current, so a source rail fed from one end shifts the ratio by
+# its own drop. Every source column lands on a wide met1 bus over the lower ring side, and
+# the bus reaches the VSS track only from N1's source column, the row's centroid.
+set bus_top [expr {$row_edge - $unit_w - 0.1}]
+set bus_x1 [expr {[lindex [dict get $dev([lindex $row 0]) columns] 0] - 0.3}]
+set bus_x2 [expr {[lindex [dict get $dev([lindex $row end]) columns] end] + 0.3}]
+rect metal1 $bus_x1 $r1_y1 $bus_x2 $bus_top
+set m [expr {($ring_width - $cut) / 2}]
+rect viali [expr {$bus_x1 + 0.06}] [expr {$r1_y1 + $m}] [expr {$bus_x2 - 0.06}] [expr {$r1_y1 + $m + $cut}]
+set tap_y [expr {($r1_inner_bottom + $row_edge - $unit_w) / 2}]
+foreach name $actives {
+    set xc [lindex [dict get $dev($name) columns] 0]
+    rect viali [expr {$xc - $cut / 2}] [expr {$tap_y - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$tap_y + $cut / 2}]
+}
+stub VSS [lindex [dict get $dev(N1) columns] 0] $tap_y
+
+# VSS reaches the channel from the upper p-tap ring too, VDD is strapped on the n-tap ring
 set vss_high [expr {$r2_x1 + $ring_width + 0.3}]
 ring_strap [expr {$vss_high - 0.085}] [expr {$vss_high + 0.085}] $r2_y1
 stub VSS $vss_high [expr {$r2_y1 + $ring_width / 2}]
