@@ -15,7 +15,7 @@ XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test mc-long pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain mc-long crossings extraction-study pending clean
 
 all: netlist layout
 	$(GINPIX) table --kit $(KIT)
@@ -61,13 +61,31 @@ lef: layout
 check-layout:
 	$(PYTHON_EXE) layout/check_layout.py build/gds/rccm.gds
 
+# the dc gain on the R/C extraction within 0.3 % of the schematic's, on the views last built
+check-extracted-gain:
+	mkdir -p build/gainmatch
+	signoff sim signoff/rccm_$(KIT).toml dc --schematic --samples 0 --out build/gainmatch/schematic > build/gainmatch/schematic.log
+	signoff sim signoff/rccm_$(KIT).toml dc --samples 0 --out build/gainmatch/extracted > build/gainmatch/extracted.log
+	$(GINPIX).gainmatch build/gainmatch/schematic/spec/values.csv build/gainmatch/extracted/spec/values.csv
+
 test: benches layout
 	$(BIN)/python -m pytest -q
 	signoff run signoff/rccm_$(KIT).toml
+	$(MAKE) -s check-extracted-gain
 
 # 300 mismatch seeds a corner on the dc bench, outside CI
 mc-long: benches layout
 	signoff sim signoff/rccm_$(KIT).toml dc --samples 300
+
+# every bench once at the crossing corners on the R/C extraction, 30 seeds where a row has samples
+CROSSINGS := ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high
+crossings: benches layout
+	signoff sim signoff/studies/rccm_sky130_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 30 --out build/crossings
+
+# the dc bench at the sign-off corners on the schematic and on the capacitance-only extraction
+extraction-study: benches layout
+	signoff sim signoff/rccm_sky130.toml dc --schematic --samples 0 --out build/studies/schematic_dc
+	signoff sim signoff/studies/rccm_sky130_c.toml dc --samples 30 --out build/studies/c_dc
 
 pending:
 	@cat signoff/pending

@@ -1,0 +1,281 @@
+"""Holds four bench figures of the pixel against hand relations and a second simulation."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# stimulus of the thd bench
+THD_FREQUENCY_HZ = 10e3
+THD_AMPLITUDE_NA = 25.0
+
+NOISE_LOW_HZ = 1.0
+
+# The hand pole leaves out gds of N1 and the poles at X and G4, which move the
+# -3 dB point by well under 1 %. The THD rule takes N1 as exponential and C_in as
+# constant, and N1 runs at moderate inversion near 65 nA. The DC difference spans
+# 100 mV of V_OUT, over which rout bends by a fraction of a percent. The noise
+# sum integrates the same spectrum as the bench, only by trapezoids.
+TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0}
+
+# row of values.csv, suffix of its place, unit
+BENCH_ROWS = {
+    "bw_mhz": ("bw", "", "MHz"),
+    "rout_mohm": ("rout", "", "MOhm"),
+    "thd_db": ("thd", " iin=50n", "dB"),
+    "out_na": ("noise", "", "nA RMS"),
+}
+
+HAND_FIGURES = ("pole_gm1_us", "pole_cin_pf", "thd_gm1_us", "thd_id1_na", "thd_cin_pf",
+                "rout_vlow_v", "rout_ilow_ua", "rout_vhigh_v", "rout_ihigh_ua")
+
+PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
+SPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
+
+
+class HandcheckError(Exception):
+    pass
+
+
+@dataclass
+class Comparison:
+    corner: str
+    figure: str
+    bench: float
+    hand: float
+
+    @property
+    def in_db(self):
+        return self.figure == "thd_db"
+
+    @property
+    def error(self):
+        """Difference in dB for THD, otherwise bench over hand less one, in percent."""
+        if self.in_db:
+            return self.bench - self.hand
+        return 100 * (self.bench / self.hand - 1)
+
+    @property
+    def tolerance(self):
+        return TOLERANCES[self.figure]
+
+    @property
+    def passed(self):
+        return abs(self.error) <= self.tolerance
+
+    def line(self):
+        unit = "dB" if self.in_db else "%"
+        verdict = "ok" if self.passed else "FAIL"
+        return (f"{self.corner:<10}{self.figure:<11}{self.bench:>12.5g}{self.hand:>12.5g}"
+                f"{self.error:>+10.3f} {unit:<3}{self.tolerance:>6g} {unit:<3}{verdict}")
+
+
+# hand relations
+
+
+def pole_mhz(gm_us, cin_pf):
+    return gm_us / (2 * math.pi * cin_pf)
+
+
+def thd_coefficient(modulation):
+    """THD over f/f_p for an exponential N1 and a sine at this depth of the DC current."""
+    if not 0 < modulation < 1:
+        raise HandcheckError(f"modulation {modulation:g} at N1 is outside 0 to 1")
+
+    # The k-th harmonic of ln(1 + m sin) has the amplitude 2 r^k / k, and the
+    # error current C dV/dt adds a factor k, so the harmonics fall as 2 r^k.
+    ratio = (1 - math.sqrt(1 - modulation ** 2)) / modulation
+    return 2 / modulation * ratio ** 2 / math.sqrt(1 - ratio ** 2)
+
+
+def thd_rule_db(gm_us, cin_pf, id_na, frequency_hz=THD_FREQUENCY_HZ, amplitude_na=THD_AMPLITUDE_NA):
+    """The review's THD = 0.30 f/f_p, with the sine's depth taken against N1's own current.
+
+    P5's standing current runs through N1 too, so the 25 nA sine modulates about
+    65 nA and not 50 nA. At the bench's nominal 50 % the coefficient is 0.298.
+    """
+    pole_hz = pole_mhz(gm_us, cin_pf) * 1e6
+    thd = thd_coefficient(amplitude_na / id_na) * frequency_hz / pole_hz
+    return 20 * math.log10(thd)
+
+
+def rout_mohm(vlow_v, ilow_ua, vhigh_v, ihigh_ua):
+    if ihigh_ua == ilow_ua:
+        raise HandcheckError("the two operating points of the rout check carry the same current")
+    return (vhigh_v - vlow_v) / (ihigh_ua - ilow_ua)
+
+
+def band_rms(frequency, density, low, high):
+    """RMS of a noise density from low to high, by trapezoids on the density squared."""
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if not low < high:
+        raise HandcheckError(f"noise band from {low:g} Hz to {high:g} Hz is empty")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise HandcheckError(f"noise spectrum covers {frequency[0]:g} Hz to {frequency[-1]:g} Hz, "
+                             f"not the band from {low:g} Hz to {high:g} Hz")
+
+    # band edges between grid points, interpolated on log-log axes
+    inside = (frequency > low) & (frequency < high)
+    edges = np.log([low, high])
+    edge_power = np.exp(np.interp(edges, np.log(frequency), np.log(power)))
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    values = np.concatenate(([edge_power[0]], power[inside], [edge_power[1]]))
+    return math.sqrt(float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(grid))))
+
+
+def hand_figures(hand, frequency, density, bw_mhz):
+    return {
+        "bw_mhz": pole_mhz(hand["pole_gm1_us"], hand["pole_cin_pf"]),
+        "rout_mohm": rout_mohm(hand["rout_vlow_v"], hand["rout_ilow_ua"],
+                               hand["rout_vhigh_v"], hand["rout_ihigh_ua"]),
+        "thd_db": thd_rule_db(hand["thd_gm1_us"], hand["thd_cin_pf"], hand["thd_id1_na"]),
+        "out_na": band_rms(frequency, density, NOISE_LOW_HZ, math.pi / 2 * bw_mhz * 1e6) * 1e9,
+    }
+
+
+# readers
+
+
+def parse_number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise HandcheckError(f"{where}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise HandcheckError(f"{where}: {text} is not a finite number")
+    return value
+
+
+def read_bench_figures(path, corner):
+    """The four bench figures at this corner, from a values.csv of signoff sim on the schematic."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandcheckError(f"{path} is missing: run the ac, rout, thd and noise benches first")
+    wanted = {(row, corner + suffix): figure for figure, (row, suffix, _) in BENCH_ROWS.items()}
+    figures = {}
+    with path.open(newline="") as stream:
+        reader = csv.reader(stream)
+        header = next(reader, None)
+        if header != ["row", "where", "value", "unit", "netlist"]:
+            raise HandcheckError(f"{path}: unexpected header {header}")
+        for number, fields in enumerate(reader, start=2):
+            where = f"{path}:{number}"
+            if len(fields) != 5:
+                raise HandcheckError(f"{where}: expected 5 fields, found {len(fields)}")
+            row, place, text, unit, netlist = fields
+            figure = wanted.get((row, place))
+            if figure is None:
+                continue
+            if figure in figures:
+                raise HandcheckError(f"{where}: {row} at {place} appears twice")
+            if unit != BENCH_ROWS[figure][2]:
+                raise HandcheckError(f"{where}: {row} is in '{unit}', expected '{BENCH_ROWS[figure][2]}'")
+
+            # the hand deck reads device figures, which only the schematic has
+            if netlist != "schematic":
+                raise HandcheckError(f"{where}: {row} comes from the {netlist} netlist, run the benches with --schematic")
+            figures[figure] = parse_number(text, where)
+    missing = [f"{row} at '{corner + suffix}'" for figure, (row, suffix, _) in BENCH_ROWS.items()
+               if figure not in figures]
+    if missing:
+        raise HandcheckError(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def read_run_log(path, names=HAND_FIGURES):
+    path = Path(path)
+    if not path.is_file():
+        raise HandcheckError(f"{path} is missing: run the handcheck bench first")
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        where = f"{path}:{number}"
+        if SPICE_ERROR.match(line):
+            raise HandcheckError(f"{where}: ngspice reported '{line.strip()}'")
+        match = PRINTED.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name = match.group(1)
+        if name in figures:
+            raise HandcheckError(f"{where}: {name} is printed twice")
+        figures[name] = parse_number(match.group(2), where)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise HandcheckError(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def read_spectrum(path):
+    """Frequency and density columns of an ngspice wrdata table with vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise HandcheckError(f"{path} is missing: run the handcheck bench first")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["frequency", "onoise_spectrum"]:
+        raise HandcheckError(f"{path}: expected the header 'frequency onoise_spectrum'")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        where = f"{path}:{number}"
+        fields = line.split()
+        if len(fields) != 2:
+            raise HandcheckError(f"{where}: expected 2 columns, found {len(fields)}")
+        rows.append([parse_number(field, where) for field in fields])
+    if len(rows) < 2:
+        raise HandcheckError(f"{path} holds fewer than two points")
+    frequency, density = np.array(rows).T
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise HandcheckError(f"{path}: frequencies must be positive and rise")
+    if np.any(density <= 0):
+        raise HandcheckError(f"{path}: a noise density is not positive")
+    return frequency, density
+
+
+# comparison
+
+
+def compare(corner, bench, hand):
+    return [Comparison(corner, figure, bench[figure], hand[figure]) for figure in TOLERANCES]
+
+
+def check_corner(runs, benches, corner):
+    bench = read_bench_figures(Path(benches) / "spec" / "values.csv", corner)
+    folder = Path(runs) / "spec" / "handcheck" / corner
+    printed = read_run_log(folder / "run.log")
+    frequency, density = read_spectrum(folder / "onoise.txt")
+    return compare(corner, bench, hand_figures(printed, frequency, density, bench["bw_mhz"]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ginpix.handcheck",
+                                     description="Compares bench figures with hand figures, one line a figure.")
+    parser.add_argument("runs", help="--out folder of signoff sim that ran the handcheck bench")
+    parser.add_argument("--benches", help="--out folder of the ac, rout, thd and noise benches (default: runs)")
+    parser.add_argument("--corner", default="typical", help="corners, with commas between them")
+    args = parser.parse_args(argv)
+
+    comparisons = []
+    try:
+        for corner in args.corner.split(","):
+            comparisons += check_corner(args.runs, args.benches or args.runs, corner.strip())
+    except HandcheckError as error:
+        print(f"handcheck: {error}", file=sys.stderr)
+        return 2
+
+    print(f"{'corner':<10}{'figure':<11}{'bench':>12}{'hand':>12}{'error':>14}{'tolerance':>10}")
+    for comparison in comparisons:
+        print(comparison.line())
+    failed = [comparison for comparison in comparisons if not comparison.passed]
+    if failed:
+        print(f"handcheck: {len(failed)} of {len(comparisons)} figures outside their tolerance")
+        return 1
+    print(f"handcheck: all {len(comparisons)} figures within their tolerance")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
