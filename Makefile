@@ -13,9 +13,10 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
+SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain mc-long crossings extraction-study pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study pending clean
 
 all: netlist layout
 	$(GINPIX) table --kit $(KIT)
@@ -68,19 +69,35 @@ check-extracted-gain:
 	signoff sim signoff/rccm_$(KIT).toml dc --samples 0 --out build/gainmatch/extracted > build/gainmatch/extracted.log
 	$(GINPIX).gainmatch build/gainmatch/schematic/spec/values.csv build/gainmatch/extracted/spec/values.csv
 
+# bw, rout, thd at 50 nA and noise of the benches against hand relations and a second simulation, on the schematic
+handcheck: benches venv
+	mkdir -p build/handcheck
+	signoff sim char/sky130/handcheck.toml ac rout thd noise handcheck --schematic --samples 0 --corner $(SIGNOFF_CORNERS) --out build/handcheck/run > build/handcheck/run.log
+	$(GINPIX).handcheck build/handcheck/run --corner $(SIGNOFF_CORNERS)
+
+# the first-cut note's unit operating points, bare-mirror Monte Carlo and loop operating points, outside CI
+char: benches venv
+	mkdir -p build/char
+	signoff sim char/sky130/char.toml unit mirror op compliance --schematic --out build/char/firstcut > build/char/firstcut.log
+	$(GINPIX).firstcut build/char/firstcut --samples 100
+
 test: benches layout
 	$(BIN)/python -m pytest -q
 	signoff run signoff/rccm_$(KIT).toml
 	$(MAKE) -s check-extracted-gain
+	$(MAKE) -s handcheck
 
 # 300 mismatch seeds a corner on the dc bench, outside CI
 mc-long: benches layout
 	signoff sim signoff/rccm_$(KIT).toml dc --samples 300
 
-# every bench once at the crossing corners on the R/C extraction, 30 seeds where a row has samples
+# every bench once at the crossing corners on the R/C extraction, and the dc bench with 30 seeds
+# signoff sim gives every bench the seeds it is asked for, and the thd bench can't run them
+# without its input current, so the mismatch runs are the dc bench's alone.
 CROSSINGS := ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 crossings: benches layout
-	signoff sim signoff/studies/rccm_sky130_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 30 --out build/crossings
+	signoff sim signoff/studies/rccm_sky130_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
+	signoff sim signoff/studies/rccm_sky130_crossings.toml dc --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
 
 # the dc bench at the sign-off corners on the schematic and on the capacitance-only extraction
 extraction-study: benches layout

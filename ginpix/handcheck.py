@@ -16,11 +16,13 @@ THD_AMPLITUDE_NA = 25.0
 
 NOISE_LOW_HZ = 1.0
 
-# The hand pole leaves out gds of N1 and the poles at X and G4, which move the
-# -3 dB point by well under 1 %. The THD rule takes N1 as exponential and C_in as
-# constant, and N1 runs at moderate inversion near 65 nA. The DC difference spans
-# 100 mV of V_OUT, over which rout bends by a fraction of a percent. The noise
-# sum integrates the same spectrum as the bench, only by trapezoids.
+# Tolerances are in percent of the hand figure, and in dB for THD. The hand pole
+# leaves out gds of N1 and the poles at X and G4, which cost 0.3 to 0.4 % on the
+# first cut. The THD rule takes N1 as exponential and C_in as constant, while N1
+# runs in moderate inversion near 65 nA, which costs 0.6 to 0.7 dB. The DC
+# difference spans 100 mV of V_OUT, over which rout bends by about 0.1 %. The
+# noise sum integrates the same spectrum as the bench, only by trapezoids. A
+# factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
 TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0}
 
 # row of values.csv, suffix of its place, unit
@@ -58,6 +60,8 @@ class Comparison:
         """Difference in dB for THD, otherwise bench over hand less one, in percent."""
         if self.in_db:
             return self.bench - self.hand
+        if self.hand == 0:
+            return math.inf
         return 100 * (self.bench / self.hand - 1)
 
     @property
@@ -79,6 +83,8 @@ class Comparison:
 
 
 def pole_mhz(gm_us, cin_pf):
+    if cin_pf <= 0:
+        raise HandcheckError(f"input capacitance of {cin_pf:g} pF is not positive")
     return gm_us / (2 * math.pi * cin_pf)
 
 
@@ -94,11 +100,14 @@ def thd_coefficient(modulation):
 
 
 def thd_rule_db(gm_us, cin_pf, id_na, frequency_hz=THD_FREQUENCY_HZ, amplitude_na=THD_AMPLITUDE_NA):
-    """The review's THD = 0.30 f/f_p, with the sine's depth taken against N1's own current.
+    """The THD rule of "Design review of the first plan" (F1), with the depth taken at N1's own current.
 
-    P5's standing current runs through N1 too, so the 25 nA sine modulates about
-    65 nA and not 50 nA. At the bench's nominal 50 % the coefficient is 0.298.
+    The review's THD = 0.30 f/f_p holds at 50 % depth, where the coefficient is
+    0.298. P5's standing current flows through N1 as well, so the 25 nA sine
+    modulates about 65 nA and the coefficient falls to about 0.21.
     """
+    if id_na <= 0:
+        raise HandcheckError(f"N1 carries {id_na:g} nA at the THD point")
     pole_hz = pole_mhz(gm_us, cin_pf) * 1e6
     thd = thd_coefficient(amplitude_na / id_na) * frequency_hz / pole_hz
     return 20 * math.log10(thd)
@@ -179,7 +188,8 @@ def read_bench_figures(path, corner):
 
             # the hand deck reads device figures, which only the schematic has
             if netlist != "schematic":
-                raise HandcheckError(f"{where}: {row} comes from the {netlist} netlist, run the benches with --schematic")
+                raise HandcheckError(f"{where}: {row} comes from the {netlist} netlist, "
+                                     "run the benches with --schematic")
             figures[figure] = parse_number(text, where)
     missing = [f"{row} at '{corner + suffix}'" for figure, (row, suffix, _) in BENCH_ROWS.items()
                if figure not in figures]

@@ -4,7 +4,7 @@ ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Cur
 
 N1 is diode connected at IIN and N2, ten units of the same device, mirrors it into node X. N4 cascodes N2 up to IOUT, and N3 regulates N4's gate so that X sits at N3's V_GS. P1 to P4 form a self-biased cascode mirror that copies I_REF into N3 as I_B. P5, four long pfets in series from VDD with their gates on IBIAS, feeds a standing current of 13 to 18 nA into IIN. It keeps THD at 50 nA under -40 dB at the price of a dark output offset of 0.14 to 0.19 uA.
 
-The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation, which the sizing engine will replace. Under doc/, the note "First-cut sizes of the SKY130 RCCM" gives that calculation and the sign-off figures after extraction, and "Design review findings" lists the review findings with the test or run that covers each.
+The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation, which the sizing engine will replace. Under doc/, the note "First-cut sizes of the SKY130 RCCM" gives that calculation and the sign-off figures after extraction, "Crossing runs of the SKY130 RCCM" holds the pixel at the crossing corners, and "Design review findings" lists the review findings with the test or run that covers each.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -18,10 +18,10 @@ The first block through layout is the SKY130 pixel. Its sizes are a first cut fr
 
 ```
 make            # renders and lays out the sized pixel, prints its size table
-make test       # tests, then the whole sign-off of the SKY130 pixel
+make test       # tests, the whole sign-off of the SKY130 pixel, then the extracted-gain match
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one) and `make check-layout`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout` and `make check-extracted-gain`. Three targets run studies outside CI: `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction) and `make mc-long`. `.ci/run` is what CI runs.
 
 ## Tools
 
@@ -37,8 +37,8 @@ The project needs these tools on PATH, with the SKY130 PDK under PDK_ROOT (defau
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
 | Python 3.11, make, patch | the package, the build and the fault patches |
 
-`signoff run signoff/rccm_sky130.toml` judges what has just been built. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
+`signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
 
 ## Layout
 
-The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (about 1 % on the first layout). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
