@@ -53,7 +53,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The locked pending list names the seven SG13G2 rows one by one, and the ROW/schematic items keep holding the schematic to each row until the layout exists.
      - The locked pending list. The SG13G2 layout belongs to a later issue and is not built yet.
    * - F11
-     - The sign-off extracted wiring capacitance only. With wire resistance as well, the gain on the first layout read 10.130, 10.115 and 10.150 instead of about 10.03, gain_mc reached 6.27 % at fast_cold and the rout bench left its window at fast_cold. The sources of N1 and the ten N2 units met VSS through the row's tap ring, strapped at one end, so N2's 50 uA dropped about 0.5 mV along the ring between N1's source and theirs.
+     - The sign-off extracted wiring capacitance only. With wire resistance as well, the gain on the first layout read 10.130, 10.115 and 10.150 instead of about 10.03, gain_mc reached 6.27 % at fast_cold and the rout bench left its window at fast_cold. The sources of N1 and the ten N2 units met VSS through the row's tap ring, strapped at one end, so N2's 50 uA set a drop along the ring between N1's source and theirs.
      - high
      - The sign-off extracts R and C (``parasitics = "rc"``). The mirror's sources land on a wide metal1 bus under the row, which reaches the VSS track only from N1's source column at the row's centroid.
      - Every binding row in the sign-off run on the R/C extraction. ``make check-extracted-gain`` holds the extracted gain within 0.3 % of the schematic's at each corner, and the fault source_bus_removed (the bus left out, the ring strapped at its end as before) must fail it.
