@@ -16,7 +16,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
      - high
      - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current of about 13 to 18 nA from P5 now raises N1's current at low light (second review, case 1). THD prediction from the input node's dynamics stays with the sizing engine.
-     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction with -40.2 dB at 50 nA and slow_hot. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
+     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction with -40.2 dB at 50 nA and slow_hot. ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
    * - F2
      - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
      - high

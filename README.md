@@ -18,10 +18,10 @@ The first block through layout is the SKY130 pixel. Its sizes are a first cut fr
 
 ```
 make            # renders and lays out the sized pixel, prints its size table
-make test       # tests, the whole sign-off of the SKY130 pixel, then the extracted-gain match
+make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match and the hand checks
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout` and `make check-extracted-gain`. Three targets run studies outside CI: `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction) and `make mc-long`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain` and `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic). Four targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction) and `make mc-long`. `.ci/run` is what CI runs.
 
 ## Tools
 
@@ -41,4 +41,4 @@ The project needs these tools on PATH, with the SKY130 PDK under PDK_ROOT (defau
 
 ## Layout
 
-The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (about 1 % on the first layout). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
