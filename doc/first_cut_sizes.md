@@ -131,6 +131,8 @@ The worst margin of every binding row, from the run's report.json:
 | compliance | 0.186 % | slow_hot | at most 1 % | 0.81 points |
 | compliance_low | 0.576 V | fast_cold | at most 0.75 V | 0.174 V |
 
+`make handcheck` holds four of these figures, on the schematic at each corner, against a second calculation. The bandwidth lies within 0.4 % of gm1 / (2 pi C_in), rout within 0.15 % of the slope between two operating points 50 mV either side of mid V_OUT, thd at 50 nA within 0.75 dB of the review's rule at N1's real current, and the noise within 0.02 % of a trapezoid sum of the output spectrum over the same band.
+
 The rout bench's own window sits beside these. I_OUT / I_IN at 1 uA reads 10.264 at fast_cold, 0.036 inside the 10.3 edge, and 10.294 at the ss, -40 C crossing corner. The thd row at 50 nA and slow_hot and that window are the first things to watch when the sizes change.
 
 `make mc-long` ran the dc bench with 300 seeds a corner on the same R/C extraction. Its edges at fast_cold were -3.88 % and +4.54 %, so the mean sits at +0.33 % (mostly P5's standing current) and the true 3 sigma is about 4.2 %. The 30-seed figure of 4.98 % above lies within the spread that finding F5 expects of a 30-sample estimate.
