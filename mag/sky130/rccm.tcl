@@ -386,8 +386,7 @@ set bus_top [expr {$row_edge - $unit_w - 0.1}]
 set bus_x1 [expr {[lindex [dict get $dev([lindex $row 0]) columns] 0] - 0.3}]
 set bus_x2 [expr {[lindex [dict get $dev([lindex $row end]) columns] end] + 0.3}]
 rect metal1 $bus_x1 $r1_y1 $bus_x2 $bus_top
-set m [expr {($ring_width - $cut) / 2}]
-rect viali [expr {$bus_x1 + 0.06}] [expr {$r1_y1 + $m}] [expr {$bus_x2 - 0.06}] [expr {$r1_y1 + $m + $cut}]
+ring_strap [expr {$bus_x1 + 0.06}] [expr {$bus_x2 - 0.06}] $r1_y1
 set tap_y [expr {($r1_inner_bottom + $row_edge - $unit_w) / 2}]
 foreach name $actives {
     set xc [lindex [dict get $dev($name) columns] 0]

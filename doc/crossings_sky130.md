@@ -44,4 +44,4 @@ The tightest place is the rout bench's own operating-point window at ss_cold. P5
 
 Cold slow silicon at 1.62 V costs rout the most (276 MOhm), because N4 and P2 lose headroom, but it leaves the compliance edges with more room, since the window reaches down to 0.537 V. THD at 50 nA is worst at ss_rc_low, which is the sign-off's slow_hot with the passives moved, and the hot fast corner at 1.62 V comes second with -40.5 dB.
 
-The two passive crossings reproduce slow_hot and fast_cold to the last printed digit. The res and cap settings select the kit's resistor and capacitor models, and the pixel uses neither. The wiring R and C come from one Magic extraction and are the same at every corner. So these two runs confirm the transistor corners but say nothing about the spread of the wiring itself.
+The two passive crossings reproduce slow_hot and fast_cold to the last printed digit. The res and cap settings select the kit's resistor and capacitor models, and the pixel uses neither. The wiring R and C come from one Magic extraction and are the same at every corner. So these two runs confirm the transistor corners but say nothing about the spread of the wiring itself. A hand estimate covers that instead. The whole effect of wire resistance on the gain is -0.035 to -0.039 % (the R/C sign-off against the schematic), and it scales with the resistance, so even twice the extracted resistance would leave the gain within 0.08 % of the schematic's. The wiring adds 92 fF over all nets, and the ac bench puts the input pole at 6.30 MHz at slow_hot with about 1.05 pF at IIN. Even if every femtofarad of that wiring sat on IIN, 30 % more of it would cost under 3 % of bandwidth, against the row's margin of 26 %.
