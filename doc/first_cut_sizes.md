@@ -99,7 +99,7 @@ The sources now land on a metal1 bus 1.2 um wide that runs under the whole row, 
 | slow_hot | 10.0269 | 10.0268 | 10.0235 | -0.034 % |
 | fast_cold | 10.0300 | 10.0300 | 10.0261 | -0.039 % |
 
-The schematic and "c" columns come from `make extraction-study` (`signoff sim signoff/rccm_sky130.toml dc --schematic --samples 0` and `signoff sim signoff/studies/rccm_sky130_c.toml dc --samples 30`). The "rc" column comes from the sign-off run, `signoff run signoff/rccm_sky130.toml`, which now extracts with `parasitics = "rc"`. For comparison, the first layout gave 10.030, 10.027 and 10.030 on "c" and 10.130, 10.115 and 10.150 on "rc". The fault source_bus_removed in the sign-off puts that first arrangement back, and `make check-extracted-gain`, which holds the "rc" gain within 0.3 % of the schematic's at every corner, must then fail (it reads +1.00, +0.88 and +1.19 %).
+The schematic and "c" columns come from `make extraction-study` (`signoff sim signoff/rccm_sky130.toml dc --schematic --samples 0` and `signoff sim signoff/studies/rccm_sky130_c.toml dc --samples 30`). The "rc" column comes from the sign-off run, `signoff run signoff/rccm_sky130.toml`, which now extracts with `parasitics = "rc"`. For comparison, the first layout gave 10.030, 10.027 and 10.030 on "c" (its own sign-off run) and 10.130, 10.115 and 10.150 on "rc" (the build of the fault below). The fault source_bus_removed in the sign-off puts that first arrangement back, and `make check-extracted-gain`, which holds the "rc" gain within 0.3 % of the schematic's at every corner, must then fail (it reads +1.00, +0.88 and +1.19 %).
 
 ## Results
 
