@@ -8,8 +8,10 @@ from pathlib import Path
 
 import numpy as np
 
+from . import runs
 
-class FirstCutError(ValueError):
+
+class FirstCutError(runs.RunError):
     pass
 
 
@@ -26,7 +28,6 @@ TONE_HZ = 10e3
 # P5's drain current must equal what N1 carries beyond I_IN, or the probe is wrong
 P5_TOLERANCE = 0.01
 
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 SAMPLE = re.compile(r"^(.+)_sample_(\d+)$")
 
 UNIT_FIGURES = {"5u": ("vgs_5u", "id_5u_ua", 1e-6, "gm_id_5u", "cgg_5u_ff"),
@@ -37,31 +38,8 @@ OP_FIGURES = ("vgs1", "vx", "vg4", "vsd_p2_mv", "in3_ua", "vibias", "vdsat_n4", 
 
 # reading the logs
 
-def read_log(path):
-    """Every 'name = number' line of an ngspice log, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise FirstCutError(f"{path} is missing")
-    found = {}
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise FirstCutError(f"{path}:{number}: {name} is not a number: {text!r}")
-        if name in found:
-            raise FirstCutError(f"{path}:{number}: {name} is printed twice")
-        found[name] = value
-    return found
-
-
 def figures(path, *names):
-    found = read_log(path)
+    found = runs.read_printed(path)
     missing = [name for name in names if name not in found]
     if missing:
         raise FirstCutError(f"{path} has no {', '.join(missing)}")
@@ -231,7 +209,7 @@ def main(argv=None):
         parser.error("--samples must be at least 2")
     try:
         print(report(args.out, args.samples))
-    except FirstCutError as error:
+    except runs.RunError as error:
         print(f"firstcut: {error}", file=sys.stderr)
         return 2
     return 0

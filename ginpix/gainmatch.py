@@ -1,46 +1,31 @@
 """Extracted gain against the schematic's, corner by corner."""
 
 import argparse
-import csv
-import math
 import sys
-from pathlib import Path
+
+from . import runs
 
 LIMIT_PCT = 0.3
 
 
-class MatchError(ValueError):
+class MatchError(runs.RunError):
     pass
 
 
 def read_gains(path, netlist):
     """Gain by corner from a values.csv that signoff sim or signoff run left."""
-    path = Path(path)
-    if not path.is_file():
-        raise MatchError(f"{path}: no values file")
-    with path.open(newline="") as handle:
-        rows = list(csv.reader(handle))
-    if not rows or rows[0][:5] != ["row", "where", "value", "unit", "netlist"]:
-        raise MatchError(f"{path}: the header is not row,where,value,unit,netlist")
-
     gains = {}
-    for number, row in enumerate(rows[1:], start=2):
-        if len(row) != 5:
-            raise MatchError(f"{path}:{number}: expected 5 fields, found {len(row)}")
-        if row[0] != "gain":
+    for value in runs.read_values(path):
+        if value.row != "gain":
             continue
-        corner, text, kind = row[1], row[2], row[4]
-        if kind != netlist:
-            raise MatchError(f"{path}:{number}: gain at {corner} is from the {kind} netlist, expected {netlist}")
-        try:
-            value = float(text)
-        except ValueError:
-            raise MatchError(f"{path}:{number}: gain at {corner} is not a number: {text!r}") from None
-        if not math.isfinite(value) or value <= 0:
-            raise MatchError(f"{path}:{number}: gain at {corner} is {text}")
-        if corner in gains:
-            raise MatchError(f"{path}:{number}: gain at {corner} appears twice")
-        gains[corner] = value
+        where = f"{path}:{value.line}"
+        if value.netlist != netlist:
+            raise MatchError(f"{where}: gain at {value.where} is from the {value.netlist} netlist, expected {netlist}")
+        if value.value <= 0:
+            raise MatchError(f"{where}: gain at {value.where} is {value.value:g}")
+        if value.where in gains:
+            raise MatchError(f"{where}: gain at {value.where} appears twice")
+        gains[value.where] = value.value
     if not gains:
         raise MatchError(f"{path}: no gain row")
     return gains
@@ -74,7 +59,7 @@ def main(argv=None):
     try:
         lines, (corner, error), held = compare(read_gains(args.schematic, "schematic"),
                                                read_gains(args.extracted, "layout"), args.limit_pct)
-    except MatchError as error:
+    except runs.RunError as error:
         print(f"ERROR gain match: {error}")
         return 2
     print("\n".join(lines))

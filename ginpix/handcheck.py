@@ -1,14 +1,14 @@
 """Holds four bench figures of the pixel against hand relations and a second simulation."""
 
 import argparse
-import csv
 import math
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from . import runs
 
 # stimulus of the thd bench
 THD_FREQUENCY_HZ = 10e3
@@ -36,11 +36,9 @@ BENCH_ROWS = {
 HAND_FIGURES = ("pole_gm1_us", "pole_cin_pf", "thd_gm1_us", "thd_id1_na", "thd_cin_pf",
                 "rout_vlow_v", "rout_ilow_ua", "rout_vhigh_v", "rout_ihigh_ua")
 
-PRINTED = re.compile(r"^\s*(\w+)\s*=\s*(.*?)\s*$")
-SPICE_ERROR = re.compile(r"^\s*error\b", re.IGNORECASE)
 
 
-class HandcheckError(Exception):
+class HandcheckError(runs.RunError):
     pass
 
 
@@ -151,46 +149,27 @@ def hand_figures(hand, frequency, density, bw_mhz):
 # readers
 
 
-def parse_number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise HandcheckError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise HandcheckError(f"{where}: {text} is not a finite number")
-    return value
-
-
 def read_bench_figures(path, corner):
     """The four bench figures at this corner, from a values.csv of signoff sim on the schematic."""
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise HandcheckError(f"{path} is missing: run the ac, rout, thd and noise benches first")
     wanted = {(row, corner + suffix): figure for figure, (row, suffix, _) in BENCH_ROWS.items()}
     figures = {}
-    with path.open(newline="") as stream:
-        reader = csv.reader(stream)
-        header = next(reader, None)
-        if header != ["row", "where", "value", "unit", "netlist"]:
-            raise HandcheckError(f"{path}: unexpected header {header}")
-        for number, fields in enumerate(reader, start=2):
-            where = f"{path}:{number}"
-            if len(fields) != 5:
-                raise HandcheckError(f"{where}: expected 5 fields, found {len(fields)}")
-            row, place, text, unit, netlist = fields
-            figure = wanted.get((row, place))
-            if figure is None:
-                continue
-            if figure in figures:
-                raise HandcheckError(f"{where}: {row} at {place} appears twice")
-            if unit != BENCH_ROWS[figure][2]:
-                raise HandcheckError(f"{where}: {row} is in '{unit}', expected '{BENCH_ROWS[figure][2]}'")
+    for value in runs.read_values(path):
+        where = f"{path}:{value.line}"
+        figure = wanted.get((value.row, value.where))
+        if figure is None:
+            continue
+        if figure in figures:
+            raise HandcheckError(f"{where}: {value.row} at {value.where} appears twice")
+        if value.unit != BENCH_ROWS[figure][2]:
+            raise HandcheckError(f"{where}: {value.row} is in '{value.unit}', expected '{BENCH_ROWS[figure][2]}'")
 
-            # the hand deck reads device figures, which only the schematic has
-            if netlist != "schematic":
-                raise HandcheckError(f"{where}: {row} comes from the {netlist} netlist, "
-                                     "run the benches with --schematic")
-            figures[figure] = parse_number(text, where)
+        # the hand deck reads device figures, which only the schematic has
+        if value.netlist != "schematic":
+            raise HandcheckError(f"{where}: {value.row} comes from the {value.netlist} netlist, "
+                                 "run the benches with --schematic")
+        figures[figure] = value.value
     missing = [f"{row} at '{corner + suffix}'" for figure, (row, suffix, _) in BENCH_ROWS.items()
                if figure not in figures]
     if missing:
@@ -199,25 +178,13 @@ def read_bench_figures(path, corner):
 
 
 def read_run_log(path, names=HAND_FIGURES):
-    path = Path(path)
-    if not path.is_file():
+    if not Path(path).is_file():
         raise HandcheckError(f"{path} is missing: run the handcheck bench first")
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        where = f"{path}:{number}"
-        if SPICE_ERROR.match(line):
-            raise HandcheckError(f"{where}: ngspice reported '{line.strip()}'")
-        match = PRINTED.match(line)
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in figures:
-            raise HandcheckError(f"{where}: {name} is printed twice")
-        figures[name] = parse_number(match.group(2), where)
-    missing = [name for name in names if name not in figures]
+    printed = runs.read_printed(path)
+    missing = [name for name in names if name not in printed]
     if missing:
         raise HandcheckError(f"{path} has no {', '.join(missing)}")
-    return figures
+    return {name: printed[name] for name in names}
 
 
 def read_spectrum(path):
@@ -234,7 +201,7 @@ def read_spectrum(path):
         fields = line.split()
         if len(fields) != 2:
             raise HandcheckError(f"{where}: expected 2 columns, found {len(fields)}")
-        rows.append([parse_number(field, where) for field in fields])
+        rows.append([runs.number(field, where) for field in fields])
     if len(rows) < 2:
         raise HandcheckError(f"{path} holds fewer than two points")
     frequency, density = np.array(rows).T
@@ -272,7 +239,7 @@ def main(argv=None):
     try:
         for corner in args.corner.split(","):
             comparisons += check_corner(args.runs, args.benches or args.runs, corner.strip())
-    except HandcheckError as error:
+    except runs.RunError as error:
         print(f"handcheck: {error}", file=sys.stderr)
         return 2
 

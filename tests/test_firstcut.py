@@ -8,6 +8,7 @@ import pytest
 
 from ginpix import firstcut
 from ginpix.firstcut import FirstCutError
+from ginpix.runs import RunError
 
 CASE = Path(__file__).resolve().parent / "cases" / "firstcut"
 MIRROR_2X2 = "spec/mirror/fast_cold_lunit_2_wunit_2_sample_{}/run.log"
@@ -169,13 +170,13 @@ def test_p5_current_within_one_percent(out, p5, fails):
 
 def test_missing_log_fails(out):
     (out / "spec/op/slow_hot/run.log").unlink()
-    with pytest.raises(FirstCutError, match=r"op/slow_hot/run.log is missing"):
+    with pytest.raises(RunError, match=r"op/slow_hot/run.log is missing"):
         firstcut.rccm_points(out)
 
 
 def test_missing_compliance_log_fails(out):
     shutil.rmtree(out / "spec/compliance")
-    with pytest.raises(FirstCutError, match=r"compliance/typical/run.log is missing"):
+    with pytest.raises(RunError, match=r"compliance/typical/run.log is missing"):
         firstcut.rccm_points(out)
 
 
@@ -188,14 +189,14 @@ def test_missing_figure_fails(out):
 @pytest.mark.parametrize("garbled", ["1.00000e+0l", "nan", "", "10 fF"])
 def test_garbled_figure_fails(out, garbled):
     replace(out / "spec/unit/typical/run.log", "gm_id_5u = 1.0000000000e+01", f"gm_id_5u = {garbled}")
-    with pytest.raises(FirstCutError, match=r"run.log:\d+: gm_id_5u is not a number"):
+    with pytest.raises(RunError, match=r"run.log:\d+: gm_id_5u is not a number"):
         firstcut.unit_points(out)
 
 
 def test_figure_printed_twice_fails(out):
     path = out / MIRROR_2X2.format(1)
     path.write_text(path.read_text() + "gain_err_pct = 2.0\n")
-    with pytest.raises(FirstCutError, match="gain_err_pct is printed twice"):
+    with pytest.raises(RunError, match="gain_err_pct is printed twice"):
         firstcut.mirror_spreads(out, 4)
 
 

@@ -39,14 +39,14 @@ def test_worst_corner_in_either_order(case, corner, capsys):
 
 @pytest.mark.parametrize("case, words", [
     ("missing_corner", "differ in corners: fast_cold"),
-    ("garbled_value", "not a number: 'ten'"),
+    ("garbled_value", "'ten' is not a number"),
     ("short_line", "expected 5 fields"),
     ("repeated_corner", "appears twice"),
     ("schematic_as_extracted", "from the schematic netlist, expected layout"),
     ("no_gain", "no gain row"),
     ("no_header", "header"),
     ("empty", "header"),
-    ("not_there", "no values file"),
+    ("not_there", "is missing"),
 ])
 def test_bad_input_is_an_error_never_a_pass(case, words, capsys):
     code, out = run(CASES / "schematic_flat.csv", CASES / f"{case}.csv", capsys)

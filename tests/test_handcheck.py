@@ -236,7 +236,7 @@ def test_missing_hand_figure_fails(runs, capsys, name):
     (VALUES, "bw,typical,8.0,MHz,schematic", "bw,typical,8.0,MHz,layout", "--schematic"),
     (VALUES, "rout,typical", "rout,typical,1005.0,MOhm,schematic\nrout,typical", "appears twice"),
     (LOG, "pole_cin_pf = 1.0000000000e+00", "pole_cin_pf = 1.00000000q0e+00", "is not a number"),
-    (LOG, "thd_id1_na = 5.0000000000e+01", "thd_id1_na = ", "'' is not a number"),
+    (LOG, "thd_id1_na = 5.0000000000e+01", "thd_id1_na = ", "thd_id1_na is not a number: ''"),
     (LOG, "rout_vlow_v = 1.2250000000e+00", "rout_vlow_v = 1.225\nrout_vlow_v = 1.225", "printed twice"),
     (LOG, "No. of Data Rows : 9", "Error: no such vector onoise_spectrum", "ngspice reported"),
     (SPECTRUM, " 1.0000000000e+03  1.0000000000e-11 ", " 1.0000000000e+03  1.0000000000e-11 0", "expected 2 columns"),
