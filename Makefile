@@ -14,9 +14,10 @@ XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
 
 SIGNOFF_CORNERS := typical,slow_hot,fast_cold
+TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables pending clean
 
 all: netlist layout
 	$(GINPIX) table --kit $(KIT)
@@ -86,6 +87,27 @@ test: benches layout
 	signoff run signoff/rccm_$(KIT).toml
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s handcheck
+	$(MAKE) -s check-tables
+	$(MAKE) -s opcheck
+
+# gm/ID tables and Pelgrom fits of both kits, from ngspice sweeps, over the committed ones
+tables: venv
+	for kit in $(TABLE_KITS); do $(GINPIX) tables --kit $$kit || exit 1; done
+
+# the tables rebuilt beside the committed ones and compared value by value
+check-tables: venv
+	for kit in $(TABLE_KITS); do \
+	  $(GINPIX) tables --kit $$kit --out build/tables/$$kit/rebuilt --work build/tables/$$kit/runs || exit 1; \
+	  $(GINPIX) compare-tables --kit $$kit build/tables/$$kit/rebuilt || exit 1; \
+	done
+
+# the tables against ngspice operating points off the grid, and the Pelgrom fit against 30 pairs
+opcheck: venv
+	for kit in $(TABLE_KITS); do $(GINPIX).opcheck --kit $$kit || exit 1; done
+
+# build time, peak memory and model loads of the table build, outside CI
+benchmark-tables: venv
+	$(BIN)/python scripts/benchmark_tables.py $(TABLE_KITS)
 
 # 300 mismatch seeds a corner on the dc bench, outside CI
 mc-long: benches layout

@@ -31,12 +31,12 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The noise bench integrates the pole-shaped spectrum from 1 Hz to pi/2 f-3dB, but the plan multiplied flat densities by that band and read 22 % high in RMS. A wrong gm in the noise sum could then not be told from an ordinary miss.
      - medium
      - The engine predicts the bench's own figure, integrating the terms of eqs. 7 and 8 with thermal and flicker fits from the tables over the same band.
-     - The noise bench gives out_na for the noise stretch row in the sign-off run. The noise prediction over the bench's band, and the fault that puts gm of N2 in place of gm of N1, belong to the sizing engine and are not built yet.
+     - The noise bench gives out_na for the noise stretch row in the sign-off run. The device tables hold a thermal and flicker fit of the drain noise at every point, held against ngspice noise runs by ``make opcheck`` (see "Device tables of SKY130 and SG13G2"). The noise prediction over the bench's band, and the fault that puts gm of N2 in place of gm of N1, belong to the sizing engine and are not built yet.
    * - F5
      - The unit's gm/I_D is 18 to 26 % higher at fast_cold than at typical, so fast_cold is the worst gain_mc corner. The plan's 4.4 um2 unit gave a true 3 sigma near 5.5 % there, and a 30-seed estimate can land above 6 %.
      - medium
      - Pelgrom coefficients are fitted for each kit and corner, and the unit is sized at fast_cold for a true 3 sigma near 5 %. Bandwidth and THD are rechecked in the same pass.
-     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run. Until the engine exists the unit comes from the hand sizing in "First-cut sizes of the SKY130 RCCM". The Pelgrom fit and the gm/I_D tables belong to the sizing engine and are not built yet.
+     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run. Until the engine exists the unit comes from the hand sizing in "First-cut sizes of the SKY130 RCCM". The Pelgrom fits of both kits at every corner are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). Sizing the unit from them belongs to the sizing engine and is not built yet.
    * - F6
      - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
      - medium

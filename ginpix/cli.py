@@ -1,9 +1,10 @@
-"""Command line: ginpix render, ginpix table."""
+"""Command line: ginpix render, table, tables and compare-tables."""
 
 import argparse
+import os
 import sys
 
-from . import kits, render, sizes
+from . import kits, render, sizes, sweeps, tables
 
 
 def size_table(kit_name, root="."):
@@ -22,6 +23,29 @@ def size_table(kit_name, root="."):
     return "\n".join(lines)
 
 
+def build_tables(args):
+    kit = kits.kit(args.kit)
+    summary = sweeps.build(kit.name, args.out or f"tables/{kit.name}", args.work or f"build/tables/{kit.name}",
+                           args.jobs, os.environ.get("PDK_ROOT", "/opt/pdk"))
+    print(f"tables of {kit.name}: {summary['runs']} ngspice runs, each loading the models once, "
+          f"{summary['seconds']:.1f} s on {args.jobs} jobs ({summary['run_seconds']:.1f} s of ngspice), "
+          f"worst noise fit {100 * summary['worst_noise_fit']:.2g} % where I_D >= 1 nA/um")
+    return 0
+
+
+def compare_tables(args):
+    kit = kits.kit(args.kit)
+    differences = tables.compare(os.path.join(args.root, "tables", kit.name), args.built)
+    for line in differences[:20]:
+        print(line)
+    if differences:
+        print(f"FAIL tables of {kit.name}: {len(differences)} values differ from the committed tables")
+        return 1
+    print(f"PASS tables of {kit.name}: every rebuilt value within {tables.RELATIVE_TOLERANCE:g} of the committed one "
+          f"or under its column's floor")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ginpix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -29,14 +53,27 @@ def main(argv=None):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)
         command.add_argument("--root", default=".")
+    build = commands.add_parser("tables", help="build the gm/ID tables and the Pelgrom fit from ngspice sweeps")
+    build.add_argument("--kit", required=True)
+    build.add_argument("--out", help="folder of the tables (default tables/KIT)")
+    build.add_argument("--work", help="folder of the ngspice runs (default build/tables/KIT)")
+    build.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    check = commands.add_parser("compare-tables", help="compare rebuilt tables with the committed ones")
+    check.add_argument("--kit", required=True)
+    check.add_argument("built")
+    check.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
             for path in render.render(args.kit, args.root):
                 print(f"wrote {path}")
+        elif args.command == "tables":
+            return build_tables(args)
+        elif args.command == "compare-tables":
+            return compare_tables(args)
         else:
             print(size_table(args.kit, args.root))
-    except (kits.KitError, sizes.SizesError) as error:
+    except (kits.KitError, sizes.SizesError, sweeps.SweepError, tables.TableError) as error:
         print(f"ginpix: {error}", file=sys.stderr)
         return 2
     return 0

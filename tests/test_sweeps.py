@@ -1,0 +1,411 @@
+"""Fits, readers and decks of ginpix.sweeps, the kit descriptions, and the table commands without ngspice."""
+
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from ginpix import cli, kits, sweeps
+from ginpix.kits import KitError
+from ginpix.sweeps import SweepError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = Path(__file__).resolve().parent / "cases" / "tables"
+PDK_ROOT = "/opt/pdk"
+
+
+# noise fit
+
+def spectrum(thermal, flicker, exponent):
+    """Density in A/sqrt(Hz) at the fit frequencies."""
+    frequencies = np.asarray(sweeps.FIT_FREQUENCIES)
+    return np.sqrt(thermal + flicker / frequencies ** exponent)
+
+
+ROWS = {"early": (1e-24, 1e-20, 0.8), "late": (2e-24, 5e-21, 1.2)}
+
+
+@pytest.mark.parametrize("order", [("early", "late"), ("late", "early")])
+def test_fit_noise_recovers_each_row(order):
+    errors, fits = sweeps.fit_noise(sweeps.FIT_FREQUENCIES, [spectrum(*ROWS[name]) for name in order])
+    assert np.all(errors < 1e-9)
+    for fit, name in zip(fits, order):
+        thermal, flicker, exponent = ROWS[name]
+        assert fit[0] == pytest.approx(thermal, rel=1e-6)
+        assert fit[1] == pytest.approx(flicker, rel=1e-6)
+        assert fit[2] == exponent
+
+
+def test_fit_noise_of_pure_thermal_and_pure_flicker():
+    errors, fits = sweeps.fit_noise(sweeps.FIT_FREQUENCIES, [spectrum(3e-24, 0.0, 1.0), spectrum(0.0, 4e-21, 1.0)])
+    assert np.all(errors < 1e-9)
+
+    # thermal row: no flicker, whatever the exponent
+    assert fits[0, 0] == pytest.approx(3e-24, rel=1e-9)
+    assert fits[0, 1] == 0.0
+
+    # flicker row
+    assert fits[1, 0] < 1e-9 * 4e-21
+    assert fits[1, 1] == pytest.approx(4e-21, rel=1e-9)
+    assert fits[1, 2] == 1.0
+
+
+def test_fit_noise_reports_its_relative_error():
+    # a density 1 % high at 1 MHz only: S is 2.01 % high there
+    density = spectrum(1e-24, 1e-20, 1.0)
+    density[-1] *= 1.01
+    errors, _ = sweeps.fit_noise(sweeps.FIT_FREQUENCIES, [density])
+    assert 0.005 < errors[0] < 0.0201
+
+
+@pytest.mark.parametrize("bad", [0.0, float("nan"), float("inf")])
+def test_fit_noise_of_a_bad_density_fails(bad):
+    density = spectrum(1e-24, 1e-20, 1.0)
+    density[3] = bad
+    with pytest.raises(SweepError, match="a noise density is zero, negative or not a number"):
+        sweeps.fit_noise(sweeps.FIT_FREQUENCIES, [spectrum(1e-24, 1e-20, 1.0), density])
+
+
+# Pelgrom fit
+
+SIDES_UM = (1.0, 2.0, 3.0, 5.0)
+
+
+def sizes(a, high=None):
+    """Rows of sigma = a / sqrt(W L) at W = L; high names the side drawn 20 % above the law."""
+    return [{"w_um": side, "l_um": side, "sigma_dvth_mv": a / side * (1.2 if side == high else 1.0)}
+            for side in SIDES_UM]
+
+
+def test_pelgrom_on_the_law():
+    coefficient, residual = sweeps.pelgrom(sizes(5.0), "sigma_dvth_mv")
+    assert coefficient == pytest.approx(5.0, rel=1e-12)
+    assert residual == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("high", [SIDES_UM[0], SIDES_UM[-1]])
+def test_pelgrom_with_one_point_high_first_or_last(high):
+    # x / sigma is 1 / A at three sizes and 1 / (1.2 A) at one, so the fit through
+    # the origin in relative error is A (3 + 1 / 1.2) / (3 + 1 / 1.44) = 1.037594 A,
+    # and the high point's residual 1.037594 / 1.2 - 1 = -0.135338 is the worst
+    rows = sizes(5.0, high)
+    coefficient, residual = sweeps.pelgrom(rows, "sigma_dvth_mv")
+    assert coefficient == pytest.approx(5.0 * (3 + 1 / 1.2) / (3 + 1 / 1.44), rel=1e-12)
+    assert coefficient == pytest.approx(5.0 * 1.037594, rel=1e-6)
+    assert residual == pytest.approx(1 - 1.037594 / 1.2, rel=1e-5)
+
+    # same fit with the rows in the other order
+    assert sweeps.pelgrom(rows[::-1], "sigma_dvth_mv") == pytest.approx((coefficient, residual), rel=1e-12)
+
+
+@pytest.mark.parametrize("bad", [0.0, -0.5])
+def test_pelgrom_of_a_sigma_that_is_not_positive_fails(bad):
+    rows = sizes(5.0)
+    rows[2]["sigma_dvth_mv"] = bad
+    with pytest.raises(SweepError, match="sigma_dvth_mv is not positive"):
+        sweeps.pelgrom(rows, "sigma_dvth_mv")
+
+
+# ngspice output readers
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "dc.txt"
+    path.write_text(" 0 1.5e-06\n 0.05 3e-06\n 0.1 6e-06\n")
+    data = sweeps.read_columns(path, 2, 3)
+    assert data[2, 1] == 6e-06
+
+
+@pytest.mark.parametrize("text, words", [
+    (None, "is missing"),
+    ("", "expected 3 rows of 2 columns"),
+    (" 0 1.5e-06\n 0.05 3e-06\n", "expected 3 rows of 2 columns, found 2 of 2"),
+    (" 0 1.5e-06 1\n 0.05 3e-06 1\n 0.1 6e-06 1\n", "found 3 of 3"),
+    (" 0 1.5e-06\n 0.05 nan\n 0.1 6e-06\n", "not a finite number"),
+    (" 0 1.5e-06\n 0.05 inf\n 0.1 6e-06\n", "not a finite number"),
+    (" 0 1.5e-06\n 0.05 3e-06x\n 0.1 6e-06\n", "3e-06x"),
+    (" 0 1.5e-06\n 0.05\n 0.1 6e-06\n", "dc.txt"),
+])
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_read_columns_of_a_bad_file_fails(tmp_path, text, words):
+    path = tmp_path / "dc.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SweepError, match=words):
+        sweeps.read_columns(path, 2, 3)
+
+
+# table columns from raw operating points
+
+# pfet-like values, so that I_D and V_th come negative
+BSIM4 = {"id": -2e-6, "gm": 3e-5, "gds": 1e-7, "gmbs": 6e-6, "vth": -0.45, "cgg": 1.0e-15, "cgs": -6e-16,
+         "cgd": -1e-16, "cgso": 2e-16, "cgdo": 1.5e-16, "cgbo": 5e-17, "capbd": 4e-16}
+PSP = {"ids": -2e-6, "gm": 3e-5, "gds": 1e-7, "gmb": 6e-6, "vth": -0.45, "cgg": 1.0e-15, "cgs": 6e-16,
+       "cgd": 1e-16, "cgsol": 2e-16, "cgdol": 1.5e-16, "cjd": 4e-16}
+
+
+def test_columns_of_bsim4():
+    table = kits.columns("bsim4", BSIM4)
+    assert table["id"] == 2e-6
+    assert table["vth"] == 0.45
+    assert (table["gm"], table["gds"], table["gmb"]) == (3e-5, 1e-7, 6e-6)
+
+    # 1.0 + 0.2 + 0.15 + 0.05 fF
+    assert table["cgg"] == pytest.approx(1.4e-15, rel=1e-12)
+    # dQg/dV comes negative: 0.6 + 0.2 fF and 0.1 + 0.15 fF
+    assert table["cgs"] == pytest.approx(8e-16, rel=1e-12)
+    assert table["cgd"] == pytest.approx(2.5e-16, rel=1e-12)
+    assert table["cdb"] == 4e-16
+
+
+def test_columns_of_psp():
+    table = kits.columns("psp", PSP)
+    assert table["id"] == 2e-6
+    assert table["vth"] == 0.45
+    assert (table["gm"], table["gds"], table["gmb"]) == (3e-5, 1e-7, 6e-6)
+
+    # 1.0 + 0.2 + 0.15 fF, no bulk overlap
+    assert table["cgg"] == pytest.approx(1.35e-15, rel=1e-12)
+    # -dQg/dV comes positive: 0.6 + 0.2 fF and 0.1 + 0.15 fF
+    assert table["cgs"] == pytest.approx(8e-16, rel=1e-12)
+    assert table["cgd"] == pytest.approx(2.5e-16, rel=1e-12)
+    assert table["cdb"] == 4e-16
+
+
+def test_columns_of_arrays_take_each_magnitude():
+    raw = {name: np.array([value, -value]) for name, value in BSIM4.items()}
+    table = kits.columns("bsim4", raw)
+    assert list(table["id"]) == [2e-6, 2e-6]
+    assert list(table["vth"]) == [0.45, 0.45]
+
+
+@pytest.mark.parametrize("family, raw", [("bsim4", BSIM4), ("psp", PSP)])
+def test_columns_of_a_missing_quantity_fail(family, raw):
+    with pytest.raises(KeyError):
+        kits.columns(family, {name: value for name, value in raw.items() if name != "cgs"})
+
+
+def test_every_raw_quantity_is_read():
+    for family, raw in (("bsim4", BSIM4), ("psp", PSP)):
+        assert set(kits.RAW[family]) == set(raw)
+
+
+# kits and corners
+
+def test_unknown_kit_names_the_known_ones():
+    with pytest.raises(KitError, match=r"unknown kit 'nokit' \(known kits: sg13g2, sky130\)"):
+        kits.kit("nokit")
+
+
+def test_unknown_corner_names_the_known_ones():
+    with pytest.raises(KitError, match=r"unknown corner 'nocorner' \(corners: typical, slow_hot, fast_cold\)"):
+        kits.corner("nocorner")
+
+
+def test_unknown_device_names_the_kit_devices():
+    with pytest.raises(KitError, match=r"kit sky130 has no device 'sg13_lv_nmos' \(devices: nfet_01v8, pfet_01v8\)"):
+        kits.kit("sky130").device("sg13_lv_nmos")
+
+
+def test_missing_pdk_fails(tmp_path):
+    with pytest.raises(KitError, match="sky130A is missing"):
+        sweeps.sweep_deck(kits.kit("sky130"), "n", "typical", tmp_path)
+
+
+def test_gate_values_run_from_zero_to_the_supply():
+    gates = sweeps.vgs_values(kits.kit("sky130"))
+    assert (len(gates), gates[0], gates[1], gates[-1]) == (37, 0.0, 0.05, 1.8)
+    gates = sweeps.vgs_values(kits.kit("sg13g2"))
+    assert (len(gates), gates[-1]) == (25, 1.2)
+
+
+# decks
+
+def statement(deck, start):
+    """Values of the one deck line that begins with start."""
+    found = [line.strip() for line in deck.splitlines() if line.strip().startswith(start)]
+    assert len(found) == 1, start
+    return [float(value) for value in found[0][len(start):].split()]
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("corner, temp", [("typical", 27), ("slow_hot", 85), ("fast_cold", -40)])
+def test_sweep_deck_holds_every_length_and_the_temperature(kit_name, corner, temp):
+    kit = kits.kit(kit_name)
+    deck = sweeps.sweep_deck(kit, "n", corner, PDK_ROOT)
+    assert f".temp {temp}" in deck.splitlines()
+    for index, length in enumerate(kit.grid.lengths_um, start=1):
+        assert f"* L = {length:g} um" in deck
+        drawn = f"L={length:g} W=1 " if kit.family == "bsim4" else f"w=1u l={length:g}u "
+        assert f"Xm{index} d{index} g 0 b {kit.model('n')} {drawn}" in deck
+        assert f"wrdata noise{index}.txt onoise_spectrum" in deck
+    assert f"Xm{len(kit.grid.lengths_um) + 1} " not in deck
+
+
+@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff")])
+def test_sg13g2_decks_load_the_corner_section(corner, process):
+    kit = kits.kit("sg13g2")
+    library = f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+    sweep = sweeps.sweep_deck(kit, "n", corner, PDK_ROOT).splitlines()
+    assert f"{library} mos_{process}" in sweep
+    mismatch = sweeps.mismatch_deck(kit, "n", corner, PDK_ROOT, [(1.0, 1.0)], 2, 7).splitlines()
+    assert f"{library} mos_{process}_mismatch" in mismatch
+
+
+@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("fast_cold", "ff")])
+def test_sky130_decks_switch_mismatch(corner, process):
+    kit = kits.kit("sky130")
+    combined = f"{PDK_ROOT}/sky130A/libs.tech/combined"
+    sweep = sweeps.sweep_deck(kit, "n", corner, PDK_ROOT).splitlines()
+    assert ".param MC_MM_SWITCH=0" in sweep
+    assert f".include {combined}/continuous/parameters_fet_{process}.spice" in sweep
+    assert f".include {combined}/corners/{process}.spice" in sweep
+    mismatch = sweeps.mismatch_deck(kit, "n", corner, PDK_ROOT, [(1.0, 1.0)], 2, 7).splitlines()
+    assert ".param MC_MM_SWITCH=1" in mismatch
+    assert ".param MC_MM_SWITCH=0" not in mismatch
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_pfet_sweep_runs_negative(kit_name):
+    kit = kits.kit(kit_name)
+    deck = sweeps.sweep_deck(kit, "p", "typical", PDK_ROOT)
+    assert statement(deck, "dc vg") == [0.0, -kit.vdd, -kit.grid.vgs_step]
+    gates = statement(deck, "foreach vgs")
+    assert all(gate <= 0 for gate in gates) and min(gates) == -kit.vdd
+    assert statement(deck, "foreach vds") == [-value for value in kit.grid.vds]
+    # bulk above the grounded source
+    assert statement(deck, "foreach vsb") == list(kit.grid.vsb)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_nfet_sweep_runs_positive(kit_name):
+    kit = kits.kit(kit_name)
+    deck = sweeps.sweep_deck(kit, "n", "typical", PDK_ROOT)
+    assert statement(deck, "dc vg") == [0.0, kit.vdd, kit.grid.vgs_step]
+    assert statement(deck, "foreach vgs") == list(sweeps.vgs_values(kit))
+    assert statement(deck, "foreach vds") == list(kit.grid.vds)
+    # bulk below the grounded source
+    assert statement(deck, "foreach vsb") == [-value for value in kit.grid.vsb]
+
+
+@pytest.mark.parametrize("polarity, sign", [("n", 1), ("p", -1)])
+def test_mismatch_deck_draws_every_pair(polarity, sign):
+    kit = kits.kit("sky130")
+    deck = sweeps.mismatch_deck(kit, polarity, "slow_hot", PDK_ROOT, [(1.0, 1.0), (2.0, 3.0)], 3, 7)
+    lines = deck.splitlines()
+    assert ".temp 85" in lines and ".option seed=7" in lines
+    assert statement(deck, "vg g 0 dc") == [sign * 1.8]
+    assert statement(deck, "vd d 0 dc") == [sign * 0.9]
+
+    # two sizes, three pairs, two sides
+    drawn = [line for line in lines if line.startswith("Xp")]
+    assert len(drawn) == 12
+    assert sum(" L=3 W=2 " in line for line in drawn) == 6
+    assert drawn[0].startswith("Xp0a ") and drawn[-1].startswith("Xp5b ")
+
+
+# without ngspice
+
+@pytest.fixture
+def no_ngspice(tmp_path, monkeypatch):
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    monkeypatch.setenv("PATH", str(empty))
+    return empty
+
+
+def test_ngspice_off_path_fails(no_ngspice):
+    with pytest.raises(SweepError, match="ngspice is not on PATH"):
+        sweeps.ngspice()
+
+
+def test_run_without_ngspice_fails(no_ngspice, tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    with pytest.raises(SweepError, match="ngspice is not on PATH"):
+        sweeps.run_ngspice(folder, kits.kit("sky130"), PDK_ROOT)
+
+
+def test_tables_command_without_ngspice_leaves_nothing(no_ngspice, tmp_path):
+    out, work = tmp_path / "out", tmp_path / "work"
+    env = {"PATH": str(no_ngspice), "PYTHONPATH": str(ROOT), "PDK_ROOT": PDK_ROOT}
+    result = subprocess.run([sys.executable, "-m", "ginpix", "tables", "--kit", "sky130", "--out", str(out),
+                             "--work", str(work)], cwd=tmp_path, env=env, capture_output=True, text=True,
+                            timeout=60)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == ["ginpix: ngspice is not on PATH, so no table can be built"]
+    assert not out.exists() and not work.exists()
+    assert not (tmp_path / "out.partial").exists()
+
+
+def test_tables_command_of_unknown_kit(tmp_path, capsys):
+    code = cli.main(["tables", "--kit", "nokit", "--out", str(tmp_path / "out"), "--work", str(tmp_path / "work")])
+    output = capsys.readouterr()
+    assert code == 2
+    assert output.out == ""
+    assert output.err == "ginpix: unknown kit 'nokit' (known kits: sg13g2, sky130)\n"
+    assert list(tmp_path.iterdir()) == []
+
+
+# compare-tables
+
+@pytest.fixture
+def tree(tmp_path):
+    """A root with committed tables of sky130, and a rebuilt copy of them."""
+    committed, built = tmp_path / "root" / "tables" / "sky130", tmp_path / "built"
+    for folder in (committed, built):
+        folder.mkdir(parents=True)
+        shutil.copy(CASE / "small_table.csv", folder / "nfet_01v8_typical.csv")
+    return tmp_path / "root", built
+
+
+def compare_tables(tree, capsys, kit="sky130"):
+    root, built = tree
+    code = cli.main(["compare-tables", "--kit", kit, "--root", str(root), str(built)])
+    return code, capsys.readouterr()
+
+
+def garble(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_compare_tables_of_a_copy_passes(tree, capsys):
+    code, output = compare_tables(tree, capsys)
+    assert code == 0
+    assert output.out.startswith("PASS tables of sky130")
+
+
+def test_compare_tables_of_a_changed_value_fails(tree, capsys):
+    garble(tree[1] / "nfet_01v8_typical.csv", "0.0001,0.00018", "0.0001,0.00019")
+    code, output = compare_tables(tree, capsys)
+    assert code == 1
+    assert "gm is 0.00019, committed 0.00018" in output.out
+    assert "FAIL tables of sky130: 1 values differ" in output.out
+
+
+def test_compare_tables_of_a_garbled_table_is_an_error(tree, capsys):
+    garble(tree[1] / "nfet_01v8_typical.csv", "0.0001,0.00018", "0.0001,O.00018")
+    code, output = compare_tables(tree, capsys)
+    assert code == 2
+    assert output.out == ""
+    assert len(output.err.splitlines()) == 1
+    assert re.fullmatch(r"ginpix: nfet_01v8_typical.csv:\d+: gm is not a number\n", output.err)
+
+
+def test_compare_tables_of_unknown_kit_is_an_error(tree, capsys):
+    code, output = compare_tables(tree, capsys, kit="nokit")
+    assert code == 2
+    assert "unknown kit 'nokit'" in output.err
+
+
+def test_compare_tables_without_committed_tables_is_an_error(tree, capsys):
+    shutil.rmtree(tree[0] / "tables")
+    code, output = compare_tables(tree, capsys)
+    assert code == 2
+    assert output.err.startswith("ginpix: ") and "sky130 is missing" in output.err

@@ -18,14 +18,19 @@ The first block through layout is the SKY130 pixel. Its sizes are a first cut fr
 
 ```
 make            # renders and lays out the sized pixel, prints its size table
-make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match and the hand checks
+make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match, the hand checks,
+                # the rebuilt device tables of both kits and their check against ngspice
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain` and `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic). Four targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction) and `make mc-long`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones) and `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo). Five targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` and `make benchmark-tables`. `.ci/run` is what CI runs.
+
+## Device tables
+
+The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on devices much wider than 1 um and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-22, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 54.2 s at a peak of 1063 MB and the SG13G2 tables in 15.9 s at 561 MB, with 12 model loads for each kit.
 
 ## Tools
 
-The project needs these tools on PATH, with the SKY130 PDK under PDK_ROOT (default /opt/pdk):
+The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under PDK_ROOT (default /opt/pdk):
 
 | Tool | Used for |
 |---|---|
