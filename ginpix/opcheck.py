@@ -122,15 +122,12 @@ def deck(kit, chosen, gates, pdk_root, iteration, final):
         saves += [f"@{path}[{name}]" for name in kits.RAW[kit.family]]
     text = TEMPLATES.get_template("opcheck.spice.j2").render(
         kit=kit, corner=CORNER, temp=temp, models=kits.model_lines(kit, pdk_root, process), points=rendered,
-        saves=saves, sense_ohms=f"{SENSE_OHMS:g}", iteration=iteration, final=final)
+        saves=saves, chunk=sweeps.SAVE_CHUNK, sense_ohms=f"{SENSE_OHMS:g}", iteration=iteration, final=final)
     return text, saves
 
 
 def _operating_points(kit, folder, saves, count):
-    values = []
-    for index in range(1, math.ceil(len(saves) / 40) + 1):
-        size = min(40, len(saves) - (index - 1) * 40)
-        values.extend(sweeps.read_columns(folder / f"op{index}.txt", size + 1, 1)[0, 1:])
+    values = sweeps.read_saved(folder, "op", len(saves))
     per_point = len(kits.RAW[kit.family])
     return [kits.columns(kit.family, dict(zip(kits.RAW[kit.family], values[index * per_point:(index + 1) * per_point])))
             for index in range(count)]

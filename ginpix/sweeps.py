@@ -28,6 +28,8 @@ TABLE_COLUMNS = ("l", "vgs", "vds", "vsb", "id", "gm", "gds", "gmb", "vth", "cgg
 UNITS = {"l": "um", "vgs": "V", "vds": "V", "vsb": "V", "id": "A", "gm": "S", "gds": "S", "gmb": "S", "vth": "V",
          "cgg": "F", "cgs": "F", "cgd": "F", "cdb": "F", "sid_thermal": "A2/Hz", "sid_flicker": "A2/Hz at 1 Hz",
          "flicker_exponent": ""}
+# vectors a save or wrdata line of a deck names, as the templates batch them
+SAVE_CHUNK = 40
 MISMATCH_PAIRS = 100
 CHECK_PAIRS = 30
 MISMATCH_SEED = 1
@@ -86,7 +88,7 @@ def sweep_deck(kit, polarity, corner, pdk_root):
         saves += [f"@{path}[{name}]" for name in kits.RAW[kit.family]]
     return TEMPLATES.get_template("sweep.spice.j2").render(
         kit=kit, model=kit.model(polarity), corner=corner, temp=temp,
-        models=kits.model_lines(kit, pdk_root, process), devices=devices, saves=saves,
+        models=kits.model_lines(kit, pdk_root, process), devices=devices, saves=saves, chunk=SAVE_CHUNK,
         vsb=[f"{-sign * value + 0.0:g}" for value in kit.grid.vsb],
         vds=[f"{sign * value + 0.0:g}" for value in kit.grid.vds],
         vgs=[f"{sign * value + 0.0:g}" for value in vgs_values(kit)],
@@ -110,7 +112,7 @@ def mismatch_deck(kit, polarity, corner, pdk_root, sizes, pairs, seed):
     return TEMPLATES.get_template("mismatch.spice.j2").render(
         kit=kit, model=kit.model(polarity), corner=corner, temp=temp, pairs=pairs, seed=seed,
         models=kits.model_lines(kit, pdk_root, process, mismatch=True), devices=devices, saves=saves,
-        vgs=f"{sign * kit.vdd:g}", vds=f"{sign * kit.vdd / 2:g}")
+        chunk=SAVE_CHUNK, vgs=f"{sign * kit.vdd:g}", vds=f"{sign * kit.vdd / 2:g}")
 
 
 def run_ngspice(folder, kit, pdk_root, limit_s=RUN_LIMIT_S):
@@ -152,6 +154,15 @@ def read_columns(path, columns, rows):
     if not np.all(np.isfinite(data)):
         raise SweepError(f"{path}: holds a value that is not a finite number")
     return data
+
+
+def read_saved(folder, stem, count):
+    """Operating-point values that a deck wrote in chunks of SAVE_CHUNK, stem1.txt onwards, as one array."""
+    values = []
+    for index in range(1, math.ceil(count / SAVE_CHUNK) + 1):
+        size = min(SAVE_CHUNK, count - (index - 1) * SAVE_CHUNK)
+        values.extend(read_columns(folder / f"{stem}{index}.txt", size + 1, 1)[0, 1:])
+    return np.asarray(values)
 
 
 def fit_noise(frequencies, densities):
@@ -239,14 +250,7 @@ def parse_sweep(run, kit):
 def parse_mismatch(run, kit, sizes, pairs):
     names = list(kits.RAW[kit.family][:3]) + ["vth"]
     instances = len(mismatch_pairs(kit, sizes, pairs)) * 2
-    total = instances * len(names)
-    chunks = [total // 40 + (1 if total % 40 else 0)]
-    values = []
-    for index in range(1, chunks[0] + 1):
-        size = min(40, total - (index - 1) * 40)
-        data = read_columns(run.folder / f"mismatch{index}.txt", size + 1, 1)
-        values.extend(data[0, 1:])
-    values = np.asarray(values).reshape(instances, len(names))
+    values = read_saved(run.folder, "mismatch", instances * len(names)).reshape(instances, len(names))
     current, gm, vth = np.abs(values[:, 0]), values[:, 1], np.abs(values[:, 3])
     if np.any(current <= 0) or np.any(gm <= 0):
         raise SweepError(f"{run.folder}: a mismatch device carries no current")

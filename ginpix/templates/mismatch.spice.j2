@@ -11,7 +11,7 @@ vd d 0 dc {{ vds }}
 {{ device.line }}
 {% endfor %}
 
-{% for chunk in saves | batch(40) %}
+{% for chunk in saves | batch(chunk) %}
 .save {{ chunk | join(" ") }}
 {% endfor %}
 
@@ -19,7 +19,7 @@ vd d 0 dc {{ vds }}
 set num_threads=1
 set wr_singlescale
 op
-{% for chunk in saves | batch(40) %}
+{% for chunk in saves | batch(chunk) %}
 wrdata mismatch{{ loop.index }}.txt {{ chunk | join(" ") }}
 {% endfor %}
 echo mismatch done > done.txt

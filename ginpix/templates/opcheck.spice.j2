@@ -22,7 +22,7 @@ hsense nsense 0 vsense 1
 set num_threads=1
 set wr_singlescale
 op
-{% for chunk in saves | batch(40) %}
+{% for chunk in saves | batch(chunk) %}
 wrdata op{{ loop.index }}.txt {{ chunk | join(" ") }}
 {% endfor %}
 {% if final %}

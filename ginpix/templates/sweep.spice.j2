@@ -23,7 +23,7 @@ foreach vsb {{ vsb | join(" ") }}
   alter vb dc = $vsb
   foreach vds {{ vds | join(" ") }}
     alter vd dc = $vds
-{% for chunk in saves | batch(40) %}
+{% for chunk in saves | batch(chunk) %}
     save {{ chunk | join(" ") }}
 {% endfor %}
     dc vg 0 {{ vgs_stop }} {{ vgs_step }}
