@@ -101,8 +101,7 @@ def points(kit, table_n, table_p):
     chosen = []
     for device, polarity, table in ((kit.nmos, "n", table_n), (kit.pmos, "p", table_p)):
         for w, l in [(kit.grid.width_um, length) for length in LENGTHS_UM] + [(WIDE_UM, LENGTHS_UM[-1])]:
-            gates = np.linspace(table.axes["vgs"][0], table.axes["vgs"][-1], 241)
-            peak = max(table.gm_id(l, gate, vds) for gate in gates)
+            peak, _ = table.peak_gm_id(l, vds)
             for name, fraction in INVERSION:
                 target = fraction * peak
                 vgs = table.vgs_at(target, l, vds)
@@ -142,8 +141,7 @@ def simulate(kit, chosen, pdk_root, work):
     for iteration in range(1, ITERATIONS + 1):
         folder = Path(work) / f"op{iteration}"
         text, saves = deck(kit, chosen, gates, pdk_root, iteration, final=False)
-        sweeps._prepare(folder, text, kit, pdk_root)
-        sweeps.run_ngspice(folder, kit, pdk_root)
+        sweeps.run_deck(folder, text, kit, pdk_root)
         found = _operating_points(kit, folder, saves, len(chosen))
         steps = [math.log(point.current / op["id"]) / (op["gm"] / op["id"]) for point, op in zip(chosen, found)]
         if max(abs(step) for step in steps) < 1e-5:
@@ -154,8 +152,7 @@ def simulate(kit, chosen, pdk_root, work):
 
     folder = Path(work) / "op"
     text, saves = deck(kit, chosen, gates, pdk_root, iteration, final=True)
-    sweeps._prepare(folder, text, kit, pdk_root)
-    sweeps.run_ngspice(folder, kit, pdk_root)
+    sweeps.run_deck(folder, text, kit, pdk_root)
     found = _operating_points(kit, folder, saves, len(chosen))
     ac = sweeps.read_columns(folder / "ac.txt", 1 + len(chosen), 1)[0]
     simulated = []

@@ -68,7 +68,9 @@ def ngspice():
     return path
 
 
-def _prepare(folder, deck, kit, pdk_root):
+def run_deck(folder, deck, kit, pdk_root):
+    """Writes a deck into an emptied folder, with the kit's .spiceinit where it needs one, and runs it."""
+    folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -76,6 +78,7 @@ def _prepare(folder, deck, kit, pdk_root):
     init = kits.spiceinit(kit, pdk_root)
     if init is not None:
         shutil.copy(init, folder / ".spiceinit")
+    return run_ngspice(folder, kit, pdk_root)
 
 
 def sweep_deck(kit, polarity, corner, pdk_root):
@@ -234,17 +237,19 @@ def parse_sweep(run, kit):
         for point, (bias, drain, gate) in enumerate(axes):
             rows.append([length, gate, drain, bias] + [float(table[name][point]) for name in
                         ("id", "gm", "gds", "gmb", "vth", "cgg", "cgs", "cgd", "cdb")]
-                        + [float(x) for x in fits[point]] + [float(errors[point])])
-    held = [row for row in rows if row[4] >= FIT_HELD_ABOVE_A_PER_UM * kit.grid.width_um]
-    if not held:
+                        + [float(x) for x in fits[point]])
+
+    # the fit is held only where the device carries current enough for the engine to read its noise
+    fit_errors = np.concatenate(fit_errors)
+    held = np.nonzero(np.array([row[4] for row in rows]) >= FIT_HELD_ABOVE_A_PER_UM * kit.grid.width_um)[0]
+    if len(held) == 0:
         raise SweepError(f"{run.folder}: no point of the sweep carries {FIT_HELD_ABOVE_A_PER_UM:g} A a micron")
-    worst = max(held, key=lambda row: row[-1])
-    fit_errors = np.array([row[-1] for row in held])
-    rows = [row[:-1] for row in rows]
-    if worst[-1] > FIT_LIMIT:
-        raise SweepError(f"{run.folder}: the noise fit misses by {100 * worst[-1]:.2g} % at L = {worst[0]:g} um, "
-                         f"V_GS = {worst[1]:g} V, V_DS = {worst[2]:g} V, V_SB = {worst[3]:g} V")
-    run.parsed = {"rows": rows, "noise_fit_errors": fit_errors}
+    worst = int(held[np.argmax(fit_errors[held])])
+    if fit_errors[worst] > FIT_LIMIT:
+        length, gate, drain, bias = rows[worst][:4]
+        raise SweepError(f"{run.folder}: the noise fit misses by {100 * fit_errors[worst]:.2g} % at L = {length:g} um, "
+                         f"V_GS = {gate:g} V, V_DS = {drain:g} V, V_SB = {bias:g} V")
+    run.parsed = {"rows": rows, "noise_fit_errors": fit_errors[held]}
 
 
 def parse_mismatch(run, kit, sizes, pairs):
@@ -288,36 +293,32 @@ def plan(kit, corners):
     return runs
 
 
+def mismatch_plan(run, kit):
+    """Sizes, pairs a size and seed of a mismatch deck: the fit's, or the 30-pair check's."""
+    if run.kind == "mismatch":
+        return [(side, side) for side in kit.grid.mismatch_sides_um], MISMATCH_PAIRS, MISMATCH_SEED
+    return [kit.grid.mismatch_check_um], CHECK_PAIRS, CHECK_SEED
+
+
 def execute(run, kit, pdk_root, work):
     polarity = kit.device(run.device)
     run.folder = Path(work) / run.folder
-    sides = [(side, side) for side in kit.grid.mismatch_sides_um]
     if run.kind == "sweep":
-        _prepare(run.folder, sweep_deck(kit, polarity, run.corner, pdk_root), kit, pdk_root)
-    elif run.kind == "mismatch":
-        _prepare(run.folder, mismatch_deck(kit, polarity, run.corner, pdk_root, sides, MISMATCH_PAIRS,
-                                           MISMATCH_SEED), kit, pdk_root)
-    else:
-        _prepare(run.folder, mismatch_deck(kit, polarity, run.corner, pdk_root, [kit.grid.mismatch_check_um],
-                                           CHECK_PAIRS, CHECK_SEED), kit, pdk_root)
-    run.seconds = run_ngspice(run.folder, kit, pdk_root)
-    if run.kind == "sweep":
+        run.seconds = run_deck(run.folder, sweep_deck(kit, polarity, run.corner, pdk_root), kit, pdk_root)
         parse_sweep(run, kit)
-    elif run.kind == "mismatch":
-        parse_mismatch(run, kit, sides, MISMATCH_PAIRS)
     else:
-        parse_mismatch(run, kit, [kit.grid.mismatch_check_um], CHECK_PAIRS)
+        sizes, pairs, seed = mismatch_plan(run, kit)
+        run.seconds = run_deck(run.folder, mismatch_deck(kit, polarity, run.corner, pdk_root, sizes, pairs, seed),
+                               kit, pdk_root)
+        parse_mismatch(run, kit, sizes, pairs)
     return run
 
 
 def memory_mb(run, kit):
     if run.kind == "sweep":
         return MEMORY_MB["run"]
-    if run.kind == "mismatch":
-        instances = 2 * MISMATCH_PAIRS * len(kit.grid.mismatch_sides_um)
-    else:
-        instances = 2 * CHECK_PAIRS
-    return MEMORY_MB["run"] + instances * MEMORY_MB[kit.family]
+    sizes, pairs, _ = mismatch_plan(run, kit)
+    return MEMORY_MB["run"] + 2 * pairs * len(sizes) * MEMORY_MB[kit.family]
 
 
 class MemoryBudget:

@@ -142,14 +142,33 @@ class Table:
         exponent = self.value("flicker_exponent", l, vgs, vds, vsb)
         return thermal + flicker / frequency ** exponent
 
-    def vgs_at(self, gm_id, l, vds, vsb=0.0, step=1e-3):
-        """V_GS at which the device has the given gm/I_D, on the side of the curve above its peak."""
+    def _gate_scan(self, quantity, l, vds, vsb, step):
         self._check("l", l)
         self._check("vds", vds)
         self._check("vsb", vsb)
         axis = self.axes["vgs"]
         gates = np.linspace(axis[0], axis[-1], int(round((axis[-1] - axis[0]) / step)) + 1)
-        curve = np.array([self.gm_id(l, gate, vds, vsb) for gate in gates])
+        return gates, np.array([self.value(quantity, l, gate, vds, vsb) for gate in gates])
+
+    def _crossing(self, quantity, l, vds, vsb, gates, values, target, index):
+        """V_GS where a quantity meets the target between gates[index - 1] and gates[index]."""
+        if index == 0:
+            return float(gates[0])
+        if quantity in LOG_FLOOR:
+            offset = lambda gate: math.log(self.value(quantity, l, gate, vds, vsb)) - math.log(target)
+        else:
+            offset = lambda gate: self.value(quantity, l, gate, vds, vsb) - target
+        return float(brentq(offset, gates[index - 1], gates[index], xtol=1e-7))
+
+    def peak_gm_id(self, l, vds, vsb=0.0, step=1e-3):
+        """The largest gm/I_D over V_GS, and the V_GS where it falls."""
+        gates, curve = self._gate_scan("gm_id", l, vds, vsb, step)
+        peak = int(np.argmax(curve))
+        return float(curve[peak]), float(gates[peak])
+
+    def vgs_at(self, gm_id, l, vds, vsb=0.0, step=1e-3):
+        """V_GS at which the device has the given gm/I_D, on the side of the curve above its peak."""
+        gates, curve = self._gate_scan("gm_id", l, vds, vsb, step)
         peak = int(np.argmax(curve))
         falling, values = gates[peak:], curve[peak:]
         if gm_id > values[0]:
@@ -158,28 +177,16 @@ class Table:
         if gm_id < values[-1]:
             raise TableError(f"{self.path.name}: gm/I_D = {gm_id:g} /V is below the smallest, {values[-1]:.4g} /V, "
                              f"at L = {l:g} um and V_GS = {falling[-1]:g} V")
-        below = int(np.argmax(values <= gm_id))
-        if below == 0:
-            return float(falling[0])
-        return float(brentq(lambda gate: self.gm_id(l, gate, vds, vsb) - gm_id, falling[below - 1], falling[below],
-                            xtol=1e-7))
-
+        return self._crossing("gm_id", l, vds, vsb, falling, values, gm_id, int(np.argmax(values <= gm_id)))
 
     def vgs_for_current(self, id_w, l, vds, vsb=0.0, step=1e-3):
         """V_GS at which the device first carries the given current per micron of width."""
-        axis = self.axes["vgs"]
-        gates = np.linspace(axis[0], axis[-1], int(round((axis[-1] - axis[0]) / step)) + 1)
-        currents = np.array([self.id_w(l, gate, vds, vsb) for gate in gates])
+        gates, currents = self._gate_scan("id", l, vds, vsb, step)
         reached = np.nonzero(currents >= id_w)[0]
         if not id_w > 0 or len(reached) == 0 or currents[0] > id_w:
             raise TableError(f"{self.path.name}: I_D/W = {id_w:g} A/um is outside {currents.min():.3g} to "
                              f"{currents.max():.3g} A/um at L = {l:g} um")
-        above = int(reached[0])
-        if above == 0:
-            return float(gates[0])
-        target = math.log(id_w)
-        return float(brentq(lambda gate: math.log(self.id_w(l, gate, vds, vsb)) - target, gates[above - 1],
-                            gates[above], xtol=1e-7))
+        return self._crossing("id", l, vds, vsb, gates, currents, id_w, int(reached[0]))
 
 
 def load(kit_name, device, corner, root="."):

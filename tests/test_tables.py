@@ -222,6 +222,16 @@ def test_vgs_at_takes_the_side_above_the_peak(tmp_path, shift, peak_vgs):
     assert table.gm_id(1.0, found, 0.5) == pytest.approx(0.5 * peak, rel=1e-6)
 
 
+@pytest.mark.parametrize("shift, peak_vgs", [(0.35, 0.227), (0.65, 0.527)])
+def test_peak_gm_id_early_and_late(tmp_path, shift, peak_vgs):
+    table = Table(write(tmp_path / "table.csv", shift=shift), width_um=1.0)
+    peak, gate, _ = scan(table, 1.0, 0.5)
+    found, found_gate = table.peak_gm_id(1.0, 0.5)
+    assert found == pytest.approx(peak, rel=1e-4)
+    assert found_gate == pytest.approx(gate, abs=2e-3)
+    assert found_gate == pytest.approx(peak_vgs, abs=0.02)
+
+
 def test_vgs_at_checks_its_axes(table):
     with pytest.raises(TableError, match="L = 4.0001 um"):
         table.vgs_at(10.0, 4.0001, 0.5)
