@@ -17,7 +17,7 @@ SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size pending clean
 
 all: netlist layout
 	$(GINPIX) table --kit $(KIT)
@@ -70,6 +70,32 @@ check-extracted-gain:
 	signoff sim signoff/rccm_$(KIT).toml dc --samples 0 --out build/gainmatch/extracted > build/gainmatch/extracted.log
 	$(GINPIX).gainmatch build/gainmatch/schematic/spec/values.csv build/gainmatch/extracted/spec/values.csv
 
+# the engine's noise prediction, made afresh from the sizes, against the noise bench on the schematic
+check-noise-prediction: benches venv
+	mkdir -p build/noisecheck
+	signoff sim signoff/rccm_$(KIT).toml noise --schematic --samples 0 --out build/noisecheck/run > build/noisecheck/run.log
+	$(GINPIX).noisecheck build/noisecheck/run/spec/values.csv --kit $(KIT)
+
+# sizes/<kit>.json from the tables: the search and every prediction, over the committed file
+size: venv
+	for kit in $(TABLE_KITS); do $(GINPIX) size --kit $$kit || exit 1; done
+
+# the sizes made afresh beside the committed ones, one kit a job, then compared entry by entry
+check-sizes: venv
+	mkdir -p build/sizes
+	for kit in $(TABLE_KITS); do \
+	  ( $(GINPIX) size --kit $$kit --out build/sizes/$$kit.json > build/sizes/$$kit.log 2>&1; \
+	    echo $$? > build/sizes/$$kit.status ) & \
+	done; wait
+	for kit in $(TABLE_KITS); do \
+	  if [ "$$(cat build/sizes/$$kit.status)" != 0 ]; then cat build/sizes/$$kit.log; echo "FAIL sizes of $$kit: ginpix size failed"; exit 1; fi; \
+	  $(GINPIX) compare-sizes --kit $$kit build/sizes/$$kit.json || exit 1; \
+	done
+
+# time and peak memory of sizing each kit from the committed tables, outside CI
+benchmark-size: venv
+	$(BIN)/python scripts/benchmark_size.py $(TABLE_KITS)
+
 # bw, rout, thd at 50 nA and noise of the benches against hand relations and a second simulation, on the schematic
 handcheck: benches venv
 	mkdir -p build/handcheck
@@ -86,9 +112,11 @@ test: benches layout
 	$(BIN)/python -m pytest -q
 	signoff run signoff/rccm_$(KIT).toml
 	$(MAKE) -s check-extracted-gain
+	$(MAKE) -s check-noise-prediction
 	$(MAKE) -s handcheck
 	$(MAKE) -s check-tables
 	$(MAKE) -s opcheck
+	$(MAKE) -s check-sizes
 
 # gm/ID tables and Pelgrom fits of both kits, from ngspice sweeps, over the committed ones
 tables: venv

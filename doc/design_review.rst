@@ -15,8 +15,8 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
    * - F1
      - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
      - high
-     - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current of about 13 to 18 nA from P5 now raises N1's current at low light (second review, case 1). THD prediction from the input node's dynamics stays with the sizing engine.
-     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction with -40.2 dB at 50 nA and slow_hot. ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. The prediction from the input node's dynamics belongs to the sizing engine and is not built yet.
+     - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current from P5 now raises N1's current at low light (second review, case 1). The sizing engine predicts THD from the input node's dynamics, and THD at 50 nA is one of the rows each candidate of its search is held to.
+     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction on the engine's sizes with -43.4 dB at 50 nA and slow_hot. ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. tests/test_engine.py holds the engine's integration of the input node against 0.30 x 2 pi f C_in / gm1 at a weak-inversion point within 5 %. The engine's figures lie within 0.6 dB of the sign-off's at 50 nA ("Sizing engine"), which no check holds yet (predict:sky130:thd on signoff/pending).
    * - F2
      - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
      - high
@@ -26,17 +26,17 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - Eq. 5 puts the lower compliance edge at 0.87 to 0.92 V, above the 0.75 V row, while a first cut holds 1 % down to about 0.60 V. Below N4's saturation edge the loop drives G4 up and N4 into triode, which eq. 5 does not cover.
      - high
      - The engine solves the DC loop from the tables and feeds the solution to the compliance, gain and rout predictions. Eq. 5 is printed only as the paper's relation.
-     - The compliance and compliance_low rows (compliance bench) in the sign-off run. The DC-loop solution for compliance and gain belongs to the sizing engine and is not built yet.
+     - The compliance and compliance_low rows (compliance bench) in the sign-off run. tests/test_engine.py holds the engine's DC loop against an ngspice operating point of the committed sizes of each kit (V(IIN), V(X), V(G4), N3's and P5's currents and the gain). The engine's compliance edge and eq. 5 are both in sizes/<kit>.json.
    * - F4
      - The noise bench integrates the pole-shaped spectrum from 1 Hz to pi/2 f-3dB, but the plan multiplied flat densities by that band and read 22 % high in RMS. A wrong gm in the noise sum could then not be told from an ordinary miss.
      - medium
      - The engine predicts the bench's own figure, integrating the terms of eqs. 7 and 8 with thermal and flicker fits from the tables over the same band.
-     - The noise bench gives out_na for the noise stretch row in the sign-off run. The device tables hold a thermal and flicker fit of the drain noise at every point, held against ngspice noise runs by ``make opcheck`` (see "Device tables of SKY130 and SG13G2"). The noise prediction over the bench's band, and the fault that puts gm of N2 in place of gm of N1, belong to the sizing engine and are not built yet.
+     - The noise bench gives out_na for the noise stretch row in the sign-off run. The device tables hold a thermal and flicker fit of the drain noise at every point, held against ngspice noise runs by ``make opcheck`` (see "Device tables of SKY130 and SG13G2"). ``make check-noise-prediction`` holds the engine's prediction over the bench's band within 25 % of the noise bench on the schematic at every corner, and the fault noise_gm_n2_for_n1 (gm of N2 in place of gm of N1 in eq. 7's ratio) must fail it in the sign-off run. tests/test_relations.py checks the pi MHz band of a 2 MHz pole and the 0.639 share kept by integrating to pi/2 f-3dB.
    * - F5
      - The unit's gm/I_D is 18 to 26 % higher at fast_cold than at typical, so fast_cold is the worst gain_mc corner. The plan's 4.4 um2 unit gave a true 3 sigma near 5.5 % there, and a 30-seed estimate can land above 6 %.
      - medium
      - Pelgrom coefficients are fitted for each kit and corner, and the unit is sized at fast_cold for a true 3 sigma near 5 %. Bandwidth and THD are rechecked in the same pass.
-     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run. Until the engine exists the unit comes from the hand sizing in "First-cut sizes of the SKY130 RCCM". The Pelgrom fits of both kits at every corner are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). Sizing the unit from them belongs to the sizing engine and is not built yet.
+     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run, on the unit that the engine sized at fast_cold for a predicted 3 sigma plus mean of at most 4.5 %. The Pelgrom fits of both kits at every corner are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). tests/test_engine.py holds the engine's mismatch figure against a hand calculation from the fit. The 30-seed figure of the sign-off reads 20 % above the prediction at fast_cold (predict:sky130:gain_mc on signoff/pending).
    * - F6
      - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
      - medium

@@ -3,8 +3,9 @@
 import argparse
 import os
 import sys
+import time
 
-from . import kits, render, sizes, sweeps, tables
+from . import dcloop, engine, kits, render, sizes, sweeps, tables
 
 
 def size_table(kit_name, root="."):
@@ -46,6 +47,38 @@ def compare_tables(args):
     return 0
 
 
+def size_block(args):
+    """ginpix size: the search, every prediction of the chosen design, and sizes/<kit>.json."""
+    kit = kits.kit(args.kit)
+    rows = engine.limits(args.limits or os.path.join(args.root, "signoff", f"rccm_{kit.name}.limits.toml"))
+    out = args.out or str(sizes.path_for(kit.name, args.root))
+    started = time.monotonic()
+    data, visited = engine.search(kit.name, rows, args.root)
+    searched = time.monotonic() - started
+    figures, box = engine.predict.predict(kit.name, data, args.root)
+    seconds = time.monotonic() - started
+    written = engine.write(kit.name, data, figures, box, rows, out, f"ginpix size --kit {kit.name}")
+    print(engine.report(written, rows))
+    print(f"sized {kit.name} in {seconds:.1f} s ({searched:.1f} s of search over {len(visited)} candidates); wrote {out}")
+    return 0
+
+
+def compare_sizes(args):
+    kit = kits.kit(args.kit)
+    committed = sizes.load(kit.name, args.root)
+    built = sizes.read(args.built)
+    sizes.check(built, kit.name, args.built)
+    differences = engine.compare_sizes(committed, built)
+    for line in differences[:20]:
+        print(line)
+    if differences:
+        print(f"FAIL sizes of {kit.name}: {len(differences)} entries differ from the committed file")
+        return 1
+    print(f"PASS sizes of {kit.name}: the same sizes, and every predicted figure within "
+          f"{engine.SIZES_TOLERANCE:g} of the committed one")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ginpix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -62,6 +95,15 @@ def main(argv=None):
     check.add_argument("--kit", required=True)
     check.add_argument("built")
     check.add_argument("--root", default=".")
+    size = commands.add_parser("size", help="size the block from the tables and predict every row")
+    size.add_argument("--kit", required=True)
+    size.add_argument("--root", default=".")
+    size.add_argument("--limits", help="limits file (default signoff/rccm_KIT.limits.toml)")
+    size.add_argument("--out", help="sizes file to write (default sizes/KIT.json)")
+    again = commands.add_parser("compare-sizes", help="compare a sizes file made afresh with the committed one")
+    again.add_argument("--kit", required=True)
+    again.add_argument("built")
+    again.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
@@ -71,9 +113,14 @@ def main(argv=None):
             return build_tables(args)
         elif args.command == "compare-tables":
             return compare_tables(args)
+        elif args.command == "size":
+            return size_block(args)
+        elif args.command == "compare-sizes":
+            return compare_sizes(args)
         else:
             print(size_table(args.kit, args.root))
-    except (kits.KitError, sizes.SizesError, sweeps.SweepError, tables.TableError) as error:
+    except (kits.KitError, sizes.SizesError, sweeps.SweepError, tables.TableError, engine.EngineError,
+            dcloop.LoopError) as error:
         print(f"ginpix: {error}", file=sys.stderr)
         return 2
     return 0

@@ -19,6 +19,8 @@ class TableGrid:
     vgs_step: float
     vds: tuple
     vsb: tuple
+    # widths of the width correction, swept at every table length
+    widths_um: tuple
     # W = L of the mismatch pairs, and the one size of the 30-pair check
     mismatch_sides_um: tuple
     mismatch_check_um: tuple
@@ -60,10 +62,11 @@ KITS = {
         family="bsim4",
         grid=TableGrid(
             width_um=1.0,
-            lengths_um=(0.15, 0.18, 0.22, 0.27, 0.33, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1, 1.4, 2.0, 3.0, 5.0, 8.0),
+            lengths_um=(0.15, 0.18, 0.22, 0.27, 0.33, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1, 1.4, 2.0, 3.0, 5.0, 8.0, 12.0, 20.0),
             vgs_step=0.05,
-            vds=(0.05, 0.1, 0.2, 0.35, 0.6, 0.9, 1.3, 1.8),
+            vds=(0.01, 0.025, 0.05, 0.1, 0.2, 0.35, 0.6, 0.9, 1.3, 1.8),
             vsb=(0.0, 0.4, 0.8),
+            widths_um=(0.42, 0.5, 0.75, 1.0, 2.0, 3.0, 5.0),
             mismatch_sides_um=(1.0, 2.0, 3.0, 5.0),
             mismatch_check_um=(4.5, 2.0),
         ),
@@ -82,8 +85,9 @@ KITS = {
             width_um=1.0,
             lengths_um=(0.13, 0.16, 0.2, 0.25, 0.3, 0.4, 0.5, 0.6, 0.75, 0.9, 1.1, 1.4, 2.0, 3.0, 5.0, 8.0),
             vgs_step=0.05,
-            vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
+            vds=(0.01, 0.025, 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.9, 1.2),
             vsb=(0.0, 0.3, 0.6),
+            widths_um=(0.15, 0.3, 0.5, 1.0, 2.0, 3.0, 5.0),
             mismatch_sides_um=(1.0, 2.0, 3.0, 5.0),
             mismatch_check_um=(4.5, 2.0),
         ),

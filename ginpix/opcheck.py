@@ -11,11 +11,12 @@ from pathlib import Path
 import numpy as np
 
 from . import kits, sweeps, tables
+from .devices import WidthCorrection
 from .render import TEMPLATES
 
 CORNER = "typical"
-# lengths of the checked devices, between two table lengths, at the table's width; the last is
-# drawn a second time four times wider, which holds the width scaling of the table
+# lengths of the checked devices, between two table lengths, at the table's width. The last is
+# drawn a second time four times wider, read through the width correction of widths.csv.
 LENGTHS_UM = (0.65, 2.5)
 WIDE_UM = 4.0
 # bias points as fractions of the peak gm/I_D at the device's length
@@ -50,6 +51,10 @@ class Point:
     vgs: float
     vds: float
     current: float
+    # width correction the table is read through, none at the table's own width
+    shift: float = 0.0
+    ratio: float = 1.0
+    gds_ratio: float = 1.0
 
     @property
     def label(self):
@@ -96,17 +101,22 @@ class Result:
                 f"ngspice {self.simulated:<11.5g} {self.unit:<5} error {self.error:+7.2f} {unit} (limit {self.limit:g} {unit})")
 
 
-def points(kit, table_n, table_p):
+def points(kit, table_n, table_p, corrections):
+    """Bias points of each device. The wide one is placed and forced through its width correction."""
     vds = VDS[kit.name]
     chosen = []
     for device, polarity, table in ((kit.nmos, "n", table_n), (kit.pmos, "p", table_p)):
         for w, l in [(kit.grid.width_um, length) for length in LENGTHS_UM] + [(WIDE_UM, LENGTHS_UM[-1])]:
+            shift, ratio, gds_ratios = (0.0, 1.0, (1.0, 1.0, 1.0)) if w == kit.grid.width_um \
+                else corrections[device](w, l)
             peak, _ = table.peak_gm_id(l, vds)
             for name, fraction in INVERSION:
                 target = fraction * peak
                 vgs = table.vgs_at(target, l, vds)
-                current = table.id_w(l, vgs, vds) * w
-                chosen.append(Point(device, polarity, w, l, name, target, vgs, vds, current))
+                current = table.id_w(l, vgs, vds) * w * ratio
+                gds_ratio = dict(zip(("weak", "moderate", "strong"), gds_ratios))[name]
+                chosen.append(Point(device, polarity, w, l, name, target, vgs + shift, vds, current, shift, ratio,
+                                    gds_ratio))
     return chosen
 
 
@@ -171,20 +181,44 @@ def compare(kit, table_by_device, chosen, simulated):
         table = table_by_device[point.device]
         where = f"{point.device} W={point.w_um:g} L={point.l_um:g} {point.inversion}"
         prefix = "" if point.w_um == kit.grid.width_um else "width_"
+
+        # The table is read at its own gate, before the shift. The current ratio scales the current and
+        # the noise but not the capacitance, and gds/I_D takes its own ratio, as devices.Device does.
         scale = point.w_um
-        vgs = table.vgs_for_current(sim["id"] / scale, point.l_um, point.vds)
-        rows = [("vgs", vgs, sim["vgs"], "V"),
+        vgs = table.vgs_for_current(sim["id"] / (scale * point.ratio), point.l_um, point.vds)
+        rows = [("vgs", vgs + point.shift, sim["vgs"], "V"),
                 ("gm_id", table.gm_id(point.l_um, vgs, point.vds), sim["gm"] / sim["id"], "/V"),
-                ("gds_id", table.gds_id(point.l_um, vgs, point.vds), sim["gds"] / sim["id"], "/V"),
+                ("gds_id", table.gds_id(point.l_um, vgs, point.vds) * point.gds_ratio, sim["gds"] / sim["id"], "/V"),
                 ("cgg", table.cgg_w(point.l_um, vgs, point.vds) * scale, sim["cgg"], "F"),
                 ("cgg_ac", table.cgg_w(point.l_um, vgs, point.vds) * scale, sim["cgg_ac"], "F")]
         results += [Result(kit.name, point.device, prefix + quantity, where, expected, found, unit)
                     for quantity, expected, found, unit in rows]
         for frequency in NOISE_CHECK_HZ:
             results.append(Result(kit.name, point.device, prefix + "noise", f"{where} {frequency:g} Hz",
-                                  table.noise_w(point.l_um, vgs, point.vds, 0.0, frequency) * scale,
+                                  _noise(table, point, vgs, frequency) * scale,
                                   sim["noise"][frequency], "A2/Hz"))
     return results
+
+
+def _noise(table, point, vgs, frequency):
+    """Drain noise a micron, with the width's current ratio on the thermal part and its square on flicker."""
+    thermal = table.value("sid_thermal", point.l_um, vgs, point.vds)
+    flicker = table.value("sid_flicker", point.l_um, vgs, point.vds)
+    exponent = table.value("flicker_exponent", point.l_um, vgs, point.vds)
+    return thermal * point.ratio + flicker * point.ratio ** 2 / frequency ** exponent
+
+
+def corrections_used(kit, chosen):
+    """One line for each corrected device, for the report."""
+    lines, seen = [], set()
+    for point in chosen:
+        key = (point.device, point.w_um, point.l_um)
+        if point.w_um == kit.grid.width_um or key in seen:
+            continue
+        seen.add(key)
+        lines.append(f"WIDTH         {kit.name} {point.device} W={point.w_um:g} L={point.l_um:g} read through "
+                     f"dvgs {1e3 * point.shift:+.2f} mV and current ratio {point.ratio:.4f} (widths.csv)")
+    return lines
 
 
 def sense_check(kit, density, temp_c):
@@ -245,13 +279,16 @@ def check(kit_name, root=".", work=None, pdk_root=None, pending=None):
     work = Path(work or Path(root) / "build" / "opcheck" / kit.name)
     table_n = tables.load(kit.name, kit.nmos, CORNER, root)
     table_p = tables.load(kit.name, kit.pmos, CORNER, root)
-    chosen = points(kit, table_n, table_p)
+    widths = Path(root) / "tables" / kit.name / "widths.csv"
+    corrections = {device: WidthCorrection(widths, device, CORNER) for device in (kit.nmos, kit.pmos)}
+    chosen = points(kit, table_n, table_p, corrections)
     simulated, sense = simulate(kit, chosen, pdk_root, work)
     results = compare(kit, {kit.nmos: table_n, kit.pmos: table_p}, chosen, simulated)
     results.append(sense_check(kit, sense, kits.corner(CORNER)[1]))
     results += mismatch(kit, pdk_root, work, root)
     listed = listed_misses(pending or Path(root) / "signoff" / "pending")
-    return judge(results, listed)
+    lines, failed = judge(results, listed)
+    return corrections_used(kit, chosen) + lines, failed
 
 
 def main(argv=None):
@@ -268,9 +305,10 @@ def main(argv=None):
     report = Path(args.work or Path(args.root) / "build" / "opcheck" / args.kit) / "report.txt"
     report.write_text("\n".join(lines) + "\n")
     shown = [line for line in lines if not line.startswith("PASS")]
+    compared = [line for line in lines if not line.startswith("WIDTH")]
     print("\n".join(shown))
     print(f"{'FAIL' if failed else 'PASS'} tables against ngspice on {args.kit}: "
-          f"{len(lines) - len(shown)} of {len(lines)} comparisons within their limits, every line in {report}")
+          f"{len(lines) - len(shown)} of {len(compared)} comparisons within their limits, every line in {report}")
     return 1 if failed else 0
 
 

@@ -98,6 +98,24 @@ def sweep_deck(kit, polarity, corner, pdk_root):
         vgs_stop=f"{sign * kit.vdd:g}", vgs_step=f"{sign * kit.grid.vgs_step:g}")
 
 
+def width_devices(kit):
+    return [(w, l) for w in kit.grid.widths_um for l in kit.grid.lengths_um]
+
+
+def widths_deck(kit, polarity, corner, pdk_root):
+    process, temp = kits.corner(corner)
+    sign = 1 if polarity == "n" else -1
+    devices, saves = [], []
+    for index, (w, l) in enumerate(width_devices(kit), start=1):
+        line, path = kits.instance(kit, polarity, f"w{index}", "d g 0 0", w, l)
+        devices.append({"line": line})
+        saves += [f"@{path}[{kits.RAW[kit.family][0]}]", f"@{path}[gds]"]
+    return TEMPLATES.get_template("widths.spice.j2").render(
+        kit=kit, model=kit.model(polarity), corner=corner, temp=temp,
+        models=kits.model_lines(kit, pdk_root, process), devices=devices, saves=saves, chunk=SAVE_CHUNK,
+        vds=f"{sign * kit.vdd / 2:g}", vgs_stop=f"{sign * kit.vdd:g}", vgs_step=f"{sign * kit.grid.vgs_step / 5:g}")
+
+
 def mismatch_pairs(kit, sizes, pairs):
     return [(w, l, pair) for (w, l) in sizes for pair in range(pairs)]
 
@@ -252,6 +270,84 @@ def parse_sweep(run, kit):
     run.parsed = {"rows": rows, "noise_fit_errors": fit_errors[held]}
 
 
+def width_correction(gates, reference, current):
+    """Gate shift and current ratio that map the table's width onto another, from two I_D(V_GS) curves.
+
+    The shift is read in moderate inversion (half the peak gm/I_D of the table's width) and the ratio
+    in strong inversion (a quarter of it), so a device of the other width carries
+    ratio x I_D(V_GS - shift) of the table's width scaled to its own."""
+    log_reference = np.log(np.maximum(reference, 1e-30))
+    log_current = np.log(np.maximum(current, 1e-30))
+    gm_id = np.gradient(log_reference, gates)
+    peak = int(np.argmax(gm_id))
+    falling = gm_id[peak:]
+    if falling[-1] > 0.25 * falling[0]:
+        raise SweepError("the width sweep never reaches strong inversion")
+    moderate = peak + int(np.argmax(falling <= 0.5 * falling[0]))
+    strong = peak + int(np.argmax(falling <= 0.25 * falling[0]))
+    if not np.all(np.diff(log_current[peak:]) > 0):
+        raise SweepError("a current of the width sweep does not rise with V_GS")
+    # the shift and the ratio each move the other's reading, so both are held together
+    shift, ratio = 0.0, 1.0
+    for _ in range(60):
+        shifted_gate = float(np.interp(log_reference[moderate] + math.log(ratio), log_current[peak:], gates[peak:]))
+        shift = shifted_gate - float(gates[moderate])
+        ratio = float(np.exp(np.interp(gates[strong] + shift, gates, log_current)) / reference[strong])
+    return shift, ratio
+
+
+# places on the gm/I_D curve, as shares of its peak, where the output conductance of a width is read
+CONDUCTANCE_POINTS = {"weak": 0.85, "moderate": 0.5, "strong": 0.25}
+
+
+def conductance_ratios(gates, reference, current, reference_gds, gds, shift):
+    """gds/I_D of the other width over the table's at the same place on the curve (V_GS moved by the
+    shift), read in weak, moderate and strong inversion."""
+    log_reference = np.log(np.maximum(reference, 1e-30))
+    gm_id = np.gradient(log_reference, gates)
+    peak = int(np.argmax(gm_id))
+    falling = gm_id[peak:]
+    ratios = {}
+    for name, fraction in CONDUCTANCE_POINTS.items():
+        index = peak + int(np.argmax(falling <= fraction * falling[0]))
+        table = reference_gds[index] / reference[index]
+        other = float(np.interp(gates[index] + shift, gates, gds / np.maximum(current, 1e-30)))
+        if not (table > 0 and other > 0):
+            raise SweepError("an output conductance of the width sweep is not positive")
+        ratios[name] = other / table
+    return ratios
+
+
+def parse_widths(run, kit):
+    devices = width_devices(kit)
+    gates = np.arange(0, len(vgs_values(kit)) * 5 - 4) * kit.grid.vgs_step / 5
+    values = np.abs(read_saved_sweep(run.folder, "widths", 2 * len(devices), len(gates)))
+    currents, conductances = values[:, 0::2], values[:, 1::2]
+    lengths = kit.grid.lengths_um
+    rows = []
+    for index, (w, l) in enumerate(devices):
+        base = devices.index((kit.grid.width_um, l))
+        reference = currents[:, base] / kit.grid.width_um
+        try:
+            shift, ratio = width_correction(gates, reference, currents[:, index] / w)
+            gds = conductance_ratios(gates, reference, currents[:, index] / w,
+                                     conductances[:, base] / kit.grid.width_um, conductances[:, index] / w, shift)
+        except SweepError as error:
+            raise SweepError(f"{run.folder}: W = {w:g} um, L = {l:g} um: {error}") from None
+        rows.append({"w_um": w, "l_um": l, "dvgs_mv": 1000 * shift, "current_ratio": ratio,
+                     **{f"gds_ratio_{name}": value for name, value in gds.items()}})
+    run.parsed = {"widths": rows, "lengths": lengths}
+
+
+def read_saved_sweep(folder, stem, count, points):
+    """DC sweep columns that a deck wrote in chunks of SAVE_CHUNK, stem1.txt onwards, as one array."""
+    columns = []
+    for index in range(1, math.ceil(count / SAVE_CHUNK) + 1):
+        size = min(SAVE_CHUNK, count - (index - 1) * SAVE_CHUNK)
+        columns.append(read_columns(folder / f"{stem}{index}.txt", size + 1, points)[:, 1:])
+    return np.hstack(columns)
+
+
 def parse_mismatch(run, kit, sizes, pairs):
     names = list(kits.RAW[kit.family][:3]) + ["vth"]
     instances = len(mismatch_pairs(kit, sizes, pairs)) * 2
@@ -290,6 +386,7 @@ def plan(kit, corners):
         for device in (kit.nmos, kit.pmos):
             runs.append(Run("sweep", device, corner, Path(f"{device}_{corner}")))
             runs.append(Run("mismatch", device, corner, Path(f"{device}_{corner}_mismatch")))
+            runs.append(Run("widths", device, corner, Path(f"{device}_{corner}_widths")))
     return runs
 
 
@@ -306,6 +403,9 @@ def execute(run, kit, pdk_root, work):
     if run.kind == "sweep":
         run.seconds = run_deck(run.folder, sweep_deck(kit, polarity, run.corner, pdk_root), kit, pdk_root)
         parse_sweep(run, kit)
+    elif run.kind == "widths":
+        run.seconds = run_deck(run.folder, widths_deck(kit, polarity, run.corner, pdk_root), kit, pdk_root)
+        parse_widths(run, kit)
     else:
         sizes, pairs, seed = mismatch_plan(run, kit)
         run.seconds = run_deck(run.folder, mismatch_deck(kit, polarity, run.corner, pdk_root, sizes, pairs, seed),
@@ -315,7 +415,7 @@ def execute(run, kit, pdk_root, work):
 
 
 def memory_mb(run, kit):
-    if run.kind == "sweep":
+    if run.kind in ("sweep", "widths"):
         return MEMORY_MB["run"]
     sizes, pairs, _ = mismatch_plan(run, kit)
     return MEMORY_MB["run"] + 2 * pairs * len(sizes) * MEMORY_MB[kit.family]
@@ -397,6 +497,21 @@ def write_mismatch(folder, command, kit, runs):
     (folder / "pelgrom.csv").write_text("\n".join(fit_lines) + "\n")
 
 
+def write_widths(folder, command, kit, runs):
+    lines = [f"# made by: {command} (generated, so edit ginpix rather than this file)",
+             f"# a device W wide carries current_ratio x (W / {kit.grid.width_um:g} um) x I_D(V_GS - dvgs) of the "
+             f"table's width, and gds/I_D gds_ratio times the table's there, read where gm/I_D is 0.85, 0.5 "
+             f"and 0.25 of its peak; V_DS = VDD/2, V_SB = 0",
+             "device,corner,w_um,l_um,dvgs_mv,current_ratio,gds_ratio_weak,gds_ratio_moderate,gds_ratio_strong"]
+    for run in runs:
+        if run.kind == "widths":
+            for row in run.parsed["widths"]:
+                lines.append(",".join([run.device, run.corner] + [_format(row[key]) for key in
+                                       ("w_um", "l_um", "dvgs_mv", "current_ratio", "gds_ratio_weak",
+                                        "gds_ratio_moderate", "gds_ratio_strong")]))
+    (folder / "widths.csv").write_text("\n".join(lines) + "\n")
+
+
 def build(kit_name, out, work, jobs, pdk_root, corners=tuple(kits.CORNERS), command=None):
     """Runs every sweep of one kit and writes its tables to out, all or nothing."""
     kit = kits.kit(kit_name)
@@ -419,6 +534,7 @@ def build(kit_name, out, work, jobs, pdk_root, corners=tuple(kits.CORNERS), comm
                         run.parsed["rows"])
             worst_fit = max(worst_fit, float(np.max(run.parsed["noise_fit_errors"])))
     write_mismatch(staging, command, kit, runs)
+    write_widths(staging, command, kit, runs)
     if out.exists():
         shutil.rmtree(out)
     staging.rename(out)

@@ -13,6 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CHECK = ROOT / "layout" / "check_layout.py"
 GENERATOR = ROOT / "tests" / "cases" / "make_layouts.py"
 BUILT = ROOT / "build" / "gds" / "rccm.gds"
+# the synthetic rows are drawn with the first cut's W 3 L 3 unit, so they are checked against it
+FIRST_CUT = ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json"
 CHECKS = ("ratio", "row", "dummies", "centroid", "guard ring")
 
 
@@ -22,6 +24,10 @@ def python_exe():
 
 def run(*args):
     return subprocess.run([python_exe(), *map(str, args)], cwd=ROOT, capture_output=True, text=True, timeout=300)
+
+
+def check(layout, sizes=FIRST_CUT):
+    return run(CHECK, layout, "--sizes", sizes)
 
 
 @pytest.fixture(scope="module")
@@ -46,7 +52,7 @@ def failed_checks(output):
 
 @pytest.mark.parametrize("case", ["good", "good_neighbour", "good_cells", "n1_inside_left", "n1_inside_right"])
 def test_good_rows_pass(cases, case):
-    result = run(CHECK, cases[case])
+    result = check(cases[case])
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     for name in CHECKS:
@@ -75,7 +81,7 @@ FAILING = [
 
 @pytest.mark.parametrize("case,checks,reasons", FAILING, ids=[case for case, _, _ in FAILING])
 def test_faulty_rows_fail_for_their_reason(cases, case, checks, reasons):
-    result = run(CHECK, cases[case])
+    result = check(cases[case])
     output = result.stdout + result.stderr
     assert result.returncode == 1, output
     assert failed_checks(output) == checks, output
@@ -86,7 +92,7 @@ def test_faulty_rows_fail_for_their_reason(cases, case, checks, reasons):
 
 def test_one_missing_dummy_names_only_its_own_end(cases):
     for case, other in (("no_left_dummy", "right"), ("no_right_dummy", "left")):
-        output = run(CHECK, cases[case]).stdout
+        output = check(cases[case]).stdout
         assert f"the {other} end device" not in output
 
 
@@ -102,7 +108,7 @@ UNUSABLE = [
 
 @pytest.mark.parametrize("case,reason", UNUSABLE, ids=[case for case, _ in UNUSABLE])
 def test_unusable_input_never_passes(cases, case, reason):
-    result = run(CHECK, cases[case])
+    result = check(cases[case])
     assert result.returncode == 2, result.stdout + result.stderr
     assert reason in result.stderr
     assert "layout check: FAIL" in result.stdout
@@ -110,7 +116,7 @@ def test_unusable_input_never_passes(cases, case, reason):
 
 
 def sizes_copy(tmp_path, change=None):
-    data = json.loads((ROOT / "sizes" / "sky130.json").read_text())
+    data = json.loads(FIRST_CUT.read_text())
     if change:
         change(data)
     path = tmp_path / "sky130.json"
@@ -120,7 +126,7 @@ def sizes_copy(tmp_path, change=None):
 
 def test_dummy_count_comes_from_the_sizes(cases, tmp_path):
     sizes = sizes_copy(tmp_path, lambda data: data["layout"].update(mirror_dummies=4))
-    result = run(CHECK, cases["good"], "--sizes", sizes)
+    result = check(cases["good"], sizes)
     assert result.returncode == 1
     assert failed_checks(result.stdout) == {"dummies"}
     assert "2 dummies in the row, the sizes ask for 4" in result.stdout
@@ -131,7 +137,7 @@ def test_unit_count_comes_from_the_sizes(cases, tmp_path):
         data["devices"]["N1"]["units"] = 2
         data["devices"]["N2"]["units"] = 20
 
-    result = run(CHECK, cases["good"], "--sizes", sizes_copy(tmp_path, double))
+    result = check(cases["good"], sizes_copy(tmp_path, double))
     assert result.returncode == 1
     assert "N1 has 1 gate, the sizes ask for 2" in result.stdout
     assert "N2 has 10 gates, the sizes ask for 20" in result.stdout
@@ -143,7 +149,7 @@ def test_unusable_sizes_never_pass(cases, tmp_path, content, reason):
     sizes = tmp_path / "sky130.json"
     if content is not None:
         sizes.write_text(content)
-    result = run(CHECK, cases["good"], "--sizes", sizes)
+    result = check(cases["good"], sizes)
     assert result.returncode == 2
     assert reason in result.stderr
 

@@ -36,7 +36,7 @@ def replace(path, old, new):
 
 def test_input_capacitance_is_detector_plus_eleven_units():
     # 0.5 pF + 11 x 50 fF
-    assert firstcut.input_capacitance(50e-15) == pytest.approx(1.05e-12, rel=1e-9)
+    assert firstcut.input_capacitance(50e-15) == pytest.approx(1.05e-12, rel=1e-9, abs=0)
 
 
 def test_input_pole_by_hand():

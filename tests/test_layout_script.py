@@ -11,6 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MAGICRC = PDK_ROOT / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
 ANCHOR = "# a stub may cross only tracks and stubs of its own net\n"
+# The stub offsets below were measured on the first-cut geometry, so the script draws the first cut
+# rather than whatever the engine last wrote.
+FIRST_CUT = ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json"
 
 # stubs are 0.3 um wide and need 0.14 um between them, so 0.44 um apart is the least clear distance
 EXTRA_STUB = ("stub IOUT [expr {{[lindex $track_x(X) 0] + {offset}}}] "
@@ -24,6 +27,7 @@ def run_script(tmp_path, offset=None):
         pytest.fail(f"{MAGICRC} is missing")
     for folder in ("mag", "sizes"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
+    shutil.copy(FIRST_CUT, tmp_path / "sizes" / "sky130.json")
     script = tmp_path / "mag" / "sky130" / "rccm.tcl"
     text = script.read_text()
     assert ANCHOR in text

@@ -170,9 +170,9 @@ def test_engine_rows_of_signoff_pending_name_what_opcheck_checks():
 def test_sense_against_four_k_t_over_r():
     hand = 4 * 1.380649e-23 * (27 + 273.15) / 1e5
     found = opcheck.sense_check(SKY130, hand, 27)
-    assert found.table == pytest.approx(hand, rel=1e-12)
+    assert found.table == pytest.approx(hand, rel=1e-12, abs=0)
     assert f"{found.table:.3g}" == "1.66e-25"
-    assert found.table == pytest.approx(1.6576e-25, rel=1e-4)
+    assert found.table == pytest.approx(1.6576e-25, rel=1e-4, abs=0)
     assert not found.missed
 
 
@@ -200,3 +200,176 @@ def test_sense_twice_off_misses(scale, error):
 
 def test_sense_that_is_not_a_number_misses():
     assert opcheck.sense_check(SKY130, float("nan"), 27).missed
+
+
+# wide device through the width correction
+
+class LawTable:
+    """A 1 um device of I_D/W = 1 uA exp(V_GS / 50 mV), with every other quantity rising with V_GS."""
+
+    def id_w(self, l, vgs, vds):
+        return 1e-6 * np.exp(vgs / 0.05)
+
+    def vgs_for_current(self, id_w, l, vds):
+        return 0.05 * np.log(id_w / 1e-6)
+
+    def peak_gm_id(self, l, vds):
+        return 20.0, 0.1
+
+    def vgs_at(self, gm_id, l, vds):
+        return (20.0 - gm_id) / 20.0
+
+    def gm_id(self, l, vgs, vds):
+        return 10.0 + vgs
+
+    def gds_id(self, l, vgs, vds):
+        return 0.1 + vgs
+
+    def cgg_w(self, l, vgs, vds):
+        return 1e-15 * (1 + vgs)
+
+    def value(self, quantity, l, vgs, vds):
+        return {"sid_thermal": 1e-24 * (1 + vgs), "sid_flicker": 1e-22 * (1 + vgs), "flicker_exponent": 1.0}[quantity]
+
+
+def law_noise(vgs, frequency, ratio=1.0):
+    """Drain noise a micron of LawTable, thermal scaled by the current ratio and flicker by its square."""
+    return 1e-24 * (1 + vgs) * ratio + 1e-22 * (1 + vgs) * ratio ** 2 / frequency
+
+
+class Corrections(dict):
+    """A fixed (shift, ratio, gds ratios) a device, with every width and length asked for kept."""
+
+    def __init__(self, values):
+        super().__init__()
+        self.asked = []
+        for device, value in values.items():
+            self[device] = self._kept(value)
+
+    def _kept(self, value):
+        def correction(w, l):
+            self.asked.append((w, l))
+            return value
+        return correction
+
+
+# gds ratios in weak, moderate and strong inversion, rising on one device and falling on the other
+CORRECTION = {"nfet_01v8": (0.02, 1.1, (1.3, 1.2, 1.1)), "pfet_01v8": (-0.03, 0.9, (0.8, 0.9, 0.95))}
+LEVELS = ("weak", "moderate", "strong")
+
+
+def test_points_place_the_wide_device_through_its_correction():
+    corrections = Corrections(CORRECTION)
+    chosen = opcheck.points(SKY130, LawTable(), LawTable(), corrections)
+    assert corrections.asked == [(4.0, 2.5), (4.0, 2.5)]
+    assert len(chosen) == 2 * 3 * 3
+    for point in chosen:
+        table_gate = (20.0 - point.gm_id) / 20.0
+        if point.w_um == 4.0:
+            shift, ratio, gds = CORRECTION[point.device]
+            gds_ratio = gds[LEVELS.index(point.inversion)]
+        else:
+            shift, ratio, gds_ratio = 0.0, 1.0, 1.0
+        assert (point.shift, point.ratio, point.gds_ratio) == (shift, ratio, gds_ratio)
+        assert point.vgs == pytest.approx(table_gate + shift, abs=1e-12)
+        assert point.current == pytest.approx(1e-6 * np.exp(table_gate / 0.05) * point.w_um * ratio,
+                                              rel=1e-12, abs=0)
+
+
+def simulated_as_corrected(point, shift, ratio, gds_ratio, current=2e-6):
+    """ngspice figures of a device that follows the corrected law exactly."""
+    table_gate = 0.05 * np.log(current / (point.w_um * ratio * 1e-6))
+    return {"vgs": table_gate + shift, "id": current, "gm": current * (10.0 + table_gate),
+            "gds": current * (0.1 + table_gate) * gds_ratio, "cgg": 1e-15 * (1 + table_gate) * point.w_um,
+            "cgg_ac": 1e-15 * (1 + table_gate) * point.w_um,
+            "noise": {frequency: law_noise(table_gate, frequency, ratio) * point.w_um
+                      for frequency in opcheck.NOISE_CHECK_HZ}}
+
+
+def wide_point(device, gds_ratio=None, corrected=True):
+    shift, ratio, gds = CORRECTION[device]
+    if not corrected:
+        return opcheck.Point(device, "n", 4.0, 2.5, "moderate", 15.0, 0.3, 0.75, 2e-6)
+    return opcheck.Point(device, "n", 4.0, 2.5, "moderate", 15.0, 0.3, 0.75, 2e-6, shift, ratio,
+                         gds[1] if gds_ratio is None else gds_ratio)
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_wide_device_read_through_its_correction_agrees(device):
+    shift, ratio, gds = CORRECTION[device]
+    point = wide_point(device)
+    results = opcheck.compare(SKY130, {device: LawTable()}, [point],
+                              [simulated_as_corrected(point, shift, ratio, gds[1])])
+    assert [found.quantity for found in results] == ["width_vgs", "width_gm_id", "width_gds_id", "width_cgg",
+                                                     "width_cgg_ac", "width_noise", "width_noise"]
+    for found in results:
+        assert found.error == pytest.approx(0.0, abs=1e-9), found.quantity
+
+
+@pytest.mark.parametrize("device", ["nfet_01v8", "pfet_01v8"])
+def test_wide_device_read_without_its_correction_misses(device):
+    # the same device with the correction left out: V_GS is off by the shift and more
+    shift, ratio, gds = CORRECTION[device]
+    point = wide_point(device, corrected=False)
+    results = opcheck.compare(SKY130, {device: LawTable()}, [point],
+                              [simulated_as_corrected(point, shift, ratio, gds[1])])
+    vgs = results[0]
+    assert vgs.quantity == "width_vgs" and vgs.missed
+    assert vgs.error == pytest.approx(-1e3 * (shift - 0.05 * np.log(ratio)), abs=1e-6)
+
+
+def test_wide_device_without_its_gds_ratio_misses():
+    shift, ratio, gds = CORRECTION["nfet_01v8"]
+    point = wide_point("nfet_01v8", gds_ratio=1.0)
+    results = opcheck.compare(SKY130, {"nfet_01v8": LawTable()}, [point],
+                              [simulated_as_corrected(point, shift, ratio, gds[1])])
+    assert [found.quantity for found in results if found.missed] == ["width_gds_id"]
+    assert results[2].error == pytest.approx(100 * (1 / 1.2 - 1), abs=1e-9)
+
+
+@pytest.mark.parametrize("frequency", opcheck.NOISE_CHECK_HZ)
+@pytest.mark.parametrize("ratio", [0.5, 2.0])
+def test_noise_scales_thermal_by_the_ratio_and_flicker_by_its_square(frequency, ratio):
+    point = opcheck.Point("nfet_01v8", "n", 4.0, 2.5, "moderate", 15.0, 0.3, 0.75, 2e-6, 0.0, ratio, 1.0)
+    found = opcheck._noise(LawTable(), point, 0.3, frequency)
+    assert found == pytest.approx(1.3e-24 * ratio + 1.3e-22 * ratio ** 2 / frequency, rel=1e-12, abs=0)
+
+
+def test_unit_width_point_is_read_as_it_stands():
+    point = opcheck.Point("nfet_01v8", "n", 1.0, 0.65, "weak", 20.0, 0.3, 0.75, 2e-6)
+    results = opcheck.compare(SKY130, {"nfet_01v8": LawTable()}, [point],
+                              [simulated_as_corrected(point, 0.0, 1.0, 1.0)])
+    assert results[0].quantity == "vgs"
+    assert all(found.error == pytest.approx(0.0, abs=1e-9) for found in results)
+
+
+def test_corrections_used_name_each_wide_device_once():
+    chosen = opcheck.points(SKY130, LawTable(), LawTable(), Corrections(CORRECTION))
+    assert opcheck.corrections_used(SKY130, chosen) == [
+        "WIDTH         sky130 nfet_01v8 W=4 L=2.5 read through dvgs +20.00 mV and current ratio 1.1000 (widths.csv)",
+        "WIDTH         sky130 pfet_01v8 W=4 L=2.5 read through dvgs -30.00 mV and current ratio 0.9000 (widths.csv)"]
+
+
+@pytest.fixture
+def no_simulation(monkeypatch):
+    """Tables of any device load as LawTable, and a run of ngspice fails the test."""
+    monkeypatch.setattr(opcheck.tables, "load", lambda *args: LawTable())
+
+    def simulate(*args):
+        raise AssertionError("ngspice would run")
+
+    monkeypatch.setattr(opcheck, "simulate", simulate)
+
+
+def test_check_without_widths_fails_before_ngspice(no_simulation, tmp_path, capsys):
+    assert opcheck.main(["--kit", "sky130", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().out == f"ERROR {tmp_path}/tables/sky130/widths.csv is missing\n"
+
+
+def test_check_with_widths_of_one_device_fails(no_simulation, tmp_path, capsys):
+    folder = tmp_path / "tables" / "sky130"
+    folder.mkdir(parents=True)
+    lines = (CASE / "widths.csv").read_text().splitlines()
+    (folder / "widths.csv").write_text("\n".join(line for line in lines if not line.startswith("pfet")) + "\n")
+    assert opcheck.main(["--kit", "sky130", "--root", str(tmp_path)]) == 2
+    assert capsys.readouterr().out.endswith("widths.csv: no rows for pfet_01v8 at typical\n")

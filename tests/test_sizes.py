@@ -89,11 +89,12 @@ def test_n2_not_ten_times_n1(tmp_path, n1_units, n2_units):
     refused(tmp_path, "N2 must hold 10 times the units of N1")
 
 
-@pytest.mark.parametrize("device,key,value", [
-    ("N2", "w_um", 1.5), ("N1", "w_um", 1.5), ("N2", "l_um", 2.0), ("N1", "l_um", 2.0), ("N2", "fingers", 2),
+# each change doubles one side of the committed unit, so it holds whatever unit the engine chose
+@pytest.mark.parametrize("device,key", [
+    ("N2", "w_um"), ("N1", "w_um"), ("N2", "l_um"), ("N1", "l_um"), ("N2", "fingers"),
 ])
-def test_n1_n2_unit_mismatch(tmp_path, device, key, value):
-    write_sizes(tmp_path, lambda data: data["devices"][device].update({key: value}))
+def test_n1_n2_unit_mismatch(tmp_path, device, key):
+    write_sizes(tmp_path, lambda data: data["devices"][device].update({key: 2 * data["devices"][device][key]}))
     refused(tmp_path, "N1 and N2 must be built from the same unit device")
 
 

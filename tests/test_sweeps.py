@@ -1,5 +1,6 @@
 """Fits, readers and decks of ginpix.sweeps, the kit descriptions, and the table commands without ngspice."""
 
+import math
 import re
 import shutil
 import subprocess
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ginpix import cli, kits, sweeps
+from ginpix import cli, kits, opcheck, sweeps
 from ginpix.kits import KitError
 from ginpix.sweeps import SweepError
 
@@ -45,7 +46,7 @@ def test_fit_noise_of_pure_thermal_and_pure_flicker():
     assert np.all(errors < 1e-9)
 
     # thermal row: no flicker, whatever the exponent
-    assert fits[0, 0] == pytest.approx(3e-24, rel=1e-9)
+    assert fits[0, 0] == pytest.approx(3e-24, rel=1e-9, abs=0)
     assert fits[0, 1] == 0.0
 
     # flicker row
@@ -305,6 +306,319 @@ def test_mismatch_deck_draws_every_pair(polarity, sign):
     assert len(drawn) == 12
     assert sum(" L=3 W=2 " in line for line in drawn) == 6
     assert drawn[0].startswith("Xp0a ") and drawn[-1].startswith("Xp5b ")
+
+
+# table grid
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_drain_grid_starts_in_triode_and_ends_at_the_supply(kit_name):
+    kit = kits.kit(kit_name)
+    assert kit.grid.vds[:3] == (0.01, 0.025, 0.05)
+    assert kit.grid.vds[-1] == kit.vdd
+    assert list(kit.grid.vds) == sorted(set(kit.grid.vds))
+
+
+def test_longest_table_device_of_each_kit():
+    # SG13G2 stops at 8 um, where its noise fit still holds
+    assert kits.kit("sky130").grid.lengths_um[-3:] == (8.0, 12.0, 20.0)
+    assert kits.kit("sg13g2").grid.lengths_um[-1] == 8.0
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_width_grid_holds_the_table_width(kit_name):
+    grid = kits.kit(kit_name).grid
+    assert grid.width_um in grid.widths_um
+    assert list(grid.widths_um) == sorted(set(grid.widths_um))
+
+
+# width runs
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("polarity, sign", [("n", 1), ("p", -1)])
+def test_widths_deck_draws_every_width_at_every_length(kit_name, polarity, sign):
+    kit = kits.kit(kit_name)
+    deck = sweeps.widths_deck(kit, polarity, "typical", PDK_ROOT)
+    lines = deck.splitlines()
+    drawn = [line for line in lines if line.startswith("Xw")]
+    assert len(drawn) == len(kit.grid.widths_um) * len(kit.grid.lengths_um)
+    for index, (w, l) in enumerate(sweeps.width_devices(kit), start=1):
+        size = f"L={l:g} W={w:g} " if kit.family == "bsim4" else f"w={w:g}u l={l:g}u "
+        assert drawn[index - 1].startswith(f"Xw{index} d g 0 0 {kit.model(polarity)} {size}")
+    assert statement(deck, "vd d 0 dc") == [sign * kit.vdd / 2]
+
+    # the current and the output conductance of each device, in that order, device after device
+    vectors = []
+    for index, (w, l) in enumerate(sweeps.width_devices(kit), start=1):
+        _, path = kits.instance(kit, polarity, f"w{index}", "d g 0 0", w, l)
+        vectors += [f"@{path}[{kits.RAW[kit.family][0]}]", f"@{path}[gds]"]
+    saved = [line.split()[1:] for line in lines if line.startswith("save ")]
+    written = [line.split()[2:] for line in lines if line.startswith("wrdata")]
+    assert [vector for chunk in saved for vector in chunk] == vectors
+    assert written == saved
+
+    # one gate sweep a chunk of saved vectors, at a fifth of the table's step
+    chunks = math.ceil(2 * len(drawn) / sweeps.SAVE_CHUNK)
+    gate_sweeps = [line.split()[2:] for line in lines if line.startswith("dc vg")]
+    assert len(gate_sweeps) == chunks
+    for start, stop, step in gate_sweeps:
+        assert (float(start), float(stop)) == (0.0, sign * kit.vdd)
+        assert float(step) == pytest.approx(sign * kit.grid.vgs_step / 5, rel=1e-12)
+    assert [line.split()[1] for line in lines if line.startswith("wrdata")] == \
+        [f"widths{index}.txt" for index in range(1, chunks + 1)]
+
+
+def test_plan_holds_a_widths_run_a_device_and_corner():
+    kit = kits.kit("sky130")
+    runs = sweeps.plan(kit, ("typical", "slow_hot"))
+    assert len(runs) == 12
+    widths = [run for run in runs if run.kind == "widths"]
+    assert [str(run.folder) for run in widths] == ["nfet_01v8_typical_widths", "pfet_01v8_typical_widths",
+                                                   "nfet_01v8_slow_hot_widths", "pfet_01v8_slow_hot_widths"]
+    assert all(sweeps.memory_mb(run, kit) == sweeps.MEMORY_MB["run"] for run in widths)
+
+
+# width correction
+
+STEP = 0.01
+GATES = np.round(np.arange(181) * STEP, 6)
+
+
+def drain_current(gates, shift=0.0, ratio=1.0):
+    """EKV channel with a leakage floor, so that gm/I_D peaks inside the sweep."""
+    x = (np.asarray(gates) - shift - 0.45) / (2 * 1.3 * 0.02585)
+    return ratio * (1e-6 * np.log1p(np.exp(x)) ** 2 + 1e-12)
+
+
+# shifts off the 10 mV gate grid
+CORRECTIONS = [(0.037, 1.0), (-0.052, 1.0), (0.037, 1.06), (-0.052, 0.95)]
+
+
+@pytest.mark.parametrize("shift, ratio", CORRECTIONS)
+def test_width_correction_recovers_shift_and_ratio(shift, ratio):
+    found_shift, found_ratio = sweeps.width_correction(GATES, drain_current(GATES),
+                                                       drain_current(GATES, shift, ratio))
+    assert found_shift == pytest.approx(shift, abs=1e-3)
+    assert found_ratio == pytest.approx(ratio, rel=0.01)
+
+
+@pytest.mark.parametrize("shift", [0.037, -0.052])
+def test_width_correction_of_swapped_curves_turns_the_sign(shift):
+    reference, other = drain_current(GATES), drain_current(GATES, shift)
+    forward, _ = sweeps.width_correction(GATES, reference, other)
+    backward, ratio = sweeps.width_correction(GATES, other, reference)
+    assert np.sign(forward) == np.sign(shift) == -np.sign(backward)
+    assert backward == pytest.approx(-shift, abs=1e-3)
+    assert ratio == pytest.approx(1.0, rel=0.01)
+
+
+def test_width_correction_of_equal_curves_is_none():
+    shift, ratio = sweeps.width_correction(GATES, drain_current(GATES), drain_current(GATES))
+    assert shift == 0.0
+    assert ratio == pytest.approx(1.0, rel=1e-12)
+
+
+def test_width_correction_below_strong_inversion_fails():
+    # the sweep stops at 0.6 V, where gm/I_D is still above a quarter of its peak
+    short = GATES[GATES <= 0.6]
+    with pytest.raises(SweepError, match="never reaches strong inversion"):
+        sweeps.width_correction(short, drain_current(short), drain_current(short, 0.02))
+    assert sweeps.width_correction(GATES, drain_current(GATES), drain_current(GATES, 0.02))[0] > 0
+
+
+def test_width_correction_of_a_current_that_stalls_fails():
+    other = drain_current(GATES, 0.02)
+    other[120:] = other[120]
+    with pytest.raises(SweepError, match="does not rise with V_GS"):
+        sweeps.width_correction(GATES, drain_current(GATES), other)
+
+
+# output conductance of a width
+
+def channel_conductance(gates):
+    """gds/I_D of the table's width in /V, falling from weak to strong inversion."""
+    return 0.2 - 0.1 * np.asarray(gates)
+
+
+# On drain_current the three readings fall at 0.40, 0.55 and 0.72 V, so a level that changes at
+# 0.475 and 0.635 V gives each reading its own value.
+def stepped(gates, weak, moderate, strong):
+    gates = np.asarray(gates)
+    return np.where(gates < 0.475, weak, np.where(gates < 0.635, moderate, strong))
+
+
+def conductance_ratios(shift, ratio, levels):
+    """The readings of a width whose gds/I_D is `levels` times the table's at the same place on the curve."""
+    reference, other = drain_current(GATES), drain_current(GATES, shift, ratio)
+    moved = GATES - shift
+    return sweeps.conductance_ratios(GATES, reference, other, channel_conductance(GATES) * reference,
+                                     stepped(moved, *levels) * channel_conductance(moved) * other, shift)
+
+
+def test_conductance_points_are_the_check_inversion_levels():
+    # opcheck hands each bias point the reading of its own level by name
+    assert sweeps.CONDUCTANCE_POINTS == dict(opcheck.INVERSION) == {"weak": 0.85, "moderate": 0.5, "strong": 0.25}
+
+
+@pytest.mark.parametrize("shift, ratio", CORRECTIONS)
+@pytest.mark.parametrize("level", [0.8, 1.25])
+def test_conductance_ratio_is_recovered(shift, ratio, level):
+    found = conductance_ratios(shift, ratio, (level, level, level))
+    assert list(found) == ["weak", "moderate", "strong"]
+    for value in found.values():
+        assert value == pytest.approx(level, rel=1e-4)
+
+
+@pytest.mark.parametrize("levels", [(1.3, 1.1, 0.9), (0.9, 1.1, 1.3)])
+@pytest.mark.parametrize("shift", [0.037, -0.052])
+def test_each_conductance_ratio_is_read_at_its_own_level(levels, shift):
+    found = conductance_ratios(shift, 1.0, levels)
+    assert [found[name] for name in ("weak", "moderate", "strong")] == pytest.approx(list(levels), rel=1e-4)
+
+
+def test_equal_conductances_give_a_ratio_of_one():
+    current = drain_current(GATES)
+    found = sweeps.conductance_ratios(GATES, current, current, 0.05 * current, 0.05 * current, 0.0)
+    assert found == {"weak": 1.0, "moderate": 1.0, "strong": 1.0}
+
+
+@pytest.mark.parametrize("which", ["table", "other"])
+@pytest.mark.parametrize("value", [0.0, -1e-9])
+def test_conductance_that_is_not_positive_fails(which, value):
+    reference, other = drain_current(GATES), drain_current(GATES, 0.02)
+    conductances = {"table": 0.05 * reference, "other": 0.05 * other}
+    conductances[which][GATES >= 0.5] = value
+    with pytest.raises(SweepError, match="output conductance of the width sweep is not positive"):
+        sweeps.conductance_ratios(GATES, reference, other, conductances["table"], conductances["other"], 0.02)
+
+
+# width outputs without ngspice
+
+def output_conductance(w):
+    """gds/I_D of a width in /V, (W / 1 um)^0.1 times that of the table's 1 um width."""
+    return 0.05 * w ** 0.1
+
+
+def write_width_outputs(folder, kit, sign=1):
+    """widths1.txt onwards as the deck writes them, every width 10 mV x log2(W) above the table's width."""
+    devices = sweeps.width_devices(kit)
+    gates = np.round(np.arange(int(round(kit.vdd / (kit.grid.vgs_step / 5))) + 1) * kit.grid.vgs_step / 5, 6)
+    columns = []
+    for w, _ in devices:
+        current = w * drain_current(gates, 0.01 * math.log2(w))
+        columns += [current, output_conductance(w) * current]
+    values = np.column_stack(columns)
+    folder.mkdir(parents=True, exist_ok=True)
+    for index in range(math.ceil(2 * len(devices) / sweeps.SAVE_CHUNK)):
+        chunk = values[:, index * sweeps.SAVE_CHUNK:(index + 1) * sweeps.SAVE_CHUNK]
+        np.savetxt(folder / f"widths{index + 1}.txt", np.column_stack([sign * gates, -sign * chunk]))
+    return devices
+
+
+@pytest.fixture
+def width_run(tmp_path):
+    kit = kits.kit("sky130")
+    write_width_outputs(tmp_path / "run", kit, sign=-1)
+    return kit, sweeps.Run("widths", kit.pmos, "typical", tmp_path / "run")
+
+
+def test_width_outputs_give_a_row_for_every_width_and_length(width_run):
+    kit, run = width_run
+    sweeps.parse_widths(run, kit)
+    rows = run.parsed["widths"]
+    assert [(row["w_um"], row["l_um"]) for row in rows] == sweeps.width_devices(kit)
+    assert kit.grid.width_um == 1.0
+    for row in rows:
+        assert row["dvgs_mv"] == pytest.approx(10 * math.log2(row["w_um"]), abs=1.0)
+        assert row["current_ratio"] == pytest.approx(1.0, rel=0.01)
+        for name in ("weak", "moderate", "strong"):
+            assert row[f"gds_ratio_{name}"] == pytest.approx(row["w_um"] ** 0.1, rel=1e-6)
+        if row["w_um"] == kit.grid.width_um:
+            assert row["dvgs_mv"] == 0.0
+            assert row["current_ratio"] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_written_widths_hold_the_rows(width_run, tmp_path):
+    kit, run = width_run
+    sweeps.parse_widths(run, kit)
+    sweeps.write_widths(tmp_path, "tests", kit, [run])
+    lines = (tmp_path / "widths.csv").read_text().splitlines()
+    assert lines[0] == "# made by: tests (generated, so edit ginpix rather than this file)"
+    assert lines[2] == ("device,corner,w_um,l_um,dvgs_mv,current_ratio,gds_ratio_weak,gds_ratio_moderate,"
+                        "gds_ratio_strong")
+    assert len(lines) == 3 + len(kit.grid.widths_um) * len(kit.grid.lengths_um)
+    assert lines[3].startswith("pfet_01v8,typical,0.42,0.15,")
+
+
+def drop_last_line(path):
+    path.write_text("".join(path.read_text().splitlines(keepends=True)[:-1]))
+
+
+def garble_value(path):
+    text = path.read_text().splitlines(keepends=True)
+    text[50] = text[50].replace("e-", "x-", 1)
+    path.write_text("".join(text))
+
+
+WIDTH_GARBLES = {
+    "missing": (lambda folder: (folder / "widths4.txt").unlink(), "widths4.txt is missing"),
+    "short": (lambda folder: drop_last_line(folder / "widths2.txt"), "widths2.txt: expected 181 rows of 41 columns"),
+    "garbled": (lambda folder: garble_value(folder / "widths3.txt"), "widths3.txt"),
+    "empty": (lambda folder: (folder / "widths1.txt").write_text(""), "widths1.txt: expected 181 rows"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WIDTH_GARBLES))
+@pytest.mark.filterwarnings("ignore:loadtxt")
+def test_garbled_width_output_fails(width_run, case):
+    kit, run = width_run
+    garble, words = WIDTH_GARBLES[case]
+    garble(run.folder)
+    with pytest.raises(SweepError, match=words):
+        sweeps.parse_widths(run, kit)
+
+
+def last_chunk(run, kit):
+    """The output file that holds the last device, its current and then its conductance."""
+    return run.folder / f"widths{math.ceil(2 * len(sweeps.width_devices(kit)) / sweeps.SAVE_CHUNK)}.txt"
+
+
+def test_width_output_that_fails_its_correction_names_the_device(width_run):
+    # the last device, W = 5 um and L = 20 um, carries one current at every gate
+    kit, run = width_run
+    path = last_chunk(run, kit)
+    data = np.loadtxt(path)
+    data[:, -2] = data[0, -2]
+    np.savetxt(path, data)
+    with pytest.raises(SweepError, match="W = 5 um, L = 20 um: a current of the width sweep does not rise"):
+        sweeps.parse_widths(run, kit)
+
+
+def test_width_output_of_a_dead_conductance_names_the_device(width_run):
+    # the same device with no output conductance at any gate
+    kit, run = width_run
+    path = last_chunk(run, kit)
+    data = np.loadtxt(path)
+    data[:, -1] = 0.0
+    np.savetxt(path, data)
+    with pytest.raises(SweepError, match="W = 5 um, L = 20 um: an output conductance of the width sweep is not"):
+        sweeps.parse_widths(run, kit)
+
+
+def test_width_output_reads_the_conductance_beside_its_own_current(width_run):
+    # the conductances of the last device doubled: only its row moves, and only its gds ratios
+    kit, run = width_run
+    sweeps.parse_widths(run, kit)
+    before = run.parsed["widths"]
+    path = last_chunk(run, kit)
+    data = np.loadtxt(path)
+    data[:, -1] *= 2
+    np.savetxt(path, data)
+    sweeps.parse_widths(run, kit)
+    after = run.parsed["widths"]
+    assert after[:-1] == before[:-1]
+    assert (after[-1]["dvgs_mv"], after[-1]["current_ratio"]) == (before[-1]["dvgs_mv"], before[-1]["current_ratio"])
+    for name in ("weak", "moderate", "strong"):
+        assert after[-1][f"gds_ratio_{name}"] == pytest.approx(2 * before[-1][f"gds_ratio_{name}"], rel=1e-9)
 
 
 # without ngspice

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from ginpix import kits, sweeps, tables
+from ginpix.devices import WidthCorrection
 from ginpix.tables import Table, TableError
 
 CASE = Path(__file__).resolve().parent / "cases" / "tables"
@@ -108,9 +109,9 @@ def test_per_micron_values_divide_by_the_width(tmp_path):
     path = write(tmp_path / "nfet_01v8_typical.csv")
     narrow, wide = Table(path, width_um=1.0), Table(path, width_um=2.0)
     point = (0.7, 0.65, 0.3, 0.25)
-    assert wide.id_w(*point) == pytest.approx(narrow.id_w(*point) / 2, rel=1e-9)
-    assert wide.cgg_w(*point) == pytest.approx(narrow.cgg_w(*point) / 2, rel=1e-9)
-    assert wide.noise_w(*point, 1e3) == pytest.approx(narrow.noise_w(*point, 1e3) / 2, rel=1e-9)
+    assert wide.id_w(*point) == pytest.approx(narrow.id_w(*point) / 2, rel=1e-9, abs=0)
+    assert wide.cgg_w(*point) == pytest.approx(narrow.cgg_w(*point) / 2, rel=1e-9, abs=0)
+    assert wide.noise_w(*point, 1e3) == pytest.approx(narrow.noise_w(*point, 1e3) / 2, rel=1e-9, abs=0)
 
     # ratios and per-device values stay
     assert wide.gm_id(*point) == pytest.approx(narrow.gm_id(*point), rel=1e-9)
@@ -545,3 +546,100 @@ def test_empty_committed_folder_fails(folders):
         path.unlink()
     with pytest.raises(TableError, match="holds no table"):
         tables.compare(committed, built)
+
+
+# width correction
+
+@pytest.fixture
+def widths(tmp_path):
+    path = tmp_path / "widths.csv"
+    shutil.copy(CASE / "widths.csv", path)
+    return path
+
+
+def flat(correction):
+    shift, ratio, gds = correction
+    return (shift, ratio, *gds)
+
+
+@pytest.mark.parametrize("device, w, l, shift, ratio, gds", [
+    ("nfet_01v8", 0.5, 0.5, 0.020, 0.9, (1.3, 1.2, 1.1)), ("nfet_01v8", 4.0, 2.0, -0.008, 1.2, (0.7, 0.85, 0.9)),
+    ("nfet_01v8", 1.0, 2.0, 0.0, 1.0, (1.0, 1.0, 1.0)), ("pfet_01v8", 0.5, 2.0, -0.040, 0.96, (1.3, 1.15, 1.05)),
+    ("pfet_01v8", 4.0, 0.5, 0.060, 1.04, (0.9, 0.95, 0.98)),
+])
+def test_width_correction_at_grid_points(widths, device, w, l, shift, ratio, gds):
+    found = WidthCorrection(widths, device, "typical")(w, l)
+    assert flat(found) == pytest.approx((shift, ratio, *gds), abs=1e-12)
+
+
+@pytest.mark.parametrize("w, l, shift_mv, ratio, gds", [
+    # halfway in log W and log L between four grid points: the mean of the four
+    (2.0, 1.0, (0 + 0 - 16 - 8) / 4, (1 + 1 + 1.1 + 1.2) / 4,
+     ((1 + 1 + 0.8 + 0.7) / 4, (1 + 1 + 0.9 + 0.85) / 4, (1 + 1 + 0.95 + 0.9) / 4)),
+    # halfway in log W at a grid length
+    (2.0, 2.0, -4.0, 1.1, (0.85, 0.925, 0.95)), (math.sqrt(0.5), 0.5, 10.0, 0.95, (1.15, 1.1, 1.05)),
+    # a quarter of the way from 1 to 4 um in log W
+    (math.sqrt(2), 0.5, -4.0, 1.025, (0.95, 0.975, 0.9875)),
+])
+def test_width_correction_between_grid_points(widths, w, l, shift_mv, ratio, gds):
+    found = WidthCorrection(widths, "nfet_01v8", "typical")(w, l)
+    assert flat(found) == pytest.approx((shift_mv / 1000, ratio, *gds), abs=1e-12)
+
+
+def test_width_correction_reads_rows_in_any_order(widths):
+    lines = widths.read_text().splitlines()
+    header = next(index for index, line in enumerate(lines) if not line.startswith("#"))
+    widths.write_text("\n".join(lines[:header + 1] + lines[:header:-1]) + "\n")
+    found = WidthCorrection(widths, "pfet_01v8", "typical")(2.0, 1.0)
+    assert flat(found) == pytest.approx(((0 + 0 + 60 + 70) / 4000, (1 + 1 + 1.04 + 1.02) / 4,
+                                         (1 + 1 + 0.9 + 0.6) / 4, (1 + 1 + 0.95 + 0.75) / 4,
+                                         (1 + 1 + 0.98 + 0.85) / 4), abs=1e-12)
+
+
+WIDE_ROW = "nfet_01v8,typical,4,2,-8,1.2,0.7,0.85,0.9"
+WIDTH_GARBLES = {
+    "wrong_header": ("dvgs_mv,current_ratio", "current_ratio,dvgs_mv", "the header is not"),
+    "swapped_gds_header": ("gds_ratio_weak,gds_ratio_moderate", "gds_ratio_moderate,gds_ratio_weak",
+                           "the header is not"),
+    "old_header": (",gds_ratio_weak,gds_ratio_moderate,gds_ratio_strong", "", "the header is not"),
+    "not_a_number": ("-8,1.2", "-8mV,1.2", "could not convert"),
+    "gds_not_a_number": ("0.7,0.85,0.9", "0.7,0.85x,0.9", "could not convert"),
+    "nan": ("-8,1.2", "nan,1.2", "do not fill a grid"),
+    "gds_nan": ("0.7,0.85,0.9", "0.7,nan,0.9", "do not fill a grid"),
+    "row_missing": (WIDE_ROW + "\n", "", "do not fill a grid"),
+    "row_repeated": (WIDE_ROW, "nfet_01v8,typical,0.5,0.5,20,0.9,1.3,1.2,1.1", "do not fill a grid"),
+    "row_twice": (WIDE_ROW, WIDE_ROW + "\n" + WIDE_ROW, "do not fill a grid"),
+    "row_short_of_gds": (WIDE_ROW, "nfet_01v8,typical,4,2,-8,1.2,0.7,0.85", "widths.csv"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(WIDTH_GARBLES))
+def test_garbled_width_correction_fails(widths, case):
+    old, new, words = WIDTH_GARBLES[case]
+    replace(widths, old, new)
+    with pytest.raises(TableError, match=words):
+        WidthCorrection(widths, "nfet_01v8", "typical")
+
+
+@pytest.mark.parametrize("device, corner", [("nfet_01v8", "slow_hot"), ("sg13_lv_nmos", "typical")])
+def test_width_correction_of_a_missing_device_or_corner_fails(widths, device, corner):
+    with pytest.raises(TableError, match=f"no rows for {device} at {corner}"):
+        WidthCorrection(widths, device, corner)
+
+
+def test_missing_width_correction_fails(tmp_path):
+    with pytest.raises(TableError, match="widths.csv is missing"):
+        WidthCorrection(tmp_path / "widths.csv", "nfet_01v8", "typical")
+
+
+def test_written_width_correction_reads_back(tmp_path):
+    kit = kits.kit("sky130")
+    rows = [{"w_um": w, "l_um": l, "dvgs_mv": 10 * math.log2(w) + l, "current_ratio": 1 + 0.01 * l,
+             "gds_ratio_weak": 1 + 0.02 * l, "gds_ratio_moderate": 1 - 0.01 * l, "gds_ratio_strong": 1 + 0.005 * w}
+            for w in kit.grid.widths_um for l in kit.grid.lengths_um]
+    run = sweeps.Run("widths", kit.nmos, "typical", tmp_path, parsed={"widths": rows})
+    sweeps.write_widths(tmp_path, "tests", kit, [run])
+    correction = WidthCorrection(tmp_path / "widths.csv", kit.nmos, "typical")
+    assert flat(correction(2.0, 12.0)) == pytest.approx((0.022, 1.12, 1.24, 0.88, 1.01), rel=1e-4)
+    assert flat(correction(0.42, 0.15)) == pytest.approx(
+        ((10 * math.log2(0.42) + 0.15) / 1000, 1.0015, 1.003, 0.9985, 1.0021), rel=1e-4)

@@ -2,9 +2,9 @@
 
 ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS" (Section 3, Figure 4) for InGaAs short-wave infrared arrays that are flip-chip bonded onto a CMOS readout. The photodiode current I_IN flows into IIN, and the pixel sinks I_OUT = 10 I_IN from the column line at IOUT. The same topology is sized for SKY130 and IHP SG13G2, and every view of the block is made from one sizes file, sizes/<kit>.json.
 
-N1 is diode connected at IIN and N2, ten units of the same device, mirrors it into node X. N4 cascodes N2 up to IOUT, and N3 regulates N4's gate so that X sits at N3's V_GS. P1 to P4 form a self-biased cascode mirror that copies I_REF into N3 as I_B. P5, four long pfets in series from VDD with their gates on IBIAS, feeds a standing current of 13 to 18 nA into IIN. It keeps THD at 50 nA under -40 dB at the price of a dark output offset of 0.14 to 0.19 uA.
+N1 is diode connected at IIN and N2, ten units of the same device, mirrors it into node X. N4 cascodes N2 up to IOUT, and N3 regulates N4's gate so that X sits at N3's V_GS. P1 to P4 form a self-biased cascode mirror that copies I_REF into N3 as I_B. P5, long pfets in series from VDD with their gates on IBIAS, feeds a standing current into IIN (18 to 26 nA predicted for the SKY130 sizes). It keeps THD at 50 nA under -40 dB at the price of a dark output offset of ten times that current.
 
-The first block through layout is the SKY130 pixel. Its sizes are a first cut from a hand calculation, which the sizing engine will replace. Under doc/, the note "First-cut sizes of the SKY130 RCCM" gives that calculation and the sign-off figures after extraction, "Crossing runs of the SKY130 RCCM" holds the pixel at the crossing corners, and "Design review findings" lists the review findings with the test or run that covers each.
+The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, "First-cut sizes of the SKY130 RCCM" gives the hand sizing that came before it, "Crossing runs of the SKY130 RCCM" holds the pixel at the crossing corners, and "Design review findings" lists the review findings with the test or run that covers each.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -18,15 +18,20 @@ The first block through layout is the SKY130 pixel. Its sizes are a first cut fr
 
 ```
 make            # renders and lays out the sized pixel, prints its size table
-make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match, the hand checks,
-                # the rebuilt device tables of both kits and their check against ngspice
+make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match, the noise
+                # prediction, the hand checks, the rebuilt device tables of both kits and their check
+                # against ngspice, and both kits sized afresh and compared with the committed sizes
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones) and `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo). Five targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` and `make benchmark-tables`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared) and `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic). Six targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long`, `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 
-The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on devices much wider than 1 um and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-22, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 54.2 s at a peak of 1063 MB and the SG13G2 tables in 15.9 s at 561 MB, with 12 model loads for each kit.
+The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. widths.csv maps the 1 um table onto other widths, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 49.7 s at a peak of 1191 MB and the SG13G2 tables in 16.3 s at 600 MB, with 18 model loads for each kit.
+
+## Sizing engine
+
+`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes pass the sign-off after extraction. On SG13G2 the engine predicts that the rout bench's own window at 1 uA is missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 132.6 s at a peak of 1019 MB and SG13G2 in 153.0 s at 988 MB, one process a kit, from the committed tables.
 
 ## Tools
 
@@ -46,4 +51,4 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 
 ## Layout
 
-The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's four devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N3 and N4 sit in a second p-tap ring, and P1 to P5 in an n-well with an n-tap ring, where P5's devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
