@@ -4,7 +4,7 @@
 
 ## Devices from the tables
 
-Each transistor of the block is read from the tables of its corner at its own length (ginpix/devices.py). The tables hold one width, 1 um, so a second sweep at seven widths and every length gives widths.csv, which maps the table onto the device's finger width through a gate shift, a current ratio and a gds/I_D ratio read in weak, moderate and strong inversion (see "Device tables of SKY130 and SG13G2"). The shift matters most. The SKY130 pfet at W = 0.42 um needs 65 to 75 mV less V_SG than the table's 1 um device, and at W = 5 um about 70 mV more. Without it the engine had P5's current 20 to 37 % off and V(IBIAS) 30 mV low.
+Each transistor of the block is read from the tables of its corner at its own length (ginpix/devices.py). The tables hold one width, 1 um, so a second sweep at seven widths and every length gives widths.csv, which maps the table onto the device's finger width through a gate shift, a current ratio and a gds/I_D ratio read in weak, moderate and strong inversion (see "Device tables of SKY130 and SG13G2"). The shift matters most. At typical and L = 20 um the SKY130 pfet needs 78 mV less V_SG than the table's 1 um device at W = 0.42 um, and 76 mV more at W = 5 um. Without the correction the engine had P5's current of the first cut up to 37 % off and V(IBIAS) 30 mV low.
 
 Units in series with one gate and one bulk act as one device of the summed length, so P5's stack of 20 um devices is one device 60 or 80 um long. Past the table's longest device (20 um on SKY130, 8 um on SG13G2) the current goes as 1/L. Below the smallest V_DS of the grid (10 mV) the channel is taken as linear. The output conductance is interpolated on a log scale across V_DS, because it falls by a decade or more between two grid points at the saturation edge (P4 sits there at about 0.2 V).
 
