@@ -3,6 +3,7 @@
 import copy
 import json
 import math
+import tomllib
 from pathlib import Path
 
 from . import area, kits, predict, sizes as sizes_module, topology
@@ -18,8 +19,11 @@ class EngineError(ValueError):
     pass
 
 
-# Our targets inside the specification's limits. The rout bench refuses to measure when I_OUT / I_IN at
-# 1 uA leaves 9.7 to 10.3, so that ratio is held as a row of its own.
+# The rout bench refuses to measure when I_OUT / I_IN at 1 uA leaves this window, so the engine holds
+# that ratio as a row of its own.
+ROUT_WINDOW = (9.7, 10.3)
+
+# our targets inside the specification's limits
 MARGINS = {
     "gain": 0.1,
     "gain_mc": 1.5,
@@ -34,7 +38,6 @@ MARGINS = {
 
 def limits(path):
     """The specification's rows from a limits TOML file: {row: (min, max)}."""
-    import tomllib
     path = Path(path)
     if not path.is_file():
         raise EngineError(f"{path}: no limits file")
@@ -150,7 +153,7 @@ def margins(figures, rows):
                                          high - figure if high is not None else math.inf)
         if "rout_window" in values:
             ratio = values["rout_window"]
-            result[("rout_window", corner)] = min(ratio - 9.7, 10.3 - ratio)
+            result[("rout_window", corner)] = min(ratio - ROUT_WINDOW[0], ROUT_WINDOW[1] - ratio)
     return result
 
 
@@ -265,7 +268,7 @@ UNIT_ROWS = {"gain", "gain_mc", "bw", "thd", "rout"}
 def unit_candidates(kit, data, rows, root, cache):
     """Every unit, each with the fewest P5 devices that keep the rout bench's window at fast_cold."""
     length = data["devices"]["N3"]["l_um"]
-    high = rows["gain"][1] - MARGINS["rout_window"]
+    high = ROUT_WINDOW[1] - MARGINS["rout_window"]
     candidates = []
     for width in UNIT_WIDTHS:
         for unit_length in UNIT_LENGTHS:
@@ -291,6 +294,7 @@ def write(kit_name, data, figures, box, rows, path, command):
     flat = {corner: {name: _figure(value) for name, value in values.items()} for corner, values in figures.items()}
     for corner, values in figures.items():
         flat[corner]["rout_window"] = values["rout"][1]["gain_at_1ua"]
+        flat[corner]["area"] = box["area_um2"]
     margin = margins(flat, rows)
     predictions = {}
     for corner, values in figures.items():
@@ -343,9 +347,10 @@ def report(written, rows):
     lines = [f"{'row':<16}{'limit':>14}" + "".join(f"{corner:>22}" for corner in CORNER_NAMES)]
     for name in BINDING + STRETCH:
         low, high = rows[name]
-        limit = f"{'>= ' + format(low, 'g') if low is not None else ''}{'<= ' + format(high, 'g') if high is not None and low is None else ''}"
         if low is not None and high is not None:
             limit = f"{low:g} to {high:g}"
+        else:
+            limit = f">= {low:g}" if low is not None else f"<= {high:g}"
         cells = []
         for corner in CORNER_NAMES:
             entry = predictions[corner][name]
@@ -353,9 +358,12 @@ def report(written, rows):
             margin = written["margins"].get(f"{name}:{corner}")
             cells.append(f"{figure:>11.4g} ({margin:+.3g})" if margin is not None else f"{figure:>22.4g}")
         lines.append(f"{name:<16}{limit:>14}" + "".join(f"{cell:>22}" for cell in cells) + f"  {UNITS[name]}")
-    window = [f"{predictions[corner]['rout']['from']['gain_at_1ua']:>11.4g} ({written['margins'][f'rout_window:{corner}']:+.3g})"
-              for corner in CORNER_NAMES]
-    lines.append(f"{'rout window':<16}{'9.7 to 10.3':>14}" + "".join(f"{cell:>22}" for cell in window)
+    window = []
+    for corner in CORNER_NAMES:
+        ratio = predictions[corner]["rout"]["from"]["gain_at_1ua"]
+        window.append(f"{ratio:>11.4g} ({written['margins'][f'rout_window:{corner}']:+.3g})")
+    bounds = f"{ROUT_WINDOW[0]:g} to {ROUT_WINDOW[1]:g}"
+    lines.append(f"{'rout window':<16}{bounds:>14}" + "".join(f"{cell:>22}" for cell in window)
                  + "  I_OUT/I_IN at 1 uA")
     if written["missed_limits"]:
         lines.append(f"predicted to miss its limit: {', '.join(written['missed_limits'])}")

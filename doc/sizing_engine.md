@@ -100,7 +100,7 @@ The sign-off run `signoff run signoff/rccm_sky130.toml` on these sizes ended SIG
 
 The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold the 30 seeds give a mean of -0.46 % and 3 sigma of 5.17 %, where the engine predicts -0.14 % and 4.35 %. That is within the spread that F5 expects of 30 samples, but it leaves the row 0.38 points from its limit. The thd row at 50 nA and slow_hot has 3.4 dB to spare, where the first cut had 0.2 dB, because the smaller unit lowers C_in and three P5 devices in series give 18 to 26 nA of standing current. The dark output offset rises to 0.19 to 0.27 uA (predicted), and the rout bench's window at fast_cold reads 10.26 (predicted) against its 10.3 edge.
 
-On SG13G2 no candidate keeps the rout bench's window. The engine puts I_OUT / I_IN at 1 uA at 10.65 to 10.73. N3 holds V(X) at N1's V_GS for 5 uA, while V(IIN) at 1 uA is about 90 mV lower, and the SG13G2 nfet's gds/I_D near V_DS = 0.3 V is large enough to turn that difference into 6 to 7 % of gain. P5's standing current is only 9 to 14 nA there. The rout bench would therefore print rout_mohm = 0, and the rout row would fail on SG13G2 until the loop or the unit changes. gain_mc at fast_cold is predicted at 5.41 %, over our 4.5 % target but under the 6 % limit, and bw at slow_hot at 5.57 MHz. G4 sits at 0.72 to 0.81 V with 54 to 68 mV across P2, and N3 gets 0.98 to 0.99 uA of its 1 uA. Every other binding row is predicted to hold with its margin. The SG13G2 schematic and its sign-off come with the SG13G2 issue.
+On SG13G2 no candidate keeps the rout bench's window. The engine puts I_OUT / I_IN at 1 uA at 10.65 to 10.73. N3 holds V(X) at N1's V_GS for 5 uA, while V(IIN) at 1 uA is 81 to 123 mV lower, and the SG13G2 nfet's gds/I_D near V_DS = 0.3 V is large enough to turn that difference into 6 to 7 % of gain. P5's 9 to 14 nA add only about 1 % at 1 uA. An ngspice operating point of the same sizes (ginpix/operating.py) reads 10.67 to 10.76 at 1 uA and 10.00 to 10.02 at 5 uA, within 0.3 % of the loop. The rout bench would therefore print rout_mohm = 0, and the rout row would fail on SG13G2. A longer unit does not close the gap within the bandwidth row. With only the unit changed and N3 sized again, the engine puts the ratio at 10.57 to 10.65 for a 4 x 5 um unit, with bw down to 3.1 MHz at slow_hot, and at 10.52 to 10.57 for 4 x 8 um, with 1.7 MHz. V(IIN) moves by 81 to 123 mV from 1 to 5 uA on the committed unit, and a unit wide enough to bring that near n U_T ln 5, about 55 mV, would put several times the present gate capacitance on IIN (a hand estimate). gain_mc at fast_cold is predicted at 5.41 %, over our 4.5 % target but under the 6 % limit, and bw at slow_hot at 5.57 MHz. G4 sits at 0.72 to 0.81 V with 54 to 68 mV across P2, and N3 gets 0.98 to 0.99 uA of its 1 uA. Every other binding row is predicted to hold with its margin. The SG13G2 schematic and its sign-off come with the SG13G2 issue, and meeting the rout bench's window there needs a change to the regulation loop, which this note does not settle.
 
 The paper's 0.35 um figures are printed in each sizes file for comparison only: gain 10, 2.3 MHz, 236 kOhm, 4.86 nA RMS in the paper's band, 273 um2, and 1 % error from 0.45 to 3.35 V.
 
