@@ -37,14 +37,17 @@ def build_tables(args):
 def compare_tables(args):
     kit = kits.kit(args.kit)
     differences = tables.compare(os.path.join(args.root, "tables", kit.name), args.built)
-    for line in differences[:20]:
+    return verdict(differences, f"FAIL tables of {kit.name}: {len(differences)} values differ from the committed tables",
+                   f"PASS tables of {kit.name}: every rebuilt value within {tables.RELATIVE_TOLERANCE:g} of the "
+                   f"committed one or under its column's floor")
+
+
+def verdict(differences, failed, passed, shown=20):
+    """Prints the first differences and the verdict line, and gives the exit status."""
+    for line in differences[:shown]:
         print(line)
-    if differences:
-        print(f"FAIL tables of {kit.name}: {len(differences)} values differ from the committed tables")
-        return 1
-    print(f"PASS tables of {kit.name}: every rebuilt value within {tables.RELATIVE_TOLERANCE:g} of the committed one "
-          f"or under its column's floor")
-    return 0
+    print(failed if differences else passed)
+    return 1 if differences else 0
 
 
 def size_block(args):
@@ -69,14 +72,9 @@ def compare_sizes(args):
     built = sizes.read(args.built)
     sizes.check(built, kit.name, args.built)
     differences = engine.compare_sizes(committed, built)
-    for line in differences[:20]:
-        print(line)
-    if differences:
-        print(f"FAIL sizes of {kit.name}: {len(differences)} entries differ from the committed file")
-        return 1
-    print(f"PASS sizes of {kit.name}: the same sizes, and every predicted figure within "
-          f"{engine.SIZES_TOLERANCE:g} of the committed one")
-    return 0
+    return verdict(differences, f"FAIL sizes of {kit.name}: {len(differences)} entries differ from the committed file",
+                   f"PASS sizes of {kit.name}: the same sizes, and every predicted figure within "
+                   f"{engine.SIZES_TOLERANCE:g} of the committed one")
 
 
 def main(argv=None):

@@ -4,7 +4,9 @@ import math
 
 import numpy as np
 
-from .tables import LOG_FLOOR, TableError
+from scipy.optimize import brentq
+
+from .tables import LOG_FLOOR, TableError, bracket
 
 QUANTITIES = ("id", "gm", "gds", "gmb", "cgg", "cdb", "sid_thermal", "sid_flicker", "flicker_exponent")
 GATE_STEP = 1e-3
@@ -76,8 +78,8 @@ class Device:
         lower = min(max(int(position), 0), len(self.gates) - 2)
         gate_fraction = min(max(position - lower, 0.0), 1.0)
         total = 0.0
-        for index_vds, weight_vds in _bracket(self.vds_axis, vds):
-            for index_vsb, weight_vsb in _bracket(self.vsb_axis, vsb, extend=True):
+        for index_vds, weight_vds in bracket(self.vds_axis, vds):
+            for index_vsb, weight_vsb in bracket(self.vsb_axis, vsb, extend=True):
                 weight = weight_vds * weight_vsb
                 if weight:
                     curve = self.curves[quantity][index_vds, index_vsb]
@@ -145,19 +147,7 @@ class Device:
             raise TableError(f"{self.name}: {current:.4g} A is beyond the table at L = {self.length_um:g} um")
         if offset(low) > 0:
             return low
-        return _root(offset, low, high)
-
-
-def _bracket(axis, value, extend=False):
-    upper = int(np.clip(np.searchsorted(axis, value, side="right"), 1, len(axis) - 1))
-    fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-    fraction = max(fraction, 0.0) if extend else min(max(fraction, 0.0), 1.0)
-    return ((upper - 1, 1.0 - fraction), (upper, fraction))
-
-
-def _root(function, low, high, tolerance=1e-7):
-    from scipy.optimize import brentq
-    return float(brentq(function, low, high, xtol=tolerance))
+        return float(brentq(offset, low, high, xtol=1e-7))
 
 
 class WidthCorrection:
@@ -195,8 +185,8 @@ class WidthCorrection:
         """(shift in V, current ratio, gds/I_D ratios in weak, moderate and strong inversion) at one finger
         width and length, bilinear in log W and log L."""
         totals = np.zeros(5)
-        for index_w, weight_w in _bracket(np.log(self.widths), math.log(width_um)):
-            for index_l, weight_l in _bracket(np.log(self.lengths), math.log(length_um)):
+        for index_w, weight_w in bracket(np.log(self.widths), math.log(width_um)):
+            for index_l, weight_l in bracket(np.log(self.lengths), math.log(length_um)):
                 weight = weight_w * weight_l
                 totals += weight * np.concatenate(([self.shift[index_w, index_l], self.ratio[index_w, index_l]],
                                                    self.gds_ratio[index_w, index_l]))

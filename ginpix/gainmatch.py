@@ -14,39 +14,17 @@ class MatchError(runs.RunError):
 
 def read_gains(path, netlist):
     """Gain by corner from a values.csv that signoff sim or signoff run left."""
-    gains = {}
-    for value in runs.read_values(path):
-        if value.row != "gain":
-            continue
-        where = f"{path}:{value.line}"
-        if value.netlist != netlist:
-            raise MatchError(f"{where}: gain at {value.where} is from the {value.netlist} netlist, expected {netlist}")
-        if value.value <= 0:
-            raise MatchError(f"{where}: gain at {value.where} is {value.value:g}")
-        if value.where in gains:
-            raise MatchError(f"{where}: gain at {value.where} appears twice")
-        gains[value.where] = value.value
-    if not gains:
-        raise MatchError(f"{path}: no gain row")
-    return gains
+    try:
+        return runs.by_corner(path, "gain", netlist)
+    except runs.RunError as error:
+        raise MatchError(str(error)) from None
 
 
 def compare(schematic, extracted, limit_pct=LIMIT_PCT):
     """Lines of the comparison, the worst corner and whether every corner holds."""
-    if set(schematic) != set(extracted):
-        missing = sorted(set(schematic) ^ set(extracted))
-        raise MatchError(f"the two runs differ in corners: {', '.join(missing)}")
-
-    lines = []
-    worst = None
-    for corner in schematic:
-        error = 100 * (extracted[corner] / schematic[corner] - 1)
-        lines.append(f"{corner}: schematic {schematic[corner]:.5f}, extracted {extracted[corner]:.5f}, "
-                     f"{error:+.3f} %")
-        if worst is None or abs(error) > abs(worst[1]):
-            worst = (corner, error)
-    held = abs(worst[1]) <= limit_pct
-    return lines, worst, held
+    return runs.compare_by_corner(
+        schematic, extracted, limit_pct,
+        lambda corner, old, new, error: f"{corner}: schematic {old:.5f}, extracted {new:.5f}, {error:+.3f} %")
 
 
 def main(argv=None):

@@ -13,33 +13,14 @@ LIMIT_PCT = 25.0
 
 def read_noise(path):
     """Output noise in nA RMS by corner from a values.csv of the noise bench."""
-    found = {}
-    for value in runs.read_values(path):
-        if value.row != "noise":
-            continue
-        where = f"{path}:{value.line}"
-        if value.where in found:
-            raise runs.RunError(f"{where}: noise at {value.where} appears twice")
-        if not value.value > 0:
-            raise runs.RunError(f"{where}: noise at {value.where} is {value.value:g}")
-        found[value.where] = value.value
-    if not found:
-        raise runs.RunError(f"{path}: no noise row")
-    return found
+    return runs.by_corner(path, "noise")
 
 
 def compare(predicted, measured, limit_pct=LIMIT_PCT):
     """Lines of the comparison, the worst corner and its error, and whether every corner holds."""
-    if set(predicted) != set(measured):
-        raise runs.RunError(f"the prediction and the bench differ in corners: "
-                            f"{', '.join(sorted(set(predicted) ^ set(measured)))}")
-    lines, worst = [], None
-    for corner in measured:
-        error = 100 * (predicted[corner] / measured[corner] - 1)
-        lines.append(f"{corner}: predicted {predicted[corner]:.2f} nA, bench {measured[corner]:.2f} nA, {error:+.1f} %")
-        if worst is None or abs(error) > abs(worst[1]):
-            worst = (corner, error)
-    return lines, worst, abs(worst[1]) <= limit_pct
+    return runs.compare_by_corner(
+        measured, predicted, limit_pct,
+        lambda corner, bench, engine, error: f"{corner}: predicted {engine:.2f} nA, bench {bench:.2f} nA, {error:+.1f} %")
 
 
 def main(argv=None):

@@ -79,3 +79,37 @@ def read_printed(path):
             raise RunError(f"{where}: {name} is printed twice")
         found[name] = figure
     return found
+
+
+def by_corner(path, row, netlist=None):
+    """One row's positive figure at each corner of a values.csv, from the given netlist if one is named."""
+    found = {}
+    for value in read_values(path):
+        if value.row != row:
+            continue
+        where = f"{path}:{value.line}"
+        if netlist is not None and value.netlist != netlist:
+            raise RunError(f"{where}: {row} at {value.where} is from the {value.netlist} netlist, expected {netlist}")
+        if not value.value > 0:
+            raise RunError(f"{where}: {row} at {value.where} is {value.value:g}")
+        if value.where in found:
+            raise RunError(f"{where}: {row} at {value.where} appears twice")
+        found[value.where] = value.value
+    if not found:
+        raise RunError(f"{path}: no {row} row")
+    return found
+
+
+def compare_by_corner(reference, found, limit_pct, line):
+    """Relative error of `found` against `reference` at each corner, the worst one, and whether all hold.
+
+    `line(corner, reference, found, error)` words each corner's line."""
+    if set(reference) != set(found):
+        raise RunError(f"the two runs differ in corners: {', '.join(sorted(set(reference) ^ set(found)))}")
+    lines, worst = [], None
+    for corner in reference:
+        error = 100 * (found[corner] / reference[corner] - 1)
+        lines.append(line(corner, reference[corner], found[corner], error))
+        if worst is None or abs(error) > abs(worst[1]):
+            worst = (corner, error)
+    return lines, worst, abs(worst[1]) <= limit_pct

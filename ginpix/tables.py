@@ -38,6 +38,18 @@ def _read_rows(path, numbered=False):
     return path, (rows if numbered else [row for _, row in rows])
 
 
+def bracket(axis, value, extend=False):
+    """The two grid points around a value and their weights for linear interpolation.
+
+    With extend=True a value past the last point is extrapolated along the last two."""
+    if len(axis) == 1:
+        return [(0, 1.0)]
+    upper = int(np.clip(np.searchsorted(axis, value, side="right"), 1, len(axis) - 1))
+    fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    fraction = max(fraction, 0.0) if extend else min(max(fraction, 0.0), 1.0)
+    return [(upper - 1, 1.0 - fraction), (upper, fraction)]
+
+
 class Table:
     """One device at one corner, per micron of width."""
 
@@ -99,14 +111,6 @@ class Table:
             self._splines[key] = RectBivariateSpline(np.log(self.axes["l"]), self.axes["vgs"], values, kx=3, ky=3)
         return self._splines[key]
 
-    @staticmethod
-    def _bracket(axis, value):
-        if len(axis) == 1:
-            return [(0, 1.0)]
-        upper = int(np.clip(np.searchsorted(axis, value, side="right"), 1, len(axis) - 1))
-        fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-        return [(upper - 1, 1.0 - fraction), (upper, fraction)]
-
     def value(self, quantity, l, vgs, vds, vsb=0.0):
         """A table quantity per micron of width (vth, gm/I_D and gds/I_D as they are) at one point."""
         if quantity not in self.grid:
@@ -114,8 +118,8 @@ class Table:
         l, vgs = self._check("l", l), self._check("vgs", vgs)
         vds, vsb = self._check("vds", vds), self._check("vsb", vsb)
         total = 0.0
-        for index_vds, weight_vds in self._bracket(self.axes["vds"], vds):
-            for index_vsb, weight_vsb in self._bracket(self.axes["vsb"], vsb):
+        for index_vds, weight_vds in bracket(self.axes["vds"], vds):
+            for index_vsb, weight_vsb in bracket(self.axes["vsb"], vsb):
                 weight = weight_vds * weight_vsb
                 if weight:
                     total += weight * float(self._spline(quantity, index_vds, index_vsb)(math.log(l), vgs)[0, 0])
