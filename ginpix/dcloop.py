@@ -21,6 +21,9 @@ class Solution:
     iin: float
     vout: float
     v_iin: float
+    v_y: float
+    v_g5: float
+    v_c: float
     v_x: float
     v_g4: float
     v_b: float
@@ -30,11 +33,16 @@ class Solution:
     i_n1: float
     i_out: float
     i_n3: float
+    i_n6: float
     bias: dict = field(default_factory=dict)
 
     @property
     def gain(self):
         return self.i_out / self.iin if self.iin > 0 else float("nan")
+
+    @property
+    def vsd_p1(self):
+        return self.bias["vdd"] - self.v_a
 
     @property
     def vsd_p2(self):
@@ -44,14 +52,30 @@ class Solution:
     def vsd_p4(self):
         return self.v_b - self.v_g4
 
+    @property
+    def vsd_p6(self):
+        return self.bias["vdd"] - self.v_c
+
+    @property
+    def vsd_p7(self):
+        return self.v_c - self.v_g5
+
+
+@dataclass
+class InputBranch:
+    v_iin: float
+    v_y: float
+    v_g5: float
+    i_s: float
+
 
 class Block:
     """The sized block at one corner: every device read from that corner's tables."""
 
-    def __init__(self, kit_name, data, corner, root=".", cache=None):
+    def __init__(self, kit_name, data, corner, root=".", cache=None, vdd=None):
         self.kit = kits.kit(kit_name)
         self.corner = corner
-        self.vdd = self.kit.vdd
+        self.vdd = self.kit.vdd if vdd is None else vdd
         self.data = data
         self.i_ref = data["i_ref_ua"] * 1e-6
         self.cache = {} if cache is None else cache
@@ -68,7 +92,7 @@ class Block:
                                          correction=correction(size["w_um"] / size["fingers"], size["l_um"]))
             self.devices[device.name] = self.cache[key]
         stack = tuple((name, tuple(sorted(data["devices"][name].items()))) for name in ("P1", "P2", "P3", "P4"))
-        self._stack_key = (self.kit.name, corner, data["i_ref_ua"], stack)
+        self._stack_key = (self.kit.name, corner, self.vdd, data["i_ref_ua"], stack)
         self._bias = self.cache.get(("bias",) + self._stack_key)
         self._pull_up = self.cache.get(("pull_up",) + self._stack_key)
 
@@ -124,7 +148,8 @@ class Block:
             self.cache[("pull_up",) + self._stack_key] = self._pull_up
         return self._pull_up
 
-    def input_node(self, iin):
+    def diode_input(self, iin):
+        """V(IIN) of the paper's input, N1 diode-connected with P5 feeding the node."""
         n1 = self["N1"]
 
         def offset(v_iin):
@@ -132,50 +157,99 @@ class Block:
 
         return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A")
 
-    def solve(self, iin, vout):
-        """Node voltages and currents at one input current and output voltage."""
+    def g_for(self, amplifier, v_gate):
+        """The drain of a regulating amplifier (N3 or N6) with its gate at v_gate, where the pull-up
+        stack's current equals what the amplifier sinks."""
+        gates, currents, _ = self.pull_up()
+        device = self[amplifier]
+
+        def offset(v_drain):
+            return np.interp(v_drain, gates, currents) - device.current(v_gate, v_drain)
+        if offset(0.0) <= 0:
+            return 0.0
+        if offset(self.vdd) >= 0:
+            return self.vdd
+        return brentq(offset, 0.0, self.vdd, xtol=1e-7)
+
+    def input_branch(self, iin):
+        """V(IIN), V(Y) and V(G5): N1 carries I_IN and P5's current, N5 passes it, and N6 holds Y."""
+        n1, n5 = self["N1"], self["N5"]
+
+        def gate_for(v_y):
+            def offset(v_iin):
+                return n1.current(v_iin, v_y) - iin - self.standing_current(v_iin)
+            return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A and V(Y) = {v_y:.4g} V")
+
+        def balance(v_y):
+            v_iin = gate_for(v_y)
+            v_g5 = self.g_for("N6", v_y)
+            return n5.current(v_g5 - v_y, v_iin - v_y, v_y) - n1.current(v_iin, v_y)
+
+        # N1 can't carry the current with too little V_DS, so the search starts where it can
+        low = None
+        for v_y in (1e-3, 3e-3, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2):
+            try:
+                gate_for(v_y)
+            except LoopError:
+                continue
+            low = v_y
+            break
+        if low is None:
+            raise LoopError(f"N1 can't carry I_IN = {iin:g} A at any V(Y)")
+        v_y = _solve(balance, low, self.vdd - 1e-3, f"the input regulation at I_IN = {iin:g} A")
+        v_iin = gate_for(v_y)
+        return InputBranch(v_iin=v_iin, v_y=v_y, v_g5=self.g_for("N6", v_y), i_s=self.standing_current(v_iin))
+
+    def solve(self, iin, vout, paper=False):
+        """Node voltages and currents at one input current and output voltage.
+
+        With paper=True the input is the paper's, N1 diode-connected, and the input branch is left out."""
         n2, n3, n4 = self["N2"], self["N3"], self["N4"]
         gates, currents, middles = self.pull_up()
         bias = self.bias()
-        v_iin = self.input_node(iin)
-        i_s = self.standing_current(v_iin)
-
-        def g4_for(v_x):
-            # G4 settles where the pull-up current equals what N3 sinks
-            def offset(v_g4):
-                return np.interp(v_g4, gates, currents) - n3.current(v_x, v_g4)
-            if offset(0.0) <= 0:
-                return 0.0
-            if offset(self.vdd) >= 0:
-                return self.vdd
-            return brentq(offset, 0.0, self.vdd, xtol=1e-7)
+        if paper:
+            v_iin = self.diode_input(iin)
+            branch = InputBranch(v_iin=v_iin, v_y=v_iin, v_g5=float("nan"), i_s=self.standing_current(v_iin))
+        else:
+            branch = self.input_branch(iin)
+        v_iin = branch.v_iin
 
         def balance(v_x):
-            v_g4 = g4_for(v_x)
+            v_g4 = self.g_for("N3", v_x)
             return n4.current(v_g4 - v_x, vout - v_x, v_x) - n2.current(v_iin, v_x)
 
         upper = min(vout, self.vdd, float(n4.vsb_axis[-1]) + VSB_REACH) - 1e-6
         if upper <= 2e-3:
             raise LoopError(f"V_OUT = {vout:g} V leaves no room for N4")
         v_x = _solve(balance, 1e-3, upper, f"the regulation loop at V_OUT = {vout:g} V")
-        v_g4 = g4_for(v_x)
+        v_g4 = self.g_for("N3", v_x)
         v_b = float(np.interp(v_g4, gates, middles))
-        return Solution(iin=iin, vout=vout, v_iin=v_iin, v_x=v_x, v_g4=v_g4, v_b=v_b, v_a=bias["v_a"],
-                        v_ibias=bias["v_ibias"], i_s=i_s, i_n1=iin + i_s, i_out=n2.current(v_iin, v_x),
-                        i_n3=n3.current(v_x, v_g4), bias=bias)
+        if paper:
+            v_c, i_n6 = float("nan"), 0.0
+        else:
+            v_c = float(np.interp(branch.v_g5, gates, middles))
+            i_n6 = self["N6"].current(branch.v_y, branch.v_g5)
+        return Solution(iin=iin, vout=vout, v_iin=v_iin, v_y=branch.v_y, v_g5=branch.v_g5, v_c=v_c, v_x=v_x,
+                        v_g4=v_g4, v_b=v_b, v_a=bias["v_a"], v_ibias=bias["v_ibias"], i_s=branch.i_s,
+                        i_n1=iin + branch.i_s, i_out=n2.current(v_iin, v_x), i_n3=n3.current(v_x, v_g4),
+                        i_n6=i_n6, bias=bias)
 
     def bias_points(self, solution):
         """Each device's V_GS, V_DS and V_SB (magnitudes) at a solution."""
         s, vdd = solution, self.vdd
         return {
-            "N1": (s.v_iin, s.v_iin, 0.0),
+            "N1": (s.v_iin, s.v_y, 0.0),
             "N2": (s.v_iin, s.v_x, 0.0),
             "N3": (s.v_x, s.v_g4, 0.0),
             "N4": (s.v_g4 - s.v_x, s.vout - s.v_x, s.v_x),
+            "N5": (s.v_g5 - s.v_y, s.v_iin - s.v_y, s.v_y),
+            "N6": (s.v_y, s.v_g5, 0.0),
             "P1": (vdd - s.v_ibias, vdd - s.v_a, 0.0),
             "P3": (s.v_a - s.v_ibias, s.v_a - s.v_ibias, vdd - s.v_a),
             "P2": (vdd - s.v_ibias, vdd - s.v_b, 0.0),
             "P4": (s.v_b - s.v_ibias, s.v_b - s.v_g4, vdd - s.v_b),
+            "P6": (vdd - s.v_ibias, vdd - s.v_c, 0.0),
+            "P7": (s.v_c - s.v_ibias, s.v_c - s.v_g5, vdd - s.v_c),
             "P5": (vdd - s.v_ibias, vdd - s.v_iin, 0.0),
         }
 

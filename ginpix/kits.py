@@ -11,6 +11,11 @@ class KitError(ValueError):
 # the specification's corners: kit process section and temperature
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 85), "fast_cold": ("ff", -40)}
 
+# Two crossing corners get tables too, because the input branch's window on V(Y) is checked there,
+# at 90 % of VDD. They carry no mismatch fit.
+CROSSING_CORNERS = {"ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
+TABLE_CORNERS = {**CORNERS, **CROSSING_CORNERS}
+
 
 @dataclass(frozen=True)
 class TableGrid:
@@ -105,9 +110,9 @@ def kit(name):
 
 def corner(name):
     try:
-        return CORNERS[name]
+        return TABLE_CORNERS[name]
     except KeyError:
-        raise KitError(f"unknown corner '{name}' (corners: {', '.join(CORNERS)})") from None
+        raise KitError(f"unknown corner '{name}' (corners: {', '.join(TABLE_CORNERS)})") from None
 
 
 def pdk_path(kit, pdk_root):

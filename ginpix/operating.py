@@ -9,8 +9,8 @@ import numpy as np
 from . import kits, sizes, sweeps, topology
 from .render import TEMPLATES
 
-NODES = ("IIN", "X", "G4", "A", "B", "IBIAS")
-CURRENTS = ("N3", "P5", "N4")
+NODES = ("IIN", "Y", "G5", "X", "G4", "A", "B", "C", "IBIAS")
+CURRENTS = ("N3", "N6", "P5", "N4")
 # Both model families report a drain current that stays positive when the device runs with drain and
 # source swapped, so each measured drain goes through a 0 V source, oriented with the normal current.
 SAVES = (tuple(f"v({node.lower()})" for node in NODES) + ("i(vout)",)

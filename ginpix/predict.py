@@ -34,8 +34,8 @@ def vout_mid(kit):
 
 
 def input_capacitance(block, solution, small):
-    """C_in: the detector, the gates of N1 and N2, and the junctions of N1 and P5 at IIN."""
-    return DETECTOR_F + small["N1"]["cgg"] + small["N2"]["cgg"] + small["N1"]["cdb"] + small["P5"]["cdb"]
+    """C_in: the detector, the gates of N1 and N2, and the drain junctions of N5 and P5 at IIN."""
+    return DETECTOR_F + small["N1"]["cgg"] + small["N2"]["cgg"] + small["N5"]["cdb"] + small["P5"]["cdb"]
 
 
 def parameters(block, solution):

@@ -85,7 +85,7 @@ def integrate_spectrum(frequencies, density):
 
 
 # small-signal model from Kirchhoff's current law
-NODES = ("IIN", "X", "G4", "IOUT", "A", "B", "IBIAS")
+NODES = ("IIN", "Y", "G5", "X", "G4", "IOUT", "A", "B", "C", "IBIAS")
 PARAMETERS = tuple(f"{kind}_{device.name}" for device in DEVICES for kind in ("gm", "gmb", "gds")) + ("c_in",)
 
 

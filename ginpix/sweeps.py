@@ -385,7 +385,8 @@ def plan(kit, corners):
     for corner in corners:
         for device in (kit.nmos, kit.pmos):
             runs.append(Run("sweep", device, corner, Path(f"{device}_{corner}")))
-            runs.append(Run("mismatch", device, corner, Path(f"{device}_{corner}_mismatch")))
+            if corner in kits.CORNERS:
+                runs.append(Run("mismatch", device, corner, Path(f"{device}_{corner}_mismatch")))
             runs.append(Run("widths", device, corner, Path(f"{device}_{corner}_widths")))
     return runs
 
@@ -512,7 +513,7 @@ def write_widths(folder, command, kit, runs):
     (folder / "widths.csv").write_text("\n".join(lines) + "\n")
 
 
-def build(kit_name, out, work, jobs, pdk_root, corners=tuple(kits.CORNERS), command=None):
+def build(kit_name, out, work, jobs, pdk_root, corners=tuple(kits.TABLE_CORNERS), command=None):
     """Runs every sweep of one kit and writes its tables to out, all or nothing."""
     kit = kits.kit(kit_name)
     for corner in corners:
