@@ -162,9 +162,7 @@ def test_help_states_the_centroid_tolerance():
 
 def test_built_layout_passes(cases):
     if not BUILT.is_file():
-        if os.environ.get("GINPIX_REQUIRE_LAYOUT") == "1":
-            pytest.fail(f"{BUILT.relative_to(ROOT)} is missing and GINPIX_REQUIRE_LAYOUT=1")
-        pytest.skip(f"{BUILT.relative_to(ROOT)} is not built yet (make layout)")
+        pytest.fail(f"{BUILT.relative_to(ROOT)} is missing, build it with make layout")
     result = run(CHECK, BUILT)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.rstrip().endswith("layout check: PASS")
