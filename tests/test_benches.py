@@ -22,6 +22,7 @@ KNEE = {"gain": 10, "vmid": VMID, "tilt": 0, "bow": 0, "droop": 0, "knee": 0.5,
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)\s*$", re.IGNORECASE)
 CELL = re.compile(r"^\.subckt\s+rccm\b.*?^\.ends\b[^\n]*\n", re.IGNORECASE | re.MULTILINE | re.DOTALL)
+END = re.compile(r"^\.end\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class BenchError(Exception):
@@ -42,10 +43,16 @@ def run_deck(deck, standin, params, folder):
     body, count = CELL.subn("", deck)
     if count != 1:
         raise BenchError(f"expected one .subckt rccm in the deck, found {count}")
-    lines = ["* bench against a stand-in", ".param vdd=1.8 iref=0.5u"]
-    lines += [f".param {name}={value!r}" for name, value in params.items()]
-    lines.append((CASES / standin).read_text())
-    (folder / "run.sp").write_text("\n".join(lines) + "\n" + body)
+    ends = list(END.finditer(body))
+    if not ends:
+        raise BenchError("the deck has no .end line")
+
+    # The parameters are written after the deck as well, as signoff writes them, so that
+    # a default .param in the deck gives way to them. ngspice keeps the last one.
+    settings = "".join(f".param {name}={value!r}\n" for name, value in params.items())
+    head = "* bench against a stand-in\n.param vdd=1.8 iref=0.5u\n" + settings + (CASES / standin).read_text()
+    end = ends[-1].start()
+    (folder / "run.sp").write_text(head + "\n" + body[:end] + settings + body[end:])
 
     # one thread for every ngspice run
     (folder / ".spiceinit").write_text("set num_threads=1\n")
@@ -145,6 +152,31 @@ def test_thd_second_harmonic(tmp_path, iin, thd_db):
 def test_thd_of_a_linear_mirror_is_low(tmp_path):
     figures = bench("thd", "rccm_mirror.spice", mirror(iin=10e-6), tmp_path, "thd_db")
     assert figures["thd_db"] < -100
+
+
+def default_input(deck):
+    match = re.search(r"^\.param\s+iin\s*=\s*(\S+)\s*$", deck, re.IGNORECASE | re.MULTILINE)
+    if match is None:
+        raise BenchError("the thd bench has no default .param iin")
+    return match.group(1)
+
+
+def test_thd_default_input_is_50na(tmp_path):
+    deck = load_deck("thd")
+    assert default_input(deck) == "50n"
+
+    # the stand-in's square term is centred on i0, so the figure holds only at an input of 50 nA
+    square = 4 * 10 ** (-40 / 20)
+    figures = bench("thd", "rccm_mirror.spice", mirror(square=square, i0=50e-9), tmp_path, "thd_db", deck=deck)
+    assert figures["thd_db"] == pytest.approx(-40, abs=0.02)
+
+
+def test_thd_without_default_input_fails(tmp_path):
+    deck = re.sub(r"^\.param\s+iin\s*=.*\n", "", load_deck("thd"), flags=re.IGNORECASE | re.MULTILINE)
+    with pytest.raises(BenchError):
+        default_input(deck)
+    with pytest.raises(BenchError):
+        bench("thd", "rccm_mirror.spice", mirror(), tmp_path, "thd_db", deck=deck)
 
 
 # rout

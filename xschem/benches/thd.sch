@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {thd bench: 10 kHz sine at half the DC input current iin} -420 -300 0 0 0.4 0.4 {}
+T {thd bench: 10 kHz sine at half the DC input current iin, 50 nA unless set} -420 -300 0 0 0.4 0.4 {}
 C {rccm.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -20 0 0 {name=l1 lab=iin}
 C {lab_pin.sym} -100 20 0 0 {name=l2 lab=ibias}
@@ -27,6 +27,10 @@ C {vsource.sym} 250 -150 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 250 -180 0 0 {name=l14 lab=vdd}
 C {gnd.sym} 250 -120 0 0 {name=l15 lab=GND}
 C {code_shown.sym} -420 200 0 0 {name=control only_toplevel=false value="
+* The default input is for runs that set no iin, such as mismatch samples. signoff
+* writes its own .param iin after the deck as well as before it, and the last one wins.
+.param iin=50n
+
 * Steps of 50 ns keep the THD at 10 uA clear of step noise, and the slow input
 * pole at 50 nA has settled long before the last of four periods.
 .control
