@@ -141,13 +141,12 @@ benchmark-tables: venv
 mc-long: benches layout
 	signoff sim signoff/rccm_$(KIT).toml dc --samples 300
 
-# every bench once at the crossing corners on the R/C extraction, and the dc bench with 30 seeds
-# signoff sim gives every bench the seeds it is asked for, and the thd bench can't run them
-# without its input current, so the mismatch runs are the dc bench's alone.
+# every bench once at the crossing corners on the R/C extraction, then the dc and thd benches with 30 seeds
+# The mismatch runs set no input current, so the thd bench runs them at its default of 50 nA.
 CROSSINGS := ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 crossings: benches layout
 	signoff sim signoff/studies/rccm_sky130_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
-	signoff sim signoff/studies/rccm_sky130_crossings.toml dc --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
+	signoff sim signoff/studies/rccm_sky130_crossings.toml dc thd --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
 
 # the dc bench at the sign-off corners on the schematic and on the capacitance-only extraction
 extraction-study: benches layout
