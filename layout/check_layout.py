@@ -288,11 +288,20 @@ def check(db, extraction, unit):
     fets = extraction.fets("NMOS")
     if not fets:
         raise CheckError("no nfet found (an nfet gate is poly over diff 65/20 under nsdm 93/44, outside nwell 64/20)")
-    n1 = [fet for fet in fets if fet.gate in iin and (fet.source in iin or fet.drain in iin)]
-    n2 = [fet for fet in fets if fet.gate in iin and fet.source not in iin and fet.drain not in iin]
-    if not n1 and not n2:
+    mirror = [fet for fet in fets if fet.gate in iin]
+    if not mirror:
         raise CheckError(f"{len(fets)} nfets found, none with its gate on IIN")
-    mirror = n1 + n2
+
+    # N1's drain is IIN in the paper's diode input, or Y, which the input cascode joins to IIN
+    input_side = set(iin)
+    for fet in fets:
+        if fet.gate in iin:
+            continue
+        for near, far in ((fet.source, fet.drain), (fet.drain, fet.source)):
+            if near in iin and far not in vss:
+                input_side.add(far)
+    n1 = [fet for fet in mirror if fet.source in input_side or fet.drain in input_side]
+    n2 = [fet for fet in mirror if fet not in n1]
 
     def describe(fet):
         if fet in n1:
@@ -417,7 +426,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Checks the RCCM mirror row in a GDS: the N2 to N1 ratio, a dummy at each end, "
                     "N1 at the N2 centroid and a closed p-tap guard ring.",
-        epilog=f"N1 passes the centroid check when its x centroid lies within {CENTROID_TOLERANCE:g} of the "
+        epilog="N1 is the mirror device whose drain is IIN or reaches IIN through the channel of the input "
+               "cascode, and every other nfet with its gate on IIN is an N2 unit. "
+               f"N1 passes the centroid check when its x centroid lies within {CENTROID_TOLERANCE:g} of the "
                "unit pitch (the median spacing of neighbouring gates in the row) of the N2 centroid, and "
                "as many N2 units lie on its left as on its right. Exit status 0 on a pass, 1 when a check "
                "fails, 2 when the check cannot run.")

@@ -14,7 +14,7 @@ CHECK = ROOT / "layout" / "check_layout.py"
 GENERATOR = ROOT / "tests" / "cases" / "make_layouts.py"
 BUILT = ROOT / "build" / "gds" / "rccm.gds"
 # the synthetic rows are drawn with the first cut's W 3 L 3 unit, so they are checked against it
-FIRST_CUT = ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json"
+FIRST_CUT = ROOT / "tests" / "cases" / "layout_sizes_sky130.json"
 CHECKS = ("ratio", "row", "dummies", "centroid", "guard ring")
 
 
@@ -50,7 +50,8 @@ def failed_checks(output):
     return {name for name in CHECKS if re.search(rf"^FAIL {name}:", output, re.MULTILINE)}
 
 
-@pytest.mark.parametrize("case", ["good", "good_neighbour", "good_cells", "n1_inside_left", "n1_inside_right"])
+@pytest.mark.parametrize("case", ["good", "good_neighbour", "good_cells", "good_diode", "n1_inside_left",
+                                  "n1_inside_right"])
 def test_good_rows_pass(cases, case):
     result = check(cases[case])
     output = result.stdout + result.stderr
@@ -76,6 +77,8 @@ FAILING = [
     ("n1_past_right", {"centroid"}, ["N1 is +0.710 um off the N2 centroid, more than the 0.700 um limit"]),
     ("n2_nine", {"ratio", "centroid"}, ["N2 has 9 gates, not 10 times the 1 of N1"]),
     ("n2_narrow", {"ratio"}, ["10 N2 gates are W 1.5 L 3 um, not the unit W 3 L 3 um"]),
+    ("no_cascode", {"ratio", "centroid"}, ["N1 has 0 gates, the sizes ask for 1", "N2 has 11 gates",
+                                           "needs both N1 and N2 in the layout"]),
 ]
 
 

@@ -22,7 +22,11 @@ STRAP = 0.5
 RAIL = 0.4
 RING = 0.6
 IMPLANT = 0.125
-RAILS = {"VSS": -2.8, "IIN": -4.2, "X": -5.6}
+RAILS = {"VSS": -2.8, "IIN": -4.2, "X": -5.6, "Y": -7.0, "G5": -8.4}
+
+# input cascode under N1, below the rails, narrower than the unit
+CASCODE_W = 2.0
+CASCODE_Y = -11.4
 
 # centroid tolerance of the check
 LIMIT = 0.1 * PITCH
@@ -38,15 +42,16 @@ def cut(cell, layer, x, y):
     box(cell, layer, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
 
 
-def strap(cell, x, y_top, net):
-    """Vertical li strap from a contact down to its met1 rail."""
+def strap(cell, x, y_end, net):
+    """Vertical li strap from a contact to the far side of its met1 rail."""
     rail = RAILS[net]
-    box(cell, LI, x - STRAP / 2, y_top, x + STRAP / 2, rail - RAIL / 2)
+    far = rail - RAIL / 2 if y_end > rail else rail + RAIL / 2
+    box(cell, LI, x - STRAP / 2, y_end, x + STRAP / 2, far)
     cut(cell, MCON, x, rail)
 
 
-def nfet(cell, x, nets, width=UNIT_W, y=0.0):
-    """Unit nfet with its gate centred on x, source left, drain right, gate contact below."""
+def nfet(cell, x, nets, width=UNIT_W, y=0.0, gate_above=False):
+    """Unit nfet with its gate centred on x, source left, drain right, gate contact below unless asked above."""
     half = UNIT_L / 2
     box(cell, DIFF, x - half - CONTACT_COLUMN, y, x + half + CONTACT_COLUMN, y + width)
     box(cell, NSDM, x - half - CONTACT_COLUMN - IMPLANT, y - IMPLANT,
@@ -57,10 +62,15 @@ def nfet(cell, x, nets, width=UNIT_W, y=0.0):
         column = x + side * (half + CONTACT_COLUMN / 2)
         for level in (0.25, 0.5, 0.75):
             cut(cell, LICON, column, y + level * width)
-        strap(cell, column, y + 0.75 * width + 0.2, net)
+        # the strap starts past the contact farthest from its rail, so that it covers all three
+        strap(cell, column, y + 0.75 * width + 0.2 if RAILS[net] < y else y + 0.25 * width - 0.2, net)
 
-    cut(cell, LICON, x, y - 1.3)
-    strap(cell, x, y - 1.1, nets["gate"])
+    if gate_above:
+        cut(cell, LICON, x, y + width + 0.3)
+        strap(cell, x, y + width + 0.1, nets["gate"])
+    else:
+        cut(cell, LICON, x, y - 1.3)
+        strap(cell, x, y - 1.1, nets["gate"])
 
 
 def ring(cell, x1, y1, x2, y2, gap=None, implant_gap=None):
@@ -85,7 +95,7 @@ def ring(cell, x1, y1, x2, y2, gap=None, implant_gap=None):
 
 
 def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=False, dummy_drain="VSS",
-           narrow=None, cells=False):
+           narrow=None, cells=False, diode=False, cascode=True):
     offsets = offsets or {}
     positions = [slot * PITCH for slot in range(len(roles))]
     for slot, role in enumerate(roles):
@@ -93,7 +103,7 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
             continue
         x = positions[slot] + offsets.get(slot, 0.0)
         if role == "N1":
-            nets = dict(source="VSS", gate="IIN", drain="IIN")
+            nets = dict(source="VSS", gate="IIN", drain="IIN" if diode else "Y")
         elif role == "N2":
             nets = dict(source="VSS", gate="IIN", drain="X")
         else:
@@ -106,6 +116,12 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
         else:
             nfet(cell, x, nets, width=width)
 
+    # input cascode from Y to IIN, left out with the paper's diode input
+    # Its IIN column sits on the left, under N1's source strap, which stops at the VSS rail.
+    if cascode and not diode:
+        nfet(cell, positions[len(roles) // 2], dict(source="IIN", gate="G5", drain="Y"), width=CASCODE_W,
+             y=CASCODE_Y, gate_above=True)
+
     # met1 rails with their port labels at the left end
     left = positions[0] - 4.0
     right = positions[-1] + 4.0
@@ -117,7 +133,7 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
             box(cell, MET1_PIN, left + 0.3, y - RAIL / 2, left + 0.7, y + RAIL / 2)
 
     # guard ring, tied to the VSS rail on its left side
-    inner = (left - 0.5, RAILS["X"] - 1.0, right + 0.5, UNIT_W + 1.5)
+    inner = (left - 0.5, CASCODE_Y - 2.0, right + 0.5, UNIT_W + 1.5)
     if guard != "none":
         gap = (0.5, 1.5) if guard == "gap" else None
         implant_gap = (0.5, 1.5) if guard == "implant gap" else None
@@ -159,6 +175,7 @@ CASES = {
     "good": dict(roles=GOOD_ROW),
     "good_neighbour": dict(roles=GOOD_ROW, neighbour=True),
     "good_cells": dict(roles=GOOD_ROW, cells=True),
+    "good_diode": dict(roles=GOOD_ROW, diode=True),
     "n1_inside_right": dict(roles=GOOD_ROW, offsets={CENTRE: LIMIT - 0.01}),
     "n1_inside_left": dict(roles=GOOD_ROW, offsets={CENTRE: -(LIMIT - 0.01)}),
     "no_dummies": dict(roles=GOOD_ROW[1:-1]),
@@ -174,6 +191,7 @@ CASES = {
     "n1_past_left": dict(roles=GOOD_ROW, offsets={CENTRE: -(LIMIT + 0.01)}),
     "n2_nine": dict(roles=with_role(GOOD_ROW, len(GOOD_ROW) - 2, None)),
     "n2_narrow": dict(roles=GOOD_ROW, narrow=1.5),
+    "no_cascode": dict(roles=GOOD_ROW, cascode=False),
     "no_iin_label": dict(roles=GOOD_ROW, drop_labels=("IIN",)),
     "no_vss_label": dict(roles=GOOD_ROW, drop_labels=("VSS",)),
 }
