@@ -1,5 +1,6 @@
 """Bounding box of the RCCM layout predicted from its sizes, by the Magic script's placement."""
 
+import math
 from dataclasses import dataclass, replace
 
 from . import kits, sizes
@@ -33,8 +34,8 @@ class Rules:
     well_gap: float
     well_enclosure: float
     stack_line_gap: float
-    stack_step: float
-    stack_clearance: float
+    shift_step: float
+    stub_spacing: float
     track_overhang: float
 
 
@@ -59,8 +60,8 @@ SKY130 = Rules(
     well_gap=0.6,
     well_enclosure=0.18,
     stack_line_gap=0.6,
-    stack_step=0.5,
-    stack_clearance=0.2,
+    shift_step=0.5,
+    stub_spacing=0.14,
     track_overhang=0.2,
 )
 
@@ -76,13 +77,18 @@ RULES = {"sky130": SKY130, "sg13g2": SG13G2}
 
 # counts above one that the script draws, by device
 DRAWN_COUNTS = {
-    "N1": (), "N2": ("units",), "N3": ("fingers",), "N4": ("fingers",),
-    "P1": ("fingers",), "P3": ("fingers",), "P2": ("fingers",), "P4": ("fingers",),
-    "P5": ("series",),
+    "N1": (), "N2": ("units",), "N3": ("fingers",), "N4": ("fingers",), "N5": ("fingers",), "N6": ("fingers",),
+    "P1": ("fingers",), "P3": ("fingers",), "P2": ("fingers",), "P4": ("fingers",), "P6": ("fingers",),
+    "P7": ("fingers",), "P5": ("series",),
 }
 
 # channel tracks, lowest first
-NETS = ("IIN", "X", "VSS", "G4", "IOUT", "IBIAS", "A", "B")
+NETS = ("X", "VSS", "Y", "IIN", "G4", "G5", "IOUT", "IBIAS", "A", "B", "C")
+
+# the ring of N4, N3, N6 and N5 from the left, with the nets of each gate pad and of the
+# even and odd columns (None where a column goes to the ring)
+NMOS = (("N4", "G4", "X", "IOUT"), ("N3", "X", None, "G4"), ("N6", "Y", None, "G5"), ("N5", "G5", "Y", "IIN"))
+PMOS = ("P1", "P3", "P2", "P4", "P6", "P7")
 
 
 def rules(kit):
@@ -99,17 +105,41 @@ def drawable(devices):
                 raise AreaError(f"{name} has {key} {size[key]}, which the layout script does not draw")
 
 
+def snap(value):
+    """To the script's 5 nm grid, halves away from zero as Tcl's round() takes them."""
+    steps = value * 200.0
+    whole = math.floor(steps)
+    return (whole + (1 if steps - whole >= 0.5 else 0)) / 200.0
+
+
 def length(rule, size):
-    return rule.source_drain + size["fingers"] * (size["l_um"] + rule.source_drain)
+    return rule.source_drain + size["fingers"] * (snap(size["l_um"]) + rule.source_drain)
 
 
 def columns(rule, x0, size):
-    pitch = size["l_um"] + rule.source_drain
+    pitch = snap(size["l_um"]) + rule.source_drain
     return [x0 + rule.source_drain / 2 + i * pitch for i in range(size["fingers"] + 1)]
 
 
 def finger_width(devices, names):
-    return max(devices[name]["w_um"] / devices[name]["fingers"] for name in names)
+    return max(snap(devices[name]["w_um"] / devices[name]["fingers"]) for name in names)
+
+
+def planned_stubs(rule, devices, x0, wiring):
+    name, pad, even, odd = wiring
+    found = [(pad, x0 - rule.gate_pad_offset)]
+    for index, x in enumerate(columns(rule, x0, devices[name])):
+        net = even if index % 2 == 0 else odd
+        if net is not None:
+            found.append((net, x))
+    return found
+
+
+def runs_into(rule, net, x, low, placed):
+    """Whether an upper-row stub of net at x, reaching down to low, runs into a stub of another net."""
+    reach = rule.stub_width + rule.stub_spacing - 1e-6
+    return any(other != net and abs(x - other_x) < reach and low < other_high
+               for other, other_x, other_high in placed)
 
 
 def predict(kit_name, data):
@@ -127,46 +157,67 @@ def predict(kit_name, data):
     slots = dummies + unit["units"] + devices["N2"]["units"]
     start = rule.ring_width + rule.ring_gap_supply
     mirror_x2 = 2 * start + slots * unit_length + (slots - 1) * rule.unit_gap
-    row_edge = rule.ring_width + rule.ring_gap_supply + unit["w_um"]
+    row_edge = rule.ring_width + rule.ring_gap_supply + snap(unit["w_um"])
     mirror_y2 = row_edge + channel_reach + rule.ring_gap_channel + rule.ring_width
-    low_stubs = [columns(rule, start + slot * (unit_length + rule.unit_gap), unit)[1]
-                 for slot in range(dummies // 2, slots - dummies // 2)]
 
     # channel tracks
     first_track = mirror_y2 + rule.first_track_gap
-    top_track = first_track + (len(NETS) - 1) * rule.track_pitch
+    track = {net: first_track + index * rule.track_pitch for index, net in enumerate(NETS)}
+    top_track = track[NETS[-1]]
     upper_y1 = top_track + rule.track_width / 2 + rule.upper_ring_gap
     upper_edge = upper_y1 + rule.ring_width + rule.ring_gap_channel + channel_reach
 
-    # N4 and N3 in their ring
-    x = rule.ring_width + rule.ring_gap_supply + rule.gate_pad_room
-    low_stubs += columns(rule, x, devices["N4"])[::2]
-    x += length(rule, devices["N4"]) + rule.device_gap + rule.gate_pad_room
-    low_stubs.append(x - rule.gate_pad_offset)
-    x += length(rule, devices["N3"])
-    nmos_x2 = x + rule.ring_gap_supply + rule.ring_width
-    nmos_top = upper_edge + finger_width(devices, ("N4", "N3"))
+    # stubs of N1 and the N2 drains, each with the top of its reach
+    # The N1 gate contact sits over the middle of its gate, and its source column feeds the bus.
+    # Positions are summed slot by slot as the script sums them, so that a gate centre half way
+    # between grid points rounds the same way in both.
+    n1_slot = dummies // 2 + devices["N2"]["units"] // 2
+    placed = []
+    x0 = start
+    for slot in range(slots):
+        source, drain = columns(rule, x0, unit)
+        if slot == n1_slot:
+            gate = snap(x0 + rule.source_drain + snap(unit["l_um"]) / 2)
+            placed += [("Y", drain, track["Y"] + 0.2), ("IIN", gate, track["IIN"] + 0.2),
+                       ("VSS", source, track["VSS"] + 0.2)]
+        elif dummies // 2 <= slot < slots - dummies // 2:
+            placed.append(("X", drain, track["X"] + 0.2))
+        x0 = x0 + unit_length + rule.unit_gap
+
+    # N4, N3, N6 and N5 in their ring
+    # The script moves the group right in steps until no stub of it runs into a mirror stub of
+    # another net, and we take the same steps since they move everything to the right of it.
+    offsets, offset = [], 0.0
+    for wiring in NMOS:
+        offsets.append(offset)
+        offset = offset + length(rule, devices[wiring[0]]) + rule.device_gap + rule.gate_pad_room
+    first_x = rule.ring_width + rule.ring_gap_supply + rule.gate_pad_room
+    x = first_x
+
+    def blocked(x):
+        return any(runs_into(rule, net, stub_x, track[net] - 0.2, placed)
+                   for wiring, offset in zip(NMOS, offsets)
+                   for net, stub_x in planned_stubs(rule, devices, x + offset, wiring))
+
+    while blocked(x):
+        x += rule.shift_step
+    shift = x - first_x
+    last = NMOS[-1][0]
+    nmos_x2 = x + offsets[-1] + length(rule, devices[last]) + rule.ring_gap_supply + rule.ring_width
+    nmos_top = upper_edge + finger_width(devices, [wiring[0] for wiring in NMOS])
     nmos_y2 = nmos_top + rule.ring_gap_supply + rule.ring_width
 
-    # PMOS row in the n-well
+    # PMOS row and the P5 stack in the n-well
     well_x1 = nmos_x2 + rule.well_gap
     tap_x1 = well_x1 + rule.well_enclosure
     x = tap_x1 + rule.ring_width + rule.ring_gap_supply
-    for name in ("P1", "P3", "P2", "P4"):
+    for name in PMOS:
         x += length(rule, devices[name]) + rule.device_gap
-    pmos_top = upper_edge + finger_width(devices, ("P1", "P3", "P2", "P4"))
-
-    # P5 stack
-    # The script moves the stack right in 0.5 um steps until its IIN column clears every IIN
-    # and X stub below it, and we take the same steps since they move the n-well's right edge.
+    pmos_top = upper_edge + finger_width(devices, PMOS)
     stack = devices["P5"]
-    stack_x1 = x
-    reach = rule.stub_width + rule.stack_clearance
-    while any(abs(stub - x - rule.source_drain / 2) < reach for stub in low_stubs):
-        x += rule.stack_step
-    shift = x - stack_x1
     lines = stack.get("series", 1)
-    stack_top = upper_edge + (lines - 1) * (stack["w_um"] + rule.stack_line_gap) + stack["w_um"]
+    stack_w = snap(stack["w_um"])
+    stack_top = upper_edge + (lines - 1) * (stack_w + rule.stack_line_gap) + stack_w
     x += length(rule, stack) + rule.device_gap
     tap_x2 = x - rule.device_gap + rule.ring_gap_supply + rule.ring_width
     tap_y2 = max(pmos_top, stack_top) + rule.ring_gap_supply + rule.ring_width
@@ -189,6 +240,6 @@ def predict(kit_name, data):
             "channel": (x1, mirror_y2, x2, upper_y1),
             "nmos_ring": (0.0, upper_y1, nmos_x2, nmos_y2),
             "nwell": (well_x1, upper_y1 - rule.well_enclosure, well_x2, well_y2),
-            "stack_shift_um": shift,
+            "nmos_shift_um": shift,
         },
     }

@@ -12,8 +12,10 @@ from ginpix.kits import KitError
 from ginpix.sizes import SizesError
 
 CASES = Path(__file__).resolve().parent / "cases" / "area"
-NAMES = ("committed", "varied", "compact")
+NAMES = ("committed", "compact", "varied", "large", "small", "fingered", "tall", "shifted")
 TOLERANCE = 0.10
+# the script snaps every edge to the 5 nm grid and the prediction does not
+GRID = 0.005
 
 
 def case(name):
@@ -31,13 +33,16 @@ def error(predicted, measured):
 # against the drawn layouts
 
 
+def test_every_case_is_held():
+    assert sorted(path.stem for path in CASES.glob("*.json")) == sorted(NAMES)
+
+
 @pytest.mark.parametrize("name", NAMES)
-def test_prediction_within_tolerance_of_magic_box(name):
+def test_prediction_matches_magic_box(name):
     measured = case(name)["box_um"]
     predicted = area.predict("sky130", sizes(name))
-    assert error(predicted["width_um"], measured["width"]) <= TOLERANCE
-    assert error(predicted["height_um"], measured["height"]) <= TOLERANCE
-    assert error(predicted["area_um2"], measured["width"] * measured["height"]) <= TOLERANCE
+    assert predicted["width_um"] == pytest.approx(measured["width"], abs=GRID)
+    assert predicted["height_um"] == pytest.approx(measured["height"], abs=GRID)
 
 
 @pytest.mark.parametrize("name", NAMES)
@@ -48,10 +53,10 @@ def test_prediction_within_tolerance_of_gds_box(name):
 
 
 def test_committed_box_to_the_grid():
-    # the script snaps to 5 nm, and these sizes land on the grid
+    # these sizes land on the grid, so the prediction is the box itself
     predicted = area.predict("sky130", sizes())
-    assert predicted["width_um"] == pytest.approx(52.94, abs=0.005)
-    assert predicted["height_um"] == pytest.approx(19.54, abs=0.005)
+    assert predicted["width_um"] == pytest.approx(61.1, abs=1e-9)
+    assert predicted["height_um"] == pytest.approx(17.84, abs=1e-9)
     assert predicted["area_um2"] == pytest.approx(predicted["width_um"] * predicted["height_um"])
 
 
@@ -66,7 +71,7 @@ def test_two_missing_dummies_fall_outside_tolerance():
 
 
 def test_mirror_row_sets_width_and_nmos_ring_height():
-    parts = area.predict("sky130", sizes("committed"))["parts"]
+    parts = area.predict("sky130", sizes("varied"))["parts"]
     assert parts["mirror_ring"][2] > parts["nwell"][2]
     assert parts["nmos_ring"][3] > parts["nwell"][3]
 
@@ -80,10 +85,21 @@ def test_nwell_sets_width_and_height():
     assert predicted["height_um"] == pytest.approx(parts["nwell"][3])
 
 
-def test_stack_steps_clear_of_mirror_stubs():
-    # the compact row puts an N2 drain stub 0.04 um from the stack's IIN column
-    assert area.predict("sky130", sizes("compact"))["parts"]["stack_shift_um"] == pytest.approx(1.0)
-    assert area.predict("sky130", sizes("committed"))["parts"]["stack_shift_um"] == 0.0
+def test_nmos_ring_steps_clear_of_n1_stubs():
+    # the shifted case puts N4's X stubs over N1's columns until the ring has moved two steps
+    assert area.predict("sky130", sizes("shifted"))["parts"]["nmos_shift_um"] == pytest.approx(1.0)
+    assert area.predict("sky130", sizes("large"))["parts"]["nmos_shift_um"] == pytest.approx(0.5)
+    assert area.predict("sky130", sizes("committed"))["parts"]["nmos_shift_um"] == 0.0
+
+
+def test_shift_widens_the_box_by_its_steps():
+    data = sizes("shifted")
+    unshifted = area.predict("sky130", data)
+    data["devices"]["N4"].update(w_um=12.0, fingers=3)
+    fewer = area.predict("sky130", data)
+    assert fewer["parts"]["nmos_shift_um"] == 0.0
+    finger = 0.29 + 0.5
+    assert unshifted["width_um"] - fewer["width_um"] == pytest.approx(1.0 + finger)
 
 
 # SG13G2 values in the same arrangement
@@ -132,7 +148,7 @@ def test_missing_layout_fails():
         area.predict("sky130", data)
 
 
-@pytest.mark.parametrize("device, key", [("N3", "units"), ("P1", "series"), ("P5", "units")])
+@pytest.mark.parametrize("device, key", [("N4", "units"), ("N5", "units"), ("P1", "series"), ("P5", "units")])
 def test_count_the_script_does_not_draw_fails(device, key):
     data = sizes()
     data["devices"][device][key] = 2

@@ -23,6 +23,7 @@ set track_width 0.3
 set track_pitch 0.6
 set unit_gap 0.3
 set device_gap 0.6
+set gate_pad_room 0.7
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -38,14 +39,32 @@ proc size {device key} {
     return [dict get $::sizes devices $device $key]
 }
 
+# Gate lengths and finger widths are taken to the 5 nm grid before any edge is placed from
+# them. An odd finger split can land half way between grid points, and every edge measured
+# from it would then round its own way.
+proc device_length {l nf} {
+    global sd
+    return [expr {$sd + $nf * ([snap $l] + $sd)}]
+}
+
+proc column_x {x0 l i} {
+    global sd
+    return [expr {$x0 + $sd / 2.0 + $i * ([snap $l] + $sd)}]
+}
+
+proc pad_x {x0} {
+    return [expr {$x0 - 0.465}]
+}
+
 # transistor with vertical gates
 # dir is +1 when the routing channel lies above the device, -1 when below
 proc mos {name polarity x0 edge w l nf dir} {
     global sd cut bar_gap bar_height
     set diff [expr {$polarity eq "n" ? "ndiff" : "pdiff"}]
     set contact [expr {$polarity eq "n" ? "ndc" : "pdc"}]
-    set finger_w [expr {$w / $nf}]
-    set length [expr {$sd + $nf * ($l + $sd)}]
+    set l [snap $l]
+    set finger_w [snap [expr {$w / $nf}]]
+    set length [device_length $l $nf]
     if {$dir > 0} {
         set y1 [expr {$edge - $finger_w}]; set y2 $edge
     } else {
@@ -55,7 +74,7 @@ proc mos {name polarity x0 edge w l nf dir} {
 
     set columns {}
     for {set i 0} {$i <= $nf} {incr i} {
-        set xc [expr {$x0 + $sd / 2.0 + $i * ($l + $sd)}]
+        set xc [column_x $x0 $l $i]
         rect locali [expr {$xc - $cut / 2}] [expr {$y1 - 0.02}] [expr {$xc + $cut / 2}] [expr {$y2 + 0.02}]
         rect $contact [expr {$xc - $cut / 2}] [expr {$y1 + 0.06}] [expr {$xc + $cut / 2}] [expr {$y2 - 0.06}]
         lappend columns $xc
@@ -112,6 +131,15 @@ proc stub {net x y_from} {
     lappend ::track_x($net) $x
 }
 
+# two stubs that overlap in y and sit closer than the met1 spacing allows
+# The spacing itself is legal, so a gap that rounding puts a hair under it still passes.
+proc too_close {a b} {
+    global stub_width
+    lassign $a net_a x_a low_a high_a
+    lassign $b net_b x_b low_b high_b
+    return [expr {abs($x_a - $x_b) < $stub_width + 0.14 - 1e-6 && $low_a < $high_b && $low_b < $high_a}]
+}
+
 # source or drain column to its channel track
 proc column_to_channel {name column net} {
     global cut
@@ -156,6 +184,19 @@ proc gate_contact_under {name column} {
     rect pc [expr {$xc - $cut / 2}] [expr {$yc - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$yc + $cut / 2}]
 }
 
+# gate contact in the bar over the middle of a device's first gate, taken to the gate's track
+proc gate_contact_over {name net} {
+    global cut
+    set d $::dev($name)
+    set xc [snap [expr {[lindex [dict get $d gates] 0] + [dict get $d l] / 2}]]
+    lassign [bar_span $name] y1 y2
+    set yc [expr {($y1 + $y2) / 2}]
+    rect pc [expr {$xc - $cut / 2}] [expr {$yc - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$yc + $cut / 2}]
+    set ym [mcon_y $name]
+    rect locali [expr {$xc - $cut / 2}] [expr {min($yc, $ym) - $cut / 2 - 0.08}] [expr {$xc + $cut / 2}] [expr {max($yc, $ym) + $cut / 2 + 0.08}]
+    stub $net $xc $ym
+}
+
 # gate contact on a poly pad beside the device, taken to the gate's track
 proc gate_contact_beside {name net} {
     global cut
@@ -164,7 +205,7 @@ proc gate_contact_beside {name net} {
     lassign [bar_span $name] y1 y2
     set yc [expr {($y1 + $y2) / 2}]
     rect poly [expr {$x0 - 0.63}] $y1 [lindex [dict get $d gates] 0] $y2
-    set xc [expr {$x0 - 0.465}]
+    set xc [pad_x $x0]
     rect pc [expr {$xc - $cut / 2}] [expr {$yc - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$yc + $cut / 2}]
     set ym [mcon_y $name]
     rect locali [expr {$xc - $cut / 2}] [expr {min($yc, $ym) - $cut / 2 - 0.08}] [expr {$xc + $cut / 2}] [expr {max($yc, $ym) + $cut / 2 + 0.08}]
@@ -178,11 +219,43 @@ proc dummy_ties {name ring_inner} {
     column_to_ring $name 0 $ring_inner
     column_to_ring $name 1 $ring_inner
     set gx [lindex [dict get $d gates] 0]
-    set xc [expr {$gx + [dict get $d l] / 2}]
+    set xc [snap [expr {$gx + [dict get $d l] / 2}]]
     set y1 [dict get $d y1]
     rect poly $gx [expr {$y1 - 0.53}] [expr {$gx + [dict get $d l]}] $y1
     rect pc [expr {$xc - $cut / 2}] [expr {$y1 - 0.45}] [expr {$xc + $cut / 2}] [expr {$y1 - 0.28}]
     rect locali [expr {$xc - $cut / 2}] [expr {$ring_inner - 0.01}] [expr {$xc + $cut / 2}] [expr {$y1 - 0.2}]
+}
+
+# stubs a device of the wiring table will need when placed at x0
+proc planned_stubs {name x0} {
+    set nets [dict get $::wiring $name]
+    set found {}
+    if {[dict exists $nets pad]} {
+        lappend found [list [dict get $nets pad] [pad_x $x0]]
+    }
+    for {set c 0} {$c <= [size $name fingers]} {incr c} {
+        set net [dict get $nets [expr {$c % 2 == 0 ? "even" : "odd"}]]
+        if {$net ne "ring"} {
+            lappend found [list $net [column_x $x0 [size $name l_um] $c]]
+        }
+    }
+    return $found
+}
+
+# gate pad and columns of a device of the wiring table
+proc wire {name ring_inner} {
+    set nets [dict get $::wiring $name]
+    if {[dict exists $nets pad]} {
+        gate_contact_beside $name [dict get $nets pad]
+    }
+    for {set c 0} {$c <= [size $name fingers]} {incr c} {
+        set net [dict get $nets [expr {$c % 2 == 0 ? "even" : "odd"}]]
+        if {$net eq "ring"} {
+            column_to_ring $name $c $ring_inner
+        } else {
+            column_to_channel $name $c $net
+        }
+    }
 }
 
 # tap ring with contacts and local interconnect all round
@@ -225,7 +298,7 @@ load rccm -silent
 box values 0 0 0 0
 
 # mirror row: dummy, five N2 units, N1, five N2 units, dummy
-set unit_w [size N1 w_um]
+set unit_w [snap [size N1 w_um]]
 set n2_units [size N2 units]
 set dummies [dict get $sizes layout mirror_dummies]
 set half_dummies [expr {$dummies / 2}]
@@ -253,8 +326,10 @@ foreach name $row {
 set r1_x2 [expr {$x - $unit_gap + $ring_gap_supply + $ring_width}]
 set r1_y2 [expr {[mcon_y N1] + $cut / 2 + $ring_gap_channel + $ring_width}]
 
-# channel tracks, lowest first so that no stub from the mirror row crosses one from above
-set nets {IIN X VSS G4 IOUT IBIAS A B}
+# channel tracks
+# X goes lowest and the other mirror nets next, so a stub from the upper row can only run
+# into the three stubs of N1, never into the N2 drains.
+set nets {X VSS Y IIN G4 G5 IOUT IBIAS A B C}
 set first_track [expr {$r1_y2 + 0.55}]
 set i 0
 foreach net $nets {
@@ -273,44 +348,94 @@ foreach name $row {
 }
 gate_bar $actives
 foreach name $actives {
-    if {$name eq "N1"} {
-        gate_contact_under N1 1
-        column_to_channel N1 1 IIN
-    } else {
-        column_to_channel $name 1 X
-    }
+    column_to_channel $name 1 [expr {$name eq "N1" ? "Y" : "X"}]
 }
+gate_contact_over N1 IIN
 ring p $r1_x1 $r1_y1 $r1_x2 $r1_y2
 
-# upper row: N4 and N3 in their own ring, P1 to P4 in the n-well
+# mirror source bus
+# N2 carries ten times N1's current, so a source rail fed from one end shifts the ratio by
+# its own drop. Every source column lands on a wide met1 bus over the lower ring side, and
+# the bus reaches the VSS track only from N1's source column, the row's centroid.
+set bus_top [expr {$row_edge - $unit_w - 0.1}]
+set bus_x1 [expr {[lindex [dict get $dev([lindex $row 0]) columns] 0] - 0.3}]
+set bus_x2 [expr {[lindex [dict get $dev([lindex $row end]) columns] end] + 0.3}]
+rect metal1 $bus_x1 $r1_y1 $bus_x2 $bus_top
+ring_strap [expr {$bus_x1 + 0.06}] [expr {$bus_x2 - 0.06}] $r1_y1
+set tap_y [expr {($r1_inner_bottom + $row_edge - $unit_w) / 2}]
+foreach name $actives {
+    set xc [lindex [dict get $dev($name) columns] 0]
+    rect viali [expr {$xc - $cut / 2}] [expr {$tap_y - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$tap_y + $cut / 2}]
+}
+stub VSS [lindex [dict get $dev(N1) columns] 0] $tap_y
+
+# upper row: N4, N3, N6 and N5 in their own ring, P1 to P7 and P5 in the n-well
 set r2_x1 0.0
 set r2_y1 [expr {$top_track + $track_width / 2 + 0.4}]
 set upper_edge [expr {$r2_y1 + $ring_width + $ring_gap_channel + $cut + $via_gap + $bar_height + $bar_gap}]
-set x [expr {$r2_x1 + $ring_width + $ring_gap_supply + 0.7}]
+set upper_mcon [expr {$upper_edge - ($bar_gap + $bar_height + $via_gap + $cut / 2)}]
 
-mos N4 n $x $upper_edge [size N4 w_um] [size N4 l_um] [size N4 fingers] -1
-set x [expr {$x + [dict get $dev(N4) length] + $device_gap + 0.7}]
-mos N3 n $x $upper_edge [size N3 w_um] [size N3 l_um] [size N3 fingers] -1
-set x [expr {$x + [dict get $dev(N3) length]}]
-set r2_x2 [expr {$x + $ring_gap_supply + $ring_width}]
-set r2_top [expr {max([dict get $dev(N4) y2], [dict get $dev(N3) y2]) + $ring_gap_supply}]
+# wiring table of the upper row
+# Each device names the net of its gate pad, where it has one of its own, and the nets of its
+# even and odd columns. A column marked ring goes to the supply ring.
+set wiring [dict create \
+    N4 {pad G4 even X odd IOUT} \
+    N3 {pad X even ring odd G4} \
+    N6 {pad Y even ring odd G5} \
+    N5 {pad G5 even Y odd IIN} \
+    P1 {even ring odd A} \
+    P3 {even A odd IBIAS} \
+    P2 {even ring odd B} \
+    P4 {even B odd G4} \
+    P6 {even ring odd C} \
+    P7 {even C odd G5}]
+
+# N3 and N6 are a matched pair, so each has its gate pad on its left and a device on either side
+set nmos {N4 N3 N6 N5}
+set offset 0.0
+foreach name $nmos {
+    set place($name) $offset
+    set offset [expr {$offset + [device_length [size $name l_um] [size $name fingers]] + $device_gap + $gate_pad_room}]
+}
+
+# The group moves right in 0.5 um steps until none of its stubs runs into a stub of another
+# net from the mirror row below.
+set nmos_x [expr {$r2_x1 + $ring_width + $ring_gap_supply + $gate_pad_room}]
+while {1} {
+    set clear 1
+    foreach name $nmos {
+        foreach planned [planned_stubs $name [expr {$nmos_x + $place($name)}]] {
+            lassign $planned net xc
+            set candidate [list $net $xc [expr {$track($net) - 0.2}] [expr {$upper_mcon + 0.2}]]
+            foreach placed $stubs {
+                if {[lindex $placed 0] ne $net && [too_close $candidate $placed]} { set clear 0 }
+            }
+        }
+    }
+    if {$clear} { break }
+    set nmos_x [expr {$nmos_x + 0.5}]
+}
+
+foreach name $nmos {
+    mos $name n [expr {$nmos_x + $place($name)}] $upper_edge [size $name w_um] [size $name l_um] [size $name fingers] -1
+}
+set last [lindex $nmos end]
+set r2_x2 [expr {[dict get $dev($last) x0] + [dict get $dev($last) length] + $ring_gap_supply + $ring_width}]
+set r2_top 0
+foreach name $nmos { set r2_top [expr {max($r2_top, [dict get $dev($name) y2])}] }
+set r2_top [expr {$r2_top + $ring_gap_supply}]
 set r2_y2 [expr {$r2_top + $ring_width}]
 
-gate_bar N4
-gate_contact_beside N4 G4
-for {set c 0} {$c <= [size N4 fingers]} {incr c} {
-    column_to_channel N4 $c [expr {$c % 2 == 0 ? "X" : "IOUT"}]
+foreach name $nmos {
+    gate_bar $name
+    wire $name $r2_top
 }
-gate_bar N3
-gate_contact_beside N3 X
-column_to_ring N3 0 $r2_top
-column_to_channel N3 1 G4
 ring p $r2_x1 $r2_y1 $r2_x2 $r2_y2
 
 set well_x1 [expr {$r2_x2 + 0.6}]
 set n_x1 [expr {$well_x1 + 0.18}]
 set x [expr {$n_x1 + $ring_width + $ring_gap_supply}]
-set pmos {P1 P3 P2 P4}
+set pmos {P1 P3 P2 P4 P6 P7}
 foreach name $pmos {
     mos $name p $x $upper_edge [size $name w_um] [size $name l_um] [size $name fingers] -1
     set x [expr {$x + [dict get $dev($name) length] + $device_gap}]
@@ -319,18 +444,12 @@ set n_top 0
 foreach name $pmos { set n_top [expr {max($n_top, [dict get $dev($name) y2])}] }
 
 # P5 is a series stack folded into lines under one poly gate, IIN at the bottom left
-# and VDD at the top left. The bottom line's IIN stub runs down past the mirror row's
-# stubs, so the stack moves right until that stub is clear of them.
-set stack {}
+# and VDD at the top left.
 if {[dict exists $sizes devices P5]} {
-    set stack_l [size P5 l_um]
-    set stack_w [size P5 w_um]
+    set stack_l [snap [size P5 l_um]]
+    set stack_w [snap [size P5 w_um]]
     set lines [dict get $sizes devices P5 series]
     set line_pitch [expr {$stack_w + 0.6}]
-    set low_stubs [concat $track_x(IIN) $track_x(X)]
-    while {[llength [lmap s $low_stubs {expr {abs($s - $x - $sd / 2) < $stub_width + 0.2 ? 1 : [continue]}}]]} {
-        set x [expr {$x + 0.5}]
-    }
     set left_x [expr {$x + $sd / 2}]
     set right_x [expr {$x + 1.5 * $sd + $stack_l}]
     for {set k 0} {$k < $lines} {incr k} {
@@ -350,7 +469,7 @@ if {[dict exists $sizes devices P5]} {
     set stack_top [expr {$upper_edge + ($lines - 1) * $line_pitch + $stack_w}]
     lassign [bar_span P1] bar_y1 bar_y2
     rect poly [expr {$x + $sd}] $bar_y1 [expr {$x + $sd + $stack_l}] [expr {$stack_top + 0.13}]
-    rect poly [lindex [dict get $dev(P4) gates] end] $bar_y1 [expr {$x + $sd + 0.1}] $bar_y2
+    rect poly [lindex [dict get $dev([lindex $pmos end]) gates] end] $bar_y1 [expr {$x + $sd + 0.1}] $bar_y2
     set ::dev(P5) [dict create x0 $x y1 $upper_edge y2 [expr {$upper_edge + $stack_w}] dir -1 l $stack_l nf 1 \
                        columns [list $left_x $right_x] gates [list [expr {$x + $sd}]] length [expr {2 * $sd + $stack_l}] polarity p]
     set top_x [expr {($lines - 1) % 2 == 1 ? $left_x : $right_x}]
@@ -363,36 +482,13 @@ set n_y2 [expr {$n_top + $ring_width}]
 
 gate_bar $pmos
 gate_contact_under P3 1
-column_to_ring P1 0 $n_top
-column_to_channel P1 1 A
-column_to_channel P3 0 A
-column_to_channel P3 1 IBIAS
-column_to_ring P2 0 $n_top
-column_to_channel P2 1 B
-column_to_channel P4 0 B
-column_to_channel P4 1 G4
+foreach name $pmos { wire $name $n_top }
 if {[dict exists $sizes devices P5]} {
     rect locali [expr {$top_x - $cut / 2}] [expr {$stack_top - 0.1}] [expr {$top_x + $cut / 2}] [expr {$n_top + 0.01}]
     column_to_channel P5 0 IIN
 }
 ring n $n_x1 $r2_y1 $n_x2 $n_y2
 rect nwell $well_x1 [expr {$r2_y1 - 0.18}] [expr {$n_x2 + 0.18}] [expr {$n_y2 + 0.18}]
-
-# mirror source bus
-# N2 carries ten times N1's current, so a source rail fed from one end shifts the ratio by
-# its own drop. Every source column lands on a wide met1 bus over the lower ring side, and
-# the bus reaches the VSS track only from N1's source column, the row's centroid.
-set bus_top [expr {$row_edge - $unit_w - 0.1}]
-set bus_x1 [expr {[lindex [dict get $dev([lindex $row 0]) columns] 0] - 0.3}]
-set bus_x2 [expr {[lindex [dict get $dev([lindex $row end]) columns] end] + 0.3}]
-rect metal1 $bus_x1 $r1_y1 $bus_x2 $bus_top
-ring_strap [expr {$bus_x1 + 0.06}] [expr {$bus_x2 - 0.06}] $r1_y1
-set tap_y [expr {($r1_inner_bottom + $row_edge - $unit_w) / 2}]
-foreach name $actives {
-    set xc [lindex [dict get $dev($name) columns] 0]
-    rect viali [expr {$xc - $cut / 2}] [expr {$tap_y - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$tap_y + $cut / 2}]
-}
-stub VSS [lindex [dict get $dev(N1) columns] 0] $tap_y
 
 # VSS reaches the channel from the upper p-tap ring too, VDD is strapped on the n-tap ring
 set vss_high [expr {$r2_x1 + $ring_width + 0.3}]
@@ -401,14 +497,24 @@ stub VSS $vss_high [expr {$r2_y1 + $ring_width / 2}]
 ring_strap [expr {$n_x1 + $ring_width}] [expr {$n_x2 - $ring_width}] [expr {$n_y2 - $ring_width}]
 
 # a stub may cross only tracks and stubs of its own net
-foreach a $stubs {
-    foreach b $stubs {
+# Two stubs of one net that pass closer than the met1 spacing are filled in between where they
+# overlap, vias included, so that no narrow gap is left at their track.
+set count [llength $stubs]
+for {set i 0} {$i < $count} {incr i} {
+    for {set j [expr {$i + 1}]} {$j < $count} {incr j} {
+        set a [lindex $stubs $i]
+        set b [lindex $stubs $j]
+        if {![too_close $a $b]} { continue }
         lassign $a net_a x_a low_a high_a
         lassign $b net_b x_b low_b high_b
-        if {$net_a ne $net_b && abs($x_a - $x_b) < $stub_width + 0.14 && $low_a < $high_b && $low_b < $high_a} {
+        if {$net_a ne $net_b} {
             puts stderr "rccm.tcl: stubs of $net_a and $net_b collide at x = $x_a"
             exit 1
         }
+        set x1 [expr {min($x_a, $x_b)}]
+        set x2 [expr {max($x_a, $x_b)}]
+        rect metal1 [expr {$x1 - $stub_width / 2}] [expr {max($low_a, $low_b)}] [expr {$x2 + $stub_width / 2}] [expr {min($high_a, $high_b)}]
+        rect via1 [expr {$x1 - 0.13}] [expr {$track($net_a) - 0.13}] [expr {$x2 + 0.13}] [expr {$track($net_a) + 0.13}]
     }
 }
 
