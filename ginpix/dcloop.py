@@ -92,9 +92,9 @@ class Block:
                                          correction=correction(size["w_um"] / size["fingers"], size["l_um"]))
             self.devices[device.name] = self.cache[key]
         stack = tuple((name, tuple(sorted(data["devices"][name].items()))) for name in ("P1", "P2", "P3", "P4"))
-        self._stack_key = (self.kit.name, corner, self.vdd, data["i_ref_ua"], stack)
-        self._bias = self.cache.get(("bias",) + self._stack_key)
-        self._pull_up = self.cache.get(("pull_up",) + self._stack_key)
+        self.stack_key = (self.kit.name, corner, self.vdd, data["i_ref_ua"], stack)
+        self._bias = self.cache.get(("bias",) + self.stack_key)
+        self._pull_up = self.cache.get(("pull_up",) + self.stack_key)
 
     def _table(self, root, device):
         key = ("table", self.kit.name, self.corner, device)
@@ -121,7 +121,7 @@ class Block:
 
             v_a = _scan(offset, vdd - 1e-4, vdd - 0.9, "the reference stack (P1, P3)")
             self._bias = {"v_a": v_a, "v_ibias": ibias_for(v_a), "vdd": vdd}
-            self.cache[("bias",) + self._stack_key] = self._bias
+            self.cache[("bias",) + self.stack_key] = self._bias
         return self._bias
 
     def standing_current(self, v_iin):
@@ -145,7 +145,7 @@ class Block:
                 middles[index] = v_b
                 currents[index] = p2.current(vdd - v_ibias, vdd - v_b)
             self._pull_up = (gates, currents, middles)
-            self.cache[("pull_up",) + self._stack_key] = self._pull_up
+            self.cache[("pull_up",) + self.stack_key] = self._pull_up
         return self._pull_up
 
     def diode_input(self, iin):
@@ -178,6 +178,9 @@ class Block:
         def gate_for(v_y):
             def offset(v_iin):
                 return n1.current(v_iin, v_y) - iin - self.standing_current(v_iin)
+            # with Y far up, N1's leakage alone can pass more than the input and P5 feed in, so IIN sits at VSS
+            if offset(1e-3) > 0:
+                return 1e-3
             return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A and V(Y) = {v_y:.4g} V")
 
         def balance(v_y):
@@ -199,6 +202,15 @@ class Block:
         v_y = _solve(balance, low, self.vdd - 1e-3, f"the input regulation at I_IN = {iin:g} A")
         v_iin = gate_for(v_y)
         return InputBranch(v_iin=v_iin, v_y=v_y, v_g5=self.g_for("N6", v_y), i_s=self.standing_current(v_iin))
+
+    def y_at(self, v_iin):
+        """V(Y) in DC with IIN held at v_iin, where N5 passes exactly N1's current."""
+        n1, n5 = self["N1"], self["N5"]
+
+        def balance(v_y):
+            return n5.current(self.g_for("N6", v_y) - v_y, v_iin - v_y, v_y) - n1.current(v_iin, v_y)
+
+        return _solve(balance, 1e-4, v_iin, f"the input regulation at V(IIN) = {v_iin:.4g} V")
 
     def solve(self, iin, vout, paper=False):
         """Node voltages and currents at one input current and output voltage.

@@ -52,38 +52,36 @@ class Device:
         axes = table.axes
         self.vds_axis = axes["vds"]
         self.vsb_axis = axes["vsb"]
+        # plain tuples for the scalar lookups, which bisect far faster than numpy does
+        self._vds_points = tuple(float(value) for value in self.vds_axis)
+        self._vsb_points = tuple(float(value) for value in self.vsb_axis)
         self.gates = np.arange(axes["vgs"][0], axes["vgs"][-1] + GATE_STEP / 2, GATE_STEP)
-        log_length = math.log(self.table_length_um)
-        self.curves = {}
+        self._gate_range = (float(self.gates[0]), float(self.gates[-1]))
+        # every device of one length reads the same curves, so the table keeps them
+        self.curves = _curves(table, self.table_length_um, self.gates)
         self._peak = None
-        for quantity in QUANTITIES:
-            values = np.empty((len(self.vds_axis), len(self.vsb_axis), len(self.gates)))
-            for index_vds in range(len(self.vds_axis)):
-                for index_vsb in range(len(self.vsb_axis)):
-                    spline = table._spline(quantity, index_vds, index_vsb)
-                    values[index_vds, index_vsb] = spline(log_length, self.gates)[0]
-            if quantity in LOGARITHMIC and quantity not in LOG_FLOOR:
-                values = np.log(np.maximum(values, GDS_FLOOR))
-            self.curves[quantity] = values
 
     def _raw(self, quantity, vgs, vds, vsb):
-        if not (self.gates[0] - 1e-9 <= vgs <= self.gates[-1] + GATE_REACH):
+        first_gate, last_gate = self._gate_range
+        if not (first_gate - 1e-9 <= vgs <= last_gate + GATE_REACH):
             raise TableError(f"{self.name}: V_GS = {vgs:.4g} V is outside the table")
-        if not (self.vsb_axis[0] - 1e-9 <= vsb <= self.vsb_axis[-1] + VSB_REACH):
+        if not (self._vsb_points[0] - 1e-9 <= vsb <= self._vsb_points[-1] + VSB_REACH):
             raise TableError(f"{self.name}: V_SB = {vsb:.4g} V is outside the table "
-                             f"({self.vsb_axis[0]:g} to {self.vsb_axis[-1]:g} V)")
-        if vds > self.vds_axis[-1] + 1e-9:
+                             f"({self._vsb_points[0]:g} to {self._vsb_points[-1]:g} V)")
+        if vds > self._vds_points[-1] + 1e-9:
             raise TableError(f"{self.name}: V_DS = {vds:.4g} V is above the table")
-        position = (vgs - self.gates[0]) / GATE_STEP
+        position = (vgs - first_gate) / GATE_STEP
         lower = min(max(int(position), 0), len(self.gates) - 2)
         gate_fraction = min(max(position - lower, 0.0), 1.0)
+        curves = self.curves[quantity]
         total = 0.0
-        for index_vds, weight_vds in bracket(self.vds_axis, vds):
-            for index_vsb, weight_vsb in bracket(self.vsb_axis, vsb, extend=True):
+        for index_vds, weight_vds in bracket(self._vds_points, vds):
+            for index_vsb, weight_vsb in bracket(self._vsb_points, vsb, extend=True):
                 weight = weight_vds * weight_vsb
                 if weight:
-                    curve = self.curves[quantity][index_vds, index_vsb]
-                    total += weight * (curve[lower] + gate_fraction * (curve[lower + 1] - curve[lower]))
+                    below = curves.item(index_vds, index_vsb, lower)
+                    above = curves.item(index_vds, index_vsb, lower + 1)
+                    total += weight * (below + gate_fraction * (above - below))
         return math.exp(total) if quantity in LOGARITHMIC else total
 
     def current(self, vgs, vds, vsb=0.0):
@@ -148,6 +146,34 @@ class Device:
         if offset(low) > 0:
             return low
         return float(brentq(offset, low, high, xtol=1e-7))
+
+
+class _Curves(dict):
+    """The table's quantities on the 1 mV gate grid at one length, each read from the splines when first asked."""
+
+    def __init__(self, table, length_um, gates):
+        super().__init__()
+        self.table, self.log_length, self.gates = table, math.log(length_um), gates
+
+    def __missing__(self, quantity):
+        axes = self.table.axes
+        values = np.empty((len(axes["vds"]), len(axes["vsb"]), len(self.gates)))
+        for index_vds in range(len(axes["vds"])):
+            for index_vsb in range(len(axes["vsb"])):
+                spline = self.table._spline(quantity, index_vds, index_vsb)
+                values[index_vds, index_vsb] = spline(self.log_length, self.gates)[0]
+        if quantity in LOGARITHMIC and quantity not in LOG_FLOOR:
+            values = np.log(np.maximum(values, GDS_FLOOR))
+        self[quantity] = values
+        return values
+
+
+def _curves(table, length_um, gates):
+    store = table.__dict__.setdefault("_curves_by_length", {})
+    key = round(length_um, 9)
+    if key not in store:
+        store[key] = _Curves(table, length_um, gates)
+    return store[key]
 
 
 class WidthCorrection:

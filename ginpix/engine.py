@@ -3,6 +3,8 @@
 import copy
 import json
 import math
+
+import numpy as np
 import tomllib
 from pathlib import Path
 
@@ -23,6 +25,16 @@ class EngineError(ValueError):
 # that ratio as a row of its own.
 ROUT_WINDOW = (9.7, 10.3)
 
+# rows of the engine's own: the rout bench's window, V(Y) inside its window, the pull-up stacks
+# saturated up to the top current (volts of margin for these two), and the input current below which the
+# input branch stops regulating, in uA, each held at every window point
+OWN_ROWS = {"rout_window": ROUT_WINDOW, "y_window": (0.0, None), "pull_up": (0.0, None),
+            "threshold": tuple(1e6 * current for current in predict.THRESHOLD_BAND)}
+# rows whose margin is counted in decades, and where the regulation threshold sits in its band
+LOG_ROWS = ("threshold",)
+THRESHOLD_TARGET_UA = 1e6 * math.sqrt(predict.THRESHOLD_BAND[0] * predict.THRESHOLD_BAND[1])
+WINDOW_ROWS = ("y_window", "pull_up")
+
 # our targets inside the specification's limits
 MARGINS = {
     "gain": 0.1,
@@ -33,6 +45,9 @@ MARGINS = {
     "compliance": 0.5,
     "compliance_low": 0.05,
     "rout_window": 0.03,
+    "y_window": 0.03,
+    "pull_up": 0.02,
+    "threshold": 0.08,
 }
 
 
@@ -63,31 +78,61 @@ def limits(path):
 
 
 # candidate sizes of each group, by kit
-UNIT_WIDTHS = (1.5, 2.0, 2.5, 3.0, 4.0)
-UNIT_LENGTHS = (1.5, 2.0, 3.0, 4.0, 5.0)
-STANDING_SERIES = {"sky130": tuple(range(2, 9)), "sg13g2": tuple(range(2, 13))}
-STANDING_LENGTH = {"sky130": 20.0, "sg13g2": 8.0}
-N3_LENGTHS = (2.0, 3.0, 5.0, 8.0)
-N4_OPTIONS = ((4, 5.0, 0.5), (2, 5.0, 0.5), (6, 5.0, 0.5), (4, 5.0, 1.0), (4, 3.0, 0.5))
-BIAS_OPTIONS = ((2.0, 0.5, 2.0), (1.0, 0.5, 2.0), (2.0, 0.5, 1.0), (4.0, 1.0, 2.0), (2.0, 1.0, 2.0))
+# the unit's W and L; SG13G2's window on V(Y) opens only for wide, short units (F13)
+UNIT_WIDTHS = {"sky130": (2.0, 2.5, 3.0, 3.5, 4.0, 5.0), "sg13g2": (4.0, 5.0, 6.0, 8.0, 10.0)}
+UNIT_LENGTHS = {"sky130": (2.5, 3.0, 3.5, 4.0), "sg13g2": (1.5, 2.0, 2.5, 3.0)}
+# P5 is 1 um wide, because the narrow-width shift of a minimum pfet's threshold made its current twice as
+# large at fast_cold as at slow_hot, where THD at 50 nA needs it most
+STANDING_WIDTH_UM = 1.0
+
+
+# P5 as (length of each device, devices in series), most current first, one option for each total length
+def _standing_options(lengths, most):
+    options = {}
+    for series in range(1, most + 1):
+        for length in lengths:
+            options.setdefault(round(length * series, 6), (length, series))
+    return tuple(options[total] for total in sorted(options))
+
+
+STANDING_OPTIONS = {"sky130": _standing_options((10.0, 15.0, 20.0), 8),
+                    "sg13g2": _standing_options((4.0, 6.0, 8.0), 12)}
+REGULATOR_LENGTHS = (1.0, 2.0, 4.0)
+# fingers, finger width and length of N4 and of N5
+CASCODE_OPTIONS = ((4, 5.0, 0.5), (8, 5.0, 0.5), (8, 5.0, 1.0), (16, 5.0, 0.5), (8, 5.0, 0.25), (16, 5.0, 0.25))
+INPUT_CASCODE_OPTIONS = ((1, 2.0, 0.5), (2, 2.0, 0.5), (2, 4.0, 0.5), (4, 4.0, 0.5), (2, 4.0, 1.0))
+# width and length of P1 and of P3; P2 and P4 are the same devices scaled by I_B / I_REF
+BIAS_OPTIONS = ((2.0, 2.0, 0.5, 2.0), (4.0, 2.0, 1.0, 2.0), (2.0, 2.0, 2.0, 2.0), (4.0, 2.0, 2.0, 2.0),
+                (8.0, 2.0, 8.0, 1.0), (4.0, 2.0, 4.0, 1.0), (1.0, 2.0, 2.0, 0.5), (2.0, 1.0, 1.0, 1.0))
 REFERENCE_CURRENTS = (0.5, 0.25, 1.0)
+BIAS_RATIOS = (1.0, 0.5)
+# widest N3 and N6 the search tries, in um
+REGULATOR_WIDEST = 40.0
 
 
 def seed(kit_name):
     """The starting design of the search: the arrangement of the architecture's block."""
     kit = kits.kit(kit_name)
-    minimum = sizes_module.MIN_WIDTH_UM[kit.name]
     devices = {
-        "N1": _size(3.0, 3.0), "N2": _size(3.0, 3.0, units=topology.GAIN),
-        "N3": _size(0.5, 5.0), "N4": _size(20.0, 0.5, fingers=4),
-        "P1": _size(2.0, 2.0), "P3": _size(0.5, 2.0), "P2": _size(2.0, 2.0), "P4": _size(0.5, 2.0),
-        "P5": dict(_size(minimum, STANDING_LENGTH[kit.name]), series=4),
+        "N1": _size(4.0, 3.0), "N2": _size(4.0, 3.0, units=topology.GAIN),
+        "N3": _size(4.0, 2.0), "N4": _size(40.0, 0.5, fingers=8), "N5": _size(4.0, 0.5, fingers=2),
+        "N6": _size(4.0, 2.0),
+        "P1": _size(1.0, 4.0), "P3": _size(4.0, 1.0), "P2": _size(1.0, 4.0), "P4": _size(4.0, 1.0),
+        "P6": _size(1.0, 4.0), "P7": _size(4.0, 1.0),
+        "P5": dict(_size(STANDING_WIDTH_UM, STANDING_OPTIONS[kit.name][-1][0]), series=STANDING_OPTIONS[kit.name][-1][1]),
     }
     return {"kit": kit.name, "i_ref_ua": 0.5, "i_b_ua": 0.5, "devices": devices, "layout": {"mirror_dummies": 2}}
 
 
 def _size(width, length, fingers=1, units=1):
     return {"w_um": width, "l_um": length, "fingers": fingers, "units": units}
+
+
+def matched(data):
+    """N6, P6 and P7 drawn as N3, P2 and P4."""
+    for copy_name, original in topology.MATCHED.items():
+        data["devices"][copy_name] = dict(data["devices"][original])
+    return data
 
 
 def with_unit(data, width, length):
@@ -97,68 +142,137 @@ def with_unit(data, width, length):
     return data
 
 
-def with_standing(data, series):
+def with_standing(data, option):
+    length, series = option
     data = copy.deepcopy(data)
-    data["devices"]["P5"]["series"] = series
+    data["devices"]["P5"].update(l_um=length, series=series)
     return data
 
 
-def with_cascode(data, option):
+def with_cascode(data, option, name="N4"):
     fingers, finger_width, length = option
     data = copy.deepcopy(data)
-    data["devices"]["N4"].update(w_um=fingers * finger_width, l_um=length, fingers=fingers)
+    data["devices"][name].update(w_um=fingers * finger_width, l_um=length, fingers=fingers)
     return data
 
 
-def with_bias(data, option, reference=None):
-    mirror_width, cascode_width, length = option
+def with_bias(data, option, reference, ratio):
+    """P1 and P3 of the option at I_REF = reference, and P2, P4 (so P6, P7) scaled to I_B = ratio I_REF."""
+    mirror_width, mirror_length, cascode_width, cascode_length = option
+    minimum = sizes_module.MIN_WIDTH_UM[data["kit"]]
+    if min(mirror_width, cascode_width) * ratio < minimum - 1e-9:
+        return None
     data = copy.deepcopy(data)
-    for name in ("P1", "P2"):
-        data["devices"][name].update(w_um=mirror_width, l_um=length)
-    for name in ("P3", "P4"):
-        data["devices"][name].update(w_um=cascode_width, l_um=length)
-    if reference is not None:
-        data["i_ref_ua"] = data["i_b_ua"] = reference
-    return data
+    data["devices"]["P1"].update(w_um=mirror_width, l_um=mirror_length)
+    data["devices"]["P3"].update(w_um=cascode_width, l_um=cascode_length)
+    data["devices"]["P2"].update(w_um=round(mirror_width * ratio, 3), l_um=mirror_length)
+    data["devices"]["P4"].update(w_um=round(cascode_width * ratio, 3), l_um=cascode_length)
+    data["i_ref_ua"] = reference
+    data["i_b_ua"] = round(reference * ratio, 4)
+    return matched(data)
+
+
+def y_targets(kit_name, data, root, cache):
+    """V(Y) at every window point below which the input branch regulates at the middle of the threshold's
+    band, read at the present sizes."""
+    found = {}
+    for point in predict.WINDOW_POINTS:
+        block = predict.window_block(kit_name, data, point, root, cache)
+        present = block.solve(predict.GAIN_CURRENT, (predict.COMPLIANCE_FLOOR_V + block.vdd) / 2).v_y
+        found[point] = predict.regulating_y(block, 1e-6 * THRESHOLD_TARGET_UA, present)
+    return found
+
+
+def regulated_y(kit_name, data, root, cache):
+    """V(Y) that N6 settles at on the pull-up's saturated current, at every window point."""
+    found = {}
+    for point in predict.WINDOW_POINTS:
+        block = predict.window_block(kit_name, data, point, root, cache)
+        gates, currents, _ = block.pull_up()
+        current = float(np.interp(block.vdd / 2, gates, currents))
+        found[point] = block["N6"].vgs_for(current, block.vdd / 2)
+    return found
 
 
 def with_regulator(data, length, cache, root):
-    """N3 at length L, as wide as it must be to run at N1's V_GS on I_B at typical, so V_DS2 = V_DS1."""
-    data = copy.deepcopy(data)
+    """N3 and N6 at length L, as wide as puts the regulation threshold in the middle of its band (in
+    decades) over the window points.
+
+    The threshold follows V(Y) against V_GS1 less N5's drop at that current, which hardly moves with
+    N6's width, so it is read once at the present sizes; V(Y) itself comes from N6 on the pull-up's
+    current, without the loop. Where no width between the kit's least and REGULATOR_WIDEST centres it,
+    the next length of REGULATOR_LENGTHS is tried in that direction."""
+    data = matched(copy.deepcopy(data))
     kit = kits.kit(data["kit"])
     minimum = sizes_module.MIN_WIDTH_UM[kit.name]
-    block = Block(kit.name, data, "typical", root, cache)
-    v_gs1 = block.input_node(predict.GAIN_CURRENT)
-    width = 1.0
-    for _ in range(3):
-        data["devices"]["N3"].update(w_um=width, l_um=length)
-        block = Block(kit.name, data, "typical", root, cache)
-        per_width = block["N3"].current(v_gs1, kit.vdd / 2) / width
-        width = max(minimum, round(data["i_b_ua"] * 1e-6 / per_width, 2))
-    data["devices"]["N3"].update(w_um=width, l_um=length)
-    return data
+    lengths = sorted(set(REGULATOR_LENGTHS) | {length})
+    index = lengths.index(length)
+    tried = set()
+    while True:
+        data["devices"]["N3"].update(l_um=lengths[index])
+        targets = y_targets(kit.name, matched(data), root, cache)
+
+        def balance(width):
+            trial = copy.deepcopy(data)
+            trial["devices"]["N3"].update(w_um=width)
+            levels = regulated_y(kit.name, matched(trial), root, cache)
+            offsets = [levels[point] - target for point, target in targets.items()]
+            return max(offsets) + min(offsets)
+
+        tried.add(index)
+        low, high = math.log(minimum), math.log(REGULATOR_WIDEST)
+        if balance(math.exp(low)) <= 0:
+            width, step = minimum, 1
+        elif balance(math.exp(high)) >= 0:
+            width, step = REGULATOR_WIDEST, -1
+        else:
+            for _ in range(8):
+                middle = (low + high) / 2
+                if balance(math.exp(middle)) > 0:
+                    low = middle
+                else:
+                    high = middle
+            width, step = round(math.exp((low + high) / 2), 2), 0
+        data["devices"]["N3"].update(w_um=width)
+        if step == 0 or not 0 <= index + step < len(lengths) or index + step in tried:
+            return matched(data)
+        index += step
 
 
 def margins(figures, rows):
     """Margin of every row at every corner, in the row's own unit (positive when met)."""
     result = {}
     for corner, values in figures.items():
-        for name, (low, high) in rows.items():
+        for name, (low, high) in {**rows, **OWN_ROWS}.items():
             if name not in values:
                 continue
             figure = values[name]
             if name == "thd":
-                figure = max(figure.values())
+                figure = math.nan if any(math.isnan(value) for value in figure.values()) else max(figure.values())
+            if not math.isfinite(figure) or (name in LOG_ROWS and figure <= 0):
+                # a figure that is not a number is never met
+                result[(name, corner)] = -math.inf
+                continue
+            if name in LOG_ROWS:
+                result[(name, corner)] = min(math.log10(figure / low), math.log10(high / figure))
+                continue
             result[(name, corner)] = min(figure - low if low is not None else math.inf,
                                          high - figure if high is not None else math.inf)
-        if "rout_window" in values:
-            ratio = values["rout_window"]
-            result[("rout_window", corner)] = min(ratio - ROUT_WINDOW[0], ROUT_WINDOW[1] - ratio)
     return result
 
 
+def window_rows(window):
+    """The engine's two window rows from predict.window, in volts of margin, and the threshold if it is there."""
+    low, high = window["margin_low"], window["margin_high"]
+    worst = math.nan if math.isnan(low) or math.isnan(high) else min(low, high)
+    rows = {"y_window": worst, "pull_up": window["margin_pull_up"]}
+    if "threshold_ua" in window:
+        rows["threshold"] = window["threshold_ua"]
+    return rows
+
+
 def quick_figures(kit_name, data, root, cache, rows_wanted):
-    """The figures the search needs, at every corner: a subset of predict.corner_figures."""
+    """The figures the search needs, at every corner and window point: a subset of predict.corner_figures."""
     figures = {}
     for corner in CORNER_NAMES:
         block = Block(kit_name, data, corner, root, cache)
@@ -181,6 +295,10 @@ def quick_figures(kit_name, data, root, cache, rows_wanted):
         if "compliance" in rows_wanted:
             values["compliance"], values["compliance_low"] = predict.compliance(block)
         figures[corner] = values
+    for point in predict.WINDOW_POINTS:
+        block = predict.window_block(kit_name, data, point, root, cache)
+        figures.setdefault(point, {}).update(window_rows(predict.window(block)))
+        figures[point]["threshold"] = 1e6 * predict.regulation_threshold(block)
     return figures
 
 
@@ -233,7 +351,7 @@ def search(kit_name, rows, root=".", log=print):
     """Group by group, the smallest candidate that meets every row with margin; the best THD where none does."""
     kit = kits.kit(kit_name)
     cache = {}
-    data = seed(kit.name)
+    data = matched(seed(kit.name))
     data = with_regulator(data, data["devices"]["N3"]["l_um"], cache, root)
     visited = []
     everything = set(BINDING)
@@ -241,6 +359,8 @@ def search(kit_name, rows, root=".", log=print):
     def pick(candidates, wanted, what):
         scored = []
         for candidate in candidates:
+            if candidate is None:
+                continue
             figures, short = evaluate(kit.name, candidate, rows, root, cache, wanted)
             scored.append({"data": candidate, "short": short, "area": size_of(kit.name, candidate)})
         chosen, passing, unreachable = choose(scored)
@@ -250,35 +370,64 @@ def search(kit_name, rows, root=".", log=print):
             f"chose {chosen['area']:.0f} um2 with worst share {chosen['worst']:+.3g}")
         return chosen["data"]
 
+    def regulated(candidate):
+        if candidate is None:
+            return None
+        try:
+            return with_standing_current(with_regulator(candidate, candidate["devices"]["N3"]["l_um"], cache, root),
+                                         root, cache)
+        except (LoopError, TableError):
+            return None
+
     for _ in range(2):
-        data = pick([with_regulator(with_bias(data, option, reference), data["devices"]["N3"]["l_um"], cache, root)
-                     for option in BIAS_OPTIONS for reference in REFERENCE_CURRENTS],
-                    everything, "bias stack and I_REF")
-        data = pick([with_cascode(data, option) for option in N4_OPTIONS], everything, "N4")
-        data = pick([with_regulator(data, length, cache, root) for length in N3_LENGTHS], everything, "N3")
+        data = pick([regulated(with_bias(data, option, reference, ratio))
+                     for option in BIAS_OPTIONS for reference in REFERENCE_CURRENTS for ratio in BIAS_RATIOS],
+                    BIAS_ROWS, "bias stack, I_REF and I_B")
+        data = pick([with_cascode(data, option) for option in CASCODE_OPTIONS], BIAS_ROWS, "N4")
+        data = pick([with_cascode(data, option, "N5") for option in INPUT_CASCODE_OPTIONS], everything, "N5")
+        data = pick([regulated(_with_length(data, length)) for length in REGULATOR_LENGTHS], BIAS_ROWS, "N3 and N6")
         data = pick(unit_candidates(kit, data, rows, root, cache), UNIT_ROWS, "mirror unit and P5")
         data = pick([data], everything, "whole design")
     return data, visited
 
 
-# the mirror unit and P5 move the input node and the mirror, so only these rows are read for them
+# the bias stack, the cascodes and the regulators set the operating point and the headroom, and the bias
+# stack sets P5's current too, so THD is read with them; the mirror unit and P5 move the input node
+BIAS_ROWS = {"gain", "rout", "compliance", "thd"}
 UNIT_ROWS = {"gain", "gain_mc", "bw", "thd", "rout"}
 
 
-def unit_candidates(kit, data, rows, root, cache):
-    """Every unit, each with the fewest P5 devices that keep the rout bench's window at fast_cold."""
-    length = data["devices"]["N3"]["l_um"]
+def _with_length(data, length):
+    data = copy.deepcopy(data)
+    data["devices"]["N3"].update(l_um=length)
+    return matched(data)
+
+
+def with_standing_current(data, root, cache):
+    """P5 with the most current that keeps the rout bench's window, with our margin, at fast_cold.
+
+    THD at 50 nA wants all the standing current it can get, and the window at 1 uA caps it; where no
+    option keeps the window, P5 is left with the least current."""
+    kit = kits.kit(data["kit"])
     high = ROUT_WINDOW[1] - MARGINS["rout_window"]
+    for option in STANDING_OPTIONS[kit.name]:
+        trial = with_standing(data, option)
+        if Block(kit.name, trial, "fast_cold", root, cache).solve(
+                predict.ROUT_CURRENT, predict.vout_mid(kit)).gain <= high:
+            break
+    return trial
+
+
+def unit_candidates(kit, data, rows, root, cache):
+    """Every unit, each with N3 and N6 set for it and the fewest P5 devices that keep the rout bench's
+    window at fast_cold."""
+    length = data["devices"]["N3"]["l_um"]
     candidates = []
-    for width in UNIT_WIDTHS:
-        for unit_length in UNIT_LENGTHS:
+    for width in UNIT_WIDTHS[kit.name]:
+        for unit_length in UNIT_LENGTHS[kit.name]:
             try:
-                unit = with_regulator(with_unit(data, width, unit_length), length, cache, root)
-                for series in STANDING_SERIES[kit.name]:
-                    trial = with_standing(unit, series)
-                    if Block(kit.name, trial, "fast_cold", root, cache).solve(
-                            predict.ROUT_CURRENT, predict.vout_mid(kit)).gain <= high:
-                        break
+                trial = with_standing_current(with_regulator(with_unit(data, width, unit_length), length, cache, root),
+                                              root, cache)
             except (LoopError, TableError):
                 continue
             # where no stack keeps the window, the unit stays in with the least standing current
@@ -288,13 +437,16 @@ def unit_candidates(kit, data, rows, root, cache):
     return candidates
 
 
-def write(kit_name, data, figures, box, rows, path, command):
+def write(kit_name, data, figures, windows, box, rows, path, command):
     """sizes/<kit>.json: the sizes, every predicted figure with its quantities, and the margins."""
     kit = kits.kit(kit_name)
-    flat = {corner: {name: _figure(value) for name, value in values.items()} for corner, values in figures.items()}
+    flat = {corner: {name: _figure(value) for name, value in values.items() if name in rows}
+            for corner, values in figures.items()}
     for corner, values in figures.items():
         flat[corner]["rout_window"] = values["rout"][1]["gain_at_1ua"]
         flat[corner]["area"] = box["area_um2"]
+    for point, window in windows.items():
+        flat.setdefault(point, {}).update(window_rows(window))
     margin = margins(flat, rows)
     predictions = {}
     for corner, values in figures.items():
@@ -303,8 +455,10 @@ def write(kit_name, data, figures, box, rows, path, command):
             if name == "thd":
                 predictions[corner][name] = {current: {"figure": round(figure, 4), "from": _rounded(quantities)}
                                              for current, (figure, quantities) in value.items()}
-            else:
+            elif name in rows:
                 predictions[corner][name] = {"figure": _round(value[0]), "from": _rounded(value[1])}
+            else:
+                predictions[corner][name] = _rounded(value) if isinstance(value, dict) else _round(value)
         predictions[corner]["area"] = {"figure": round(box["area_um2"], 1), "from": _rounded(box)}
     # the limiting row is the one with the least margin beyond our target, as a share of that target
     limiting = min(((value - MARGINS[name]) / MARGINS[name], value, name, corner)
@@ -323,6 +477,7 @@ def write(kit_name, data, figures, box, rows, path, command):
                                   - {name for (name, _), value in margin.items() if value < 0}),
         "margins": {f"{name}:{corner}": _round(value) for (name, corner), value in sorted(margin.items())},
         "predictions": predictions,
+        "windows": {point: _rounded(window) for point, window in windows.items()},
         "paper": PAPER,
     }
     Path(path).write_text(json.dumps(out, indent=1) + "\n")
@@ -365,6 +520,19 @@ def report(written, rows):
     bounds = f"{ROUT_WINDOW[0]:g} to {ROUT_WINDOW[1]:g}"
     lines.append(f"{'rout window':<16}{bounds:>14}" + "".join(f"{cell:>22}" for cell in window)
                  + "  I_OUT/I_IN at 1 uA")
+    for corner in CORNER_NAMES:
+        ours = predictions[corner]["input_range"]["ours"]
+        paper = predictions[corner]["input_range"]["paper"]
+        lines.append(f"gain over the input range at {corner}: "
+                     + ", ".join(f"{float(current) * 1e6:g} uA {ours[current]:.4g} ({paper[current]:.4g})"
+                                 for current in ours) + " (paper's diode input in brackets)")
+    lines.append(f"{'point':<16}{'V(Y)':>8}{'window':>16}{'y margin':>10}{'ceiling':>9}{'G4, G5 top':>14}"
+                 f"{'pull-up margin':>16}{'threshold':>11}")
+    for point, window in written["windows"].items():
+        lines.append(f"{point:<16}{window['v_y']:>8.3f}{window['low']:>8.3f}{window['high']:>8.3f}"
+                     f"{1e3 * written['margins'][f'y_window:{point}']:>+8.0f}mV{window['ceiling']:>9.3f}"
+                     f"{window['g4_top']:>7.3f}{window['g5_top']:>7.3f}"
+                     f"{1e3 * written['margins'][f'pull_up:{point}']:>+14.0f}mV{window['threshold_ua']:>9.3g}uA")
     if written["missed_limits"]:
         lines.append(f"predicted to miss its limit: {', '.join(written['missed_limits'])}")
     if written["short_of_target"]:
@@ -412,7 +580,7 @@ def compare_sizes(committed, built, where=""):
             place = f"{where}.{key}" if where else key
             if key not in committed or key not in built:
                 differences.append(f"{place}: only in the {'built' if key not in committed else 'committed'} file")
-            elif where.startswith(("predictions", "margins")) or key in ("predictions", "margins"):
+            elif where.startswith(("predictions", "margins", "windows")) or key in ("predictions", "margins", "windows"):
                 differences += compare_sizes(committed[key], built[key], place)
             elif committed[key] != built[key]:
                 differences.append(f"{place}: {built[key]!r}, committed {committed[key]!r}")

@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy.optimize import brentq
 
 from . import area, kits, relations, tables
 from .topology import GAIN
@@ -11,9 +12,21 @@ from .dcloop import Block, LoopError
 DETECTOR_F = 0.5e-12
 GAIN_CURRENT = 5e-6
 ROUT_CURRENT = 1e-6
+RANGE_CURRENTS = (0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6)
+OFFSET_CURRENTS = (0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 15e-6)
+# the thd bench at 10 uA swings the input to 15 uA
+TOP_CURRENT = 15e-6
+# where V(Y) must keep inside its window: the locked corners at VDD and two crossings at 90 % of VDD
+WINDOW_POINTS = {"typical": ("typical", 1.0), "slow_hot": ("slow_hot", 1.0), "fast_cold": ("fast_cold", 1.0),
+                 "ss_cold_low_vdd": ("ss_cold", 0.9), "ff_hot_low_vdd": ("ff_hot", 0.9)}
+THRESHOLD_RANGE = (1e-9, 15e-6)
 THD_CURRENTS = (50e-9, 500e-9, 5e-6, 10e-6)
 THD_FREQUENCY = 1e4
 THD_MODULATION = 0.5
+# The input branch must regulate through the whole swing of the thd bench at 500 nA and stay off through
+# the swing at 50 nA, because G5 slews between VDD and its regulated level far too slowly for a 10 kHz
+# input that crosses the threshold (-30 dB at 50 nA on the first sizes that did).
+THRESHOLD_BAND = (50e-9 * (1 + THD_MODULATION), 500e-9 * (1 - THD_MODULATION))
 THD_HARMONICS = 10
 THD_PERIODS = 2
 # steps a period: at least this many, and at least four a time constant of the input node
@@ -92,24 +105,28 @@ def input_dynamics(current_of_voltage, capacitance_of_voltage, output_of_voltage
 
 
 def thd(block, i_dc, vout):
-    """THD of I_OUT at one DC input, from the input node's own dynamics and the mirror's static transfer."""
+    """THD of I_OUT at one DC input, from the input node's own dynamics and the mirror's static transfer.
+
+    The input regulation is taken as settled at every instant, so V(Y) follows V(IIN) along its DC curve."""
     solution = block.solve(i_dc, vout)
-    n1, n2, p5 = block["N1"], block["N2"], block["P5"]
+    n1, n2 = block["N1"], block["N2"]
     small = block.small_signal(solution)
     swing = 0.25
     voltages = np.linspace(max(solution.v_iin - swing, 0.01), solution.v_iin + swing, 401)
-    net = np.array([n1.current(v, v) - block.standing_current(v) for v in voltages])
+    coarse = voltages[::10]
+    drains = np.interp(voltages, coarse, [block.y_at(float(v)) for v in coarse])
+    net = np.array([n1.current(v, y) - block.standing_current(v) for v, y in zip(voltages, drains)])
     output = np.array([n2.current(v, solution.v_x) for v in voltages])
-    fixed = DETECTOR_F + small["N1"]["cdb"] + small["P5"]["cdb"]
-    gates = np.array([n1.small_signal(v, v)["cgg"] + n2.small_signal(v, solution.v_x)["cgg"]
-                      for v in voltages[::20]])
+    fixed = DETECTOR_F + small["N5"]["cdb"] + small["P5"]["cdb"]
+    gates = np.array([n1.small_signal(v, y)["cgg"] + n2.small_signal(v, solution.v_x)["cgg"]
+                      for v, y in zip(voltages[::20], drains[::20])])
     capacitance = fixed + np.interp(voltages, voltages[::20], gates)
     near = np.abs(voltages - solution.v_iin) <= 0.05
     slope = float(np.max(np.gradient(net, voltages)[near]))
     steps = max(THD_STEPS, int(THD_STEPS_A_TIME_CONSTANT * slope / (THD_FREQUENCY * float(np.min(capacitance)))))
     ratio = input_dynamics(lambda v: np.interp(v, voltages, net), lambda v: np.interp(v, voltages, capacitance),
                            lambda v: np.interp(v, voltages, output), i_dc, v_start=solution.v_iin, steps=steps)
-    return ratio, {"v_iin": solution.v_iin, "i_n1": solution.i_n1, "i_s": solution.i_s,
+    return ratio, {"v_iin": solution.v_iin, "v_y": solution.v_y, "i_n1": solution.i_n1, "i_s": solution.i_s,
                    "gm1": small["N1"]["gm"], "c_in": float(np.interp(solution.v_iin, voltages, capacitance))}
 
 
@@ -149,26 +166,175 @@ def compliance(block):
 
 
 def mismatch(block, root="."):
-    """3 sigma of the gain error in percent from the Pelgrom fit, and its parts."""
+    """3 sigma of the gain error in percent from the Pelgrom fits, and its parts.
+
+    The mirror pair's own spread comes first. An offset between Y and X moves the gain through gds/I_D of
+    the mirror, and it comes from N3 against N6 and from the currents that P2 and P6 give them."""
     kit, corner = block.kit, block.corner
     solution = block.solve(GAIN_CURRENT, vout_mid(kit))
     small = block.small_signal(solution)
-    unit = block.data["devices"]["N1"]
-    n3 = block.data["devices"]["N3"]
+    devices = block.data["devices"]
+    unit, regulator, mirror_p = devices["N1"], devices["N3"], devices["P2"]
     a_vth, a_beta = tables.pelgrom(kit.name, kit.nmos, corner, root)
+    a_vth_p, a_beta_p = tables.pelgrom(kit.name, kit.pmos, corner, root)
+
     # the fit is of a pair's difference, so one device holds 1/sqrt(2) of it
     unit_vth = a_vth * 1e-3 / math.sqrt(2 * unit["w_um"] * unit["l_um"])
     unit_beta = a_beta / 100 / math.sqrt(2 * unit["w_um"] * unit["l_um"])
     gm_id = small["N1"]["gm"] / solution.i_n1
     spread = 1 + 1 / GAIN
     mirror = math.sqrt(spread) * math.hypot(gm_id * unit_vth, unit_beta)
-    n3_vth = a_vth * 1e-3 / math.sqrt(2 * n3["w_um"] * n3["l_um"])
-    cascode = small["N2"]["gds"] / solution.i_out * n3_vth
+
+    # N3 against N6, and P2 against P6, as pairs
+    regulator_area = regulator["w_um"] * regulator["l_um"]
+    pair_vth = a_vth * 1e-3 / math.sqrt(regulator_area)
+    bias_area = mirror_p["w_um"] * mirror_p["l_um"]
+    gm_id_p2 = small["P2"]["gm"] / solution.i_n3
+    bias_current = math.hypot(gm_id_p2 * a_vth_p * 1e-3, a_beta_p / 100) / math.sqrt(bias_area)
+    gm_id_n3 = small["N3"]["gm"] / solution.i_n3
+    offset_v = math.hypot(pair_vth, bias_current / gm_id_n3)
+    sensitivity = small["N1"]["gds"] / solution.i_n1
+    cascode = sensitivity * offset_v
+
     sigma = math.hypot(mirror, cascode)
     offset = 100 * (solution.gain / GAIN - 1)
     return abs(offset) + MC_SIGMAS * 100 * sigma, {
         "sigma_pct": 100 * sigma, "mean_pct": offset, "gm_id_n1": gm_id, "a_vth_mv_um": a_vth,
-        "a_beta_pct_um": a_beta, "mirror_sigma_pct": 100 * mirror, "n3_offset_sigma_pct": 100 * cascode}
+        "a_beta_pct_um": a_beta, "mirror_sigma_pct": 100 * mirror, "y_offset_sigma_mv": 1e3 * offset_v,
+        "gds_id_n1": sensitivity, "y_offset_sigma_pct": 100 * cascode}
+
+
+def saturation_voltage(device, vgs, vds, vsb, floor=0.3):
+    """V_DSsat as 2 I_D / gm, which runs from 2 n U_T in weak inversion to the overdrive in strong.
+
+    gm is read at V_DS of at least `floor`, so that a device in triode gives its saturated figure."""
+    vds = max(vds, floor)
+    return 2 * device.current(vgs, vds, vsb) / device.small_signal(vgs, vds, vsb)["gm"]
+
+
+# the pull-up counts as saturated while it gives at least this share of its current at mid-supply; a
+# shortfall of 5 % between N3 and N6 moves Y from X by about 2 mV in weak inversion
+PULL_UP_SHARE = 0.95
+
+
+def pull_up_ceiling(block):
+    """The highest drain voltage (G4 or G5) at which the P2/P4 stack (and so P6/P7) stays saturated.
+
+    The cascode must hold its V_DSsat, and the stack must still give PULL_UP_SHARE of its current at
+    mid-supply. P1 and P2 run below their own V_DSsat in the self-biased mirror, so P2 is judged by the
+    current it passes and not by its own V_SD. The short cascode's DIBL lets the current rise again at
+    low drain voltages, so the edge is found by stepping down from VDD."""
+    key = ("ceiling",) + block.stack_key
+    if key in block.cache:
+        return block.cache[key]
+    gates, currents, middles = block.pull_up()
+    p4 = block["P4"]
+    vdd, v_ibias = block.vdd, block.bias()["v_ibias"]
+    reference = float(np.interp(vdd / 2, gates, currents))
+
+    def held(index):
+        gate, middle = gates[index], middles[index]
+        vsd_p4 = middle - gate
+        return currents[index] >= PULL_UP_SHARE * reference \
+            and vsd_p4 >= saturation_voltage(p4, middle - v_ibias, vsd_p4, vdd - middle)
+
+    index = int(np.searchsorted(gates, vdd - 1e-9)) - 1
+    step = 8
+    while index >= 0 and not held(index):
+        index -= step
+    if index < 0:
+        raise LoopError("the pull-up stack is saturated at no drain voltage")
+    # the last step may have overshot the edge, so walk back up one point at a time
+    while index + 1 < len(gates) and gates[index + 1] < vdd - 1e-9 and held(index + 1):
+        index += 1
+    block.cache[key] = float(gates[index])
+    return block.cache[key]
+
+
+def n5_drop(block, current, v_gate, v_y):
+    """V_DS that N5 needs to pass `current` with its gate at v_gate and its source at v_y."""
+    n5 = block["N5"]
+
+    def offset(vds):
+        return n5.current(v_gate - v_y, vds, v_y) - current
+    if offset(block.vdd - v_y) < 0:
+        raise LoopError(f"N5 can't pass {current:g} A with its gate at {v_gate:.3g} V")
+    return float(brentq(offset, 1e-6, block.vdd - v_y, xtol=1e-7))
+
+
+def window(block, vout=None):
+    """V(Y) against its window: above V_DSsat of the mirror at the top current, and below V_GS1 at 1 uA
+    less the drop that N5 needs with its gate at the pull-up's ceiling. Margins in volts."""
+    vout = (COMPLIANCE_FLOOR_V + block.vdd) / 2 if vout is None else vout
+    ceiling = pull_up_ceiling(block)
+    regulated = block.solve(GAIN_CURRENT, vout)
+    top = block.solve(TOP_CURRENT, vout)
+    low = block.solve(ROUT_CURRENT, vout)
+    vdsat = max(saturation_voltage(block["N1"], top.v_iin, top.v_y, 0.0),
+                saturation_voltage(block["N2"], top.v_iin, top.v_x, 0.0))
+    vgs1 = block["N1"].vgs_for(low.i_n1, regulated.v_y)
+    try:
+        drop = n5_drop(block, low.i_n1, ceiling, regulated.v_y)
+    except LoopError:
+        # N5 can't pass 1 uA below the ceiling at any V_DS, so the window is shut from above
+        drop = block.vdd - regulated.v_y
+    high = vgs1 - drop
+    headroom = {"g4_top": top.v_g4, "g5_top": top.v_g5, "g5_low": low.v_g5}
+    return {
+        "v_y": regulated.v_y, "v_y_top": top.v_y, "low": vdsat, "high": high, "vgs1_low": vgs1, "n5_drop": drop,
+        "margin_low": min(top.v_y, top.v_x) - vdsat, "margin_high": high - regulated.v_y,
+        "ceiling": ceiling, **headroom, "margin_pull_up": ceiling - max(top.v_g4, top.v_g5),
+    }
+
+
+def regulating_y(block, current, v_y):
+    """The V(Y) below which the input branch regulates at input current `current`: V_GS1 less the drop
+    that N5 needs with its gate at the pull-up's ceiling, both read with Y near v_y."""
+    ceiling = pull_up_ceiling(block)
+    n1 = block["N1"]
+    total = current + block.standing_current(n1.vgs_for(current, v_y))
+    vgs1 = n1.vgs_for(total, v_y)
+    try:
+        drop = n5_drop(block, total, ceiling, v_y)
+    except LoopError:
+        drop = block.vdd - v_y
+    return vgs1 - drop
+
+
+def regulation_threshold(block, vout=None):
+    """The input current below which G5 rises past the pull-up's ceiling and N6 loses its bias."""
+    vout = (COMPLIANCE_FLOOR_V + block.vdd) / 2 if vout is None else vout
+    ceiling = pull_up_ceiling(block)
+
+    def above(current):
+        return block.input_branch(current).v_g5 > ceiling
+
+    low, high = THRESHOLD_RANGE
+    if not above(low):
+        return low
+    if above(high):
+        return math.inf
+    for _ in range(16):
+        middle = math.sqrt(low * high)
+        if above(middle):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def input_range(block, vout=None):
+    """I_OUT / I_IN over the input range for our circuit and for the paper's diode input, and the offset
+    between Y and X."""
+    vout = (COMPLIANCE_FLOOR_V + block.vdd) / 2 if vout is None else vout
+    ours, paper, offsets = {}, {}, {}
+    for current in RANGE_CURRENTS:
+        ours[f"{current:g}"] = block.solve(current, vout).gain
+        paper[f"{current:g}"] = block.solve(current, vout, paper=True).gain
+    for current in OFFSET_CURRENTS:
+        solution = block.solve(current, vout)
+        offsets[f"{current:g}"] = 1e3 * (solution.v_y - solution.v_x)
+    return {"ours": ours, "paper": paper, "y_minus_x_mv": offsets}
 
 
 def noise(block, values, small, solution, f3db):
@@ -209,13 +375,18 @@ def corner_figures(block, root="."):
     # gain and the operating point
     solution = block.solve(GAIN_CURRENT, middle)
     small, values = parameters(block, solution)
-    vgs1 = solution.v_iin
     lam1 = small["N1"]["gds"] / solution.i_n1
+    paper = block.solve(GAIN_CURRENT, middle, paper=True)
     figures["gain"] = (solution.gain, {
-        "v_iin": solution.v_iin, "v_x": solution.v_x, "v_g4": solution.v_g4, "vsd_p2": solution.vsd_p2,
-        "vsd_p4": solution.vsd_p4, "i_n3_ua": 1e6 * solution.i_n3, "v_ibias": solution.v_ibias,
-        "i_s_na": 1e9 * solution.i_s, "n4_region": _region(block, "N4", solution),
-        "eq1": float(relations.gain_eq1(GAIN * (1 + solution.i_s / solution.iin), lam1, vgs1, solution.v_x))})
+        "v_iin": solution.v_iin, "v_y": solution.v_y, "v_g5": solution.v_g5, "v_x": solution.v_x,
+        "v_g4": solution.v_g4, "vsd_p1": solution.vsd_p1, "vsd_p2": solution.vsd_p2, "vsd_p4": solution.vsd_p4,
+        "vsd_p6": solution.vsd_p6, "vsd_p7": solution.vsd_p7, "i_n3_ua": 1e6 * solution.i_n3,
+        "i_n6_ua": 1e6 * solution.i_n6, "v_ibias": solution.v_ibias, "i_s_na": 1e9 * solution.i_s,
+        "n1_region": _region(block, "N1", solution), "n4_region": _region(block, "N4", solution),
+        "n5_region": _region(block, "N5", solution),
+        "eq1": float(relations.gain_eq1(GAIN * (1 + solution.i_s / solution.iin), lam1, solution.v_y, solution.v_x)),
+        "paper_gain": paper.gain, "paper_v_iin": paper.v_iin, "paper_v_x": paper.v_x,
+        "paper_eq1": float(relations.gain_eq1(GAIN * (1 + paper.i_s / paper.iin), lam1, paper.v_iin, paper.v_x))})
 
     # gain_mc
     figures["gain_mc"] = mismatch(block, root)
@@ -247,13 +418,17 @@ def corner_figures(block, root="."):
 
     # quiescent current at I_IN = 0
     dark = block.solve(0.0, middle)
-    figures["iq"] = (1e6 * (block.i_ref + dark.i_n3 + dark.i_s), {
-        "i_ref_ua": 1e6 * block.i_ref, "i_b_ua": 1e6 * dark.i_n3, "i_s_na": 1e9 * dark.i_s,
-        "dark_output_na": 1e9 * dark.i_out})
+    figures["iq"] = (1e6 * (block.i_ref + dark.i_n3 + dark.i_n6 + dark.i_s), {
+        "i_ref_ua": 1e6 * block.i_ref, "i_n3_ua": 1e6 * dark.i_n3, "i_n6_ua": 1e6 * dark.i_n6,
+        "i_s_na": 1e9 * dark.i_s, "dark_output_na": 1e9 * dark.i_out})
 
     # noise over the bench's band
     rms, quantities = noise(block, values, small, solution, f3db)
     figures["noise"] = (1e9 * rms, quantities)
+
+    # the input branch: gain over the range, the offset of Y from X, and where it stops regulating
+    figures["input_range"] = input_range(block, middle)
+    figures["threshold_ua"] = 1e6 * regulation_threshold(block, middle)
     return figures
 
 
@@ -263,22 +438,35 @@ def _region(block, name, solution):
 
 
 def _saturation_voltage(block, name, solution):
-    """V_DSsat as 2 I_D / gm, which runs from 2 n U_T in weak inversion to the overdrive in strong."""
     vgs, vds, vsb = block.bias_points(solution)[name]
-    small = block[name].small_signal(vgs, max(vds, 0.3), vsb)
-    return 2 * block[name].current(vgs, max(vds, 0.3), vsb) / small["gm"]
+    return saturation_voltage(block[name], vgs, vds, vsb)
+
+
+def window_block(kit_name, data, point, root=".", cache=None):
+    """The block at one window point, named as in WINDOW_POINTS."""
+    corner, share = WINDOW_POINTS[point]
+    return Block(kit_name, data, corner, root, cache, vdd=share * kits.kit(kit_name).vdd)
+
+
+def window_figures(block):
+    """V(Y), its window and the pull-up's headroom at one point, with the regulation threshold."""
+    found = window(block)
+    found["threshold_ua"] = 1e6 * regulation_threshold(block)
+    return found
 
 
 def predict(kit_name, data, root=".", corners=tuple(kits.CORNERS)):
-    """{corner: {row: figure, ...}} and the quantities behind each figure."""
-    results = {}
+    """{corner: {row: figure, ...}} and the quantities behind each figure, and the window at every point."""
+    results, windows = {}, {}
     for corner in corners:
         block = Block(kit_name, data, corner, root)
         results[corner] = corner_figures(block, root)
+    for point in WINDOW_POINTS:
+        windows[point] = window_figures(window_block(kit_name, data, point, root))
     box = area.predict(kit_name, data)
     width = box["width_um"] + IMPLANT_REACH_UM["width"]
     height = box["height_um"] + IMPLANT_REACH_UM["height"]
-    return results, {"area_um2": width * height, "width_um": width, "height_um": height}
+    return results, windows, {"area_um2": width * height, "width_um": width, "height_um": height}
 
 
 def noise_figure(kit_name, data, corner, root="."):

@@ -1,5 +1,6 @@
 """Lookup in the committed gm/ID tables: interpolation in L, V_GS, V_DS and V_SB, and V_GS at a given gm/I_D."""
 
+import bisect
 import csv
 import math
 from pathlib import Path
@@ -42,10 +43,12 @@ def bracket(axis, value, extend=False):
     """The two grid points around a value and their weights for linear interpolation.
 
     With extend=True a value past the last point is extrapolated along the last two."""
-    if len(axis) == 1:
+    count = len(axis)
+    if count == 1:
         return [(0, 1.0)]
-    upper = int(np.clip(np.searchsorted(axis, value, side="right"), 1, len(axis) - 1))
-    fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    upper = min(max(bisect.bisect_right(axis, value), 1), count - 1)
+    below, above = axis[upper - 1], axis[upper]
+    fraction = (value - below) / (above - below)
     fraction = max(fraction, 0.0) if extend else min(max(fraction, 0.0), 1.0)
     return [(upper - 1, 1.0 - fraction), (upper, fraction)]
 

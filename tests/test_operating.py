@@ -12,15 +12,17 @@ from ginpix.sweeps import SweepError
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = "/opt/pdk"
-FIRST_CUT = ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json"
+# the first cut with the input branch, as the layout draws it
+LAYOUT_CASE = ROOT / "tests" / "cases" / "layout_sizes_sky130.json"
 SKY130_VOUT = (0.75 + 1.8) / 2
 SG13G2_VOUT = (0.75 + 1.2) / 2
-# 0.475 V is under the compliance edge of the first cut, and 1.275 V is the mid point
+# 0.475 V is under the compliance edge of the layout case, and 1.275 V is the mid point
 SWEEP = (0.475, 1.775, 0.1)
 
 
 def sg13g2_sizes():
-    """A made-up SG13G2 block for 1 uA, with N3 at N1's current a square and a finger count above one on N4."""
+    """A made-up SG13G2 block for 1 uA, with N3 at N1's current a square and a finger count above one on N4
+    and N5."""
     return {
         "kit": "sg13g2",
         "i_ref_ua": 0.5,
@@ -30,10 +32,14 @@ def sg13g2_sizes():
             "N2": {"w_um": 2.0, "l_um": 2.0, "fingers": 1, "units": 10},
             "N3": {"w_um": 1.0, "l_um": 2.0, "fingers": 1, "units": 1},
             "N4": {"w_um": 10.0, "l_um": 0.5, "fingers": 2, "units": 1},
+            "N5": {"w_um": 4.0, "l_um": 0.5, "fingers": 2, "units": 1},
+            "N6": {"w_um": 1.0, "l_um": 2.0, "fingers": 1, "units": 1},
             "P1": {"w_um": 2.0, "l_um": 2.0, "fingers": 1, "units": 1},
             "P3": {"w_um": 0.5, "l_um": 2.0, "fingers": 1, "units": 1},
             "P2": {"w_um": 2.0, "l_um": 2.0, "fingers": 1, "units": 1},
             "P4": {"w_um": 0.5, "l_um": 2.0, "fingers": 1, "units": 1},
+            "P6": {"w_um": 2.0, "l_um": 2.0, "fingers": 1, "units": 1},
+            "P7": {"w_um": 0.5, "l_um": 2.0, "fingers": 1, "units": 1},
             "P5": {"w_um": 0.15, "l_um": 10.0, "fingers": 1, "units": 1, "series": 4},
         },
         "layout": {"mirror_dummies": 2},
@@ -45,16 +51,17 @@ def sky130():
     return sizes.load("sky130", ROOT)
 
 
-# the windows below describe the hand first cut, so they run on it and not on the committed sizes
+# the windows below describe the hand first cut with the input branch, so they run on it and not on the
+# committed sizes
 @pytest.fixture(scope="module")
-def first_cut_sizes():
-    return sizes.check(sizes.read(FIRST_CUT), "sky130", str(FIRST_CUT))
+def layout_sizes():
+    return sizes.check(sizes.read(LAYOUT_CASE), "sky130", str(LAYOUT_CASE))
 
 
 @pytest.fixture(scope="module")
-def first_cut(first_cut_sizes, tmp_path_factory):
+def layout_point(layout_sizes, tmp_path_factory):
     work = tmp_path_factory.mktemp("operating") / "sky130_typical"
-    return operating.operating_point("sky130", first_cut_sizes, "typical", 5, SKY130_VOUT, work, PDK_ROOT,
+    return operating.operating_point("sky130", layout_sizes, "typical", 5, SKY130_VOUT, work, PDK_ROOT,
                                      vout_sweep=SWEEP)
 
 
@@ -64,14 +71,20 @@ def instance_lines(text):
     return [line for line in text.splitlines() if line.startswith("X")]
 
 
-def test_sky130_deck_draws_every_unit_and_finger(first_cut_sizes):
-    text = operating.deck("sky130", first_cut_sizes, "typical", 5, SKY130_VOUT, PDK_ROOT)
+def test_sky130_deck_draws_every_unit_and_finger(layout_sizes):
+    text = operating.deck("sky130", layout_sizes, "typical", 5, SKY130_VOUT, PDK_ROOT)
     drawn = instance_lines(text)
 
-    # 1 + 10 + 1 units of N1 to N3, four fingers of N4, P1 to P4 and four P5 in series
-    assert len(drawn) == 24
+    # 1 + 10 + 1 units of N1 to N3, four fingers of N4, two of N5, N6, P1 to P4, P6, P7 and four P5 in series
+    assert len(drawn) == 1 + 10 + 1 + 4 + 2 + 1 + 4 + 2 + 4
     assert [line.split()[0] for line in drawn if line.startswith("XN4")] == [f"XN4_F{n}" for n in range(1, 5)]
     assert all(" L=0.5 W=5 nf=1 " in line for line in drawn if line.startswith("XN4"))
+    assert [line.split()[:5] for line in drawn if line.startswith("XN5")] == [
+        [f"XN5_F{n}", "IIN", "G5", "Y", "0"] for n in (1, 2)]
+    assert all(" L=0.5 W=2 nf=1 " in line for line in drawn if line.startswith("XN5"))
+    assert [line.split()[:5] for line in drawn if line.startswith(("XN1", "XN6", "XP6", "XP7"))] == [
+        ["XN1", "Y", "IIN", "0", "0"], ["XN6", "N6_D", "Y", "0", "0"],
+        ["XP6", "C", "IBIAS", "VDD", "VDD"], ["XP7", "G5", "IBIAS", "C", "VDD"]]
     assert all(line.endswith(" mult=1 m=1") for line in drawn)
     assert [line.split()[1:5] for line in drawn if line.startswith("XP5")] == [
         ["P5_A1", "IBIAS", "VDD", "VDD"], ["P5_A2", "IBIAS", "P5_A1", "VDD"],
@@ -81,7 +94,8 @@ def test_sky130_deck_draws_every_unit_and_finger(first_cut_sizes):
 def test_sky130_deck_sources(sky130):
     lines = operating.deck("sky130", sky130, "slow_hot", 5, SKY130_VOUT, PDK_ROOT).splitlines()
     for expected in ("vdd VDD 0 dc 1.8", "iin 0 IIN dc 5u", "cin IIN 0 0.5p", "iref IBIAS 0 dc 0.5u",
-                     "vout IOUT 0 dc 1.275", "vsn3 G4 N3_D 0", "vsp5 P5_D IIN 0", "vsn4 IOUT N4_D 0", ".temp 85",
+                     "vout IOUT 0 dc 1.275", "vsn3 G4 N3_D 0", "vsn6 G5 N6_D 0", "vsp5 P5_D IIN 0",
+                     "vsn4 IOUT N4_D 0", ".temp 85",
                      f".include {PDK_ROOT}/sky130A/libs.tech/combined/corners/ss.spice"):
         assert expected in lines
     assert not any(line.startswith("dc ") for line in lines)
@@ -91,10 +105,12 @@ def test_sg13g2_deck_uses_the_kit_devices():
     text = operating.deck("sg13g2", sg13g2_sizes(), "fast_cold", 1, SG13G2_VOUT, PDK_ROOT, vout_sweep=(0, 1.2, 0.3))
     lines = text.splitlines()
     drawn = instance_lines(text)
-    assert len(drawn) == 1 + 10 + 1 + 2 + 4 + 4
+    assert len(drawn) == 1 + 10 + 1 + 2 + 2 + 1 + 4 + 2 + 4
     assert all(" sg13_lv_nmos " in line for line in drawn if line.startswith("XN"))
     assert all(" sg13_lv_pmos " in line for line in drawn if line.startswith("XP"))
     assert "XN4_F1 N4_D G4 X 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1" in lines
+    assert "XN5_F2 IIN G5 Y 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1" in lines
+    assert "XN6 N6_D Y 0 0 sg13_lv_nmos w=1u l=2u ng=1 m=1" in lines
     assert f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ff" in lines
     assert "vdd VDD 0 dc 1.2" in lines and "vout IOUT 0 dc 0.975" in lines and ".temp -40" in lines
     assert "dc vout 0 1.2 0.3" in lines
@@ -102,34 +118,40 @@ def test_sg13g2_deck_uses_the_kit_devices():
 
 # runs
 
-def test_sky130_first_cut_at_typical(first_cut):
-    assert 9.9 <= first_cut["i_out"] / 5e-6 <= 10.2
-    assert abs(first_cut["v_x"] - first_cut["v_iin"]) <= 0.030
-    assert 10e-9 <= first_cut["i_p5"] <= 25e-9
-    assert 0.3e-6 <= first_cut["i_n3"] <= 0.55e-6
+def test_sky130_layout_case_at_typical(layout_point):
+    # with N1's drain on Y, the 30 mV that held X to IIN at 5 uA now holds X to Y, where N6 regulates
+    assert 9.9 <= layout_point["i_out"] / 5e-6 <= 10.2
+    assert abs(layout_point["v_x"] - layout_point["v_y"]) <= 0.030
+    assert 10e-9 <= layout_point["i_p5"] <= 25e-9
+    assert 0.3e-6 <= layout_point["i_n3"] <= 0.55e-6
+    assert 0.3e-6 <= layout_point["i_n6"] <= 0.55e-6
 
 
-def test_sky130_first_cut_is_consistent(first_cut):
+def test_sky130_layout_case_is_consistent(layout_point):
     # N4 alone carries I_OUT, and the bias mirror's output sits above G4
-    assert first_cut["i_n4"] == pytest.approx(first_cut["i_out"], rel=1e-9)
-    assert first_cut["v_b"] > first_cut["v_g4"] > first_cut["v_x"] > 0
-    assert 1.8 > first_cut["v_a"] > first_cut["v_ibias"] > 0
-    assert set(first_cut) == {"v_iin", "v_x", "v_g4", "v_a", "v_b", "v_ibias", "i_out", "i_n3", "i_p5", "i_n4",
-                              "sweep"}
+    assert layout_point["i_n4"] == pytest.approx(layout_point["i_out"], rel=1e-9)
+    assert layout_point["v_b"] > layout_point["v_g4"] > layout_point["v_x"] > 0
+    assert 1.8 > layout_point["v_a"] > layout_point["v_ibias"] > 0
+
+    # the input side repeats it, and N5 needs some V_DS between IIN and Y
+    assert layout_point["v_c"] > layout_point["v_g5"] > layout_point["v_y"] > 0
+    assert layout_point["v_iin"] > layout_point["v_y"]
+    assert set(layout_point) == {"v_iin", "v_y", "v_g5", "v_x", "v_g4", "v_a", "v_b", "v_c", "v_ibias", "i_out",
+                                 "i_n3", "i_n6", "i_p5", "i_n4", "sweep"}
 
 
-def test_sky130_sweep_of_vout(first_cut):
-    sweep = first_cut["sweep"]
+def test_sky130_sweep_of_vout(layout_point):
+    sweep = layout_point["sweep"]
     assert [point[0] for point in sweep] == pytest.approx([0.475 + 0.1 * n for n in range(14)])
     middle = sweep[8]
     assert middle[0] == pytest.approx(SKY130_VOUT)
-    assert middle[1] == pytest.approx(first_cut["i_out"], rel=1e-5)
-    assert middle[2] == pytest.approx(first_cut["v_x"], abs=1e-3)
-    assert middle[3] == pytest.approx(first_cut["v_g4"], abs=1e-3)
+    assert middle[1] == pytest.approx(layout_point["i_out"], rel=1e-5)
+    assert middle[2] == pytest.approx(layout_point["v_x"], abs=1e-3)
+    assert middle[3] == pytest.approx(layout_point["v_g4"], abs=1e-3)
 
     # below the compliance edge the loop drives G4 to the rail and the gain sags by more than 1 %
-    assert sweep[0][1] < 0.99 * first_cut["i_out"]
-    assert sweep[0][3] > first_cut["v_g4"] + 0.1
+    assert sweep[0][1] < 0.99 * layout_point["i_out"]
+    assert sweep[0][3] > layout_point["v_g4"] + 0.1
 
 
 def test_sg13g2_made_up_block_runs(tmp_path):
@@ -140,7 +162,7 @@ def test_sg13g2_made_up_block_runs(tmp_path):
 
 # failures
 
-OP_VALUES = "0 0.75 0.749 1.59 1.76 1.77 0.6 -5e-05 4.5e-07 1.6e-08 5e-05\n"
+OP_VALUES = "0 0.75 0.731 1.64 0.749 1.59 1.76 1.77 1.771 0.6 -5e-05 4.5e-07 3.9e-07 1.6e-08 5e-05\n"
 
 
 def fake_run(files):
@@ -157,14 +179,15 @@ def fake_run(files):
 def test_fake_output_reads_back(sky130, tmp_path, monkeypatch):
     monkeypatch.setattr(operating.sweeps, "run_deck", fake_run({"op.txt": OP_VALUES}))
     found = operating.operating_point("sky130", sky130, "typical", 5, SKY130_VOUT, tmp_path / "run", PDK_ROOT)
-    assert found == {"v_iin": 0.75, "v_x": 0.749, "v_g4": 1.59, "v_a": 1.76, "v_b": 1.77, "v_ibias": 0.6,
-                     "i_out": 5e-05, "i_n3": 4.5e-07, "i_p5": 1.6e-08, "i_n4": 5e-05}
+    assert found == {"v_iin": 0.75, "v_y": 0.731, "v_g5": 1.64, "v_x": 0.749, "v_g4": 1.59, "v_a": 1.76,
+                     "v_b": 1.77, "v_c": 1.771, "v_ibias": 0.6, "i_out": 5e-05, "i_n3": 4.5e-07, "i_n6": 3.9e-07,
+                     "i_p5": 1.6e-08, "i_n4": 5e-05}
 
 
 @pytest.mark.parametrize("files, sweep, message", [
     ({}, None, "op.txt is missing"),
     ({"op.txt": OP_VALUES.replace("0.749", "v(x)")}, None, "op.txt"),
-    ({"op.txt": OP_VALUES.replace(" 1.6e-08", "")}, None, "op.txt: expected 1 rows of 11 columns"),
+    ({"op.txt": OP_VALUES.replace(" 1.6e-08", "")}, None, "op.txt: expected 1 rows of 15 columns"),
     ({"op.txt": OP_VALUES.replace("1.6e-08", "nan")}, None, "op.txt: holds a value that is not a finite number"),
     ({"op.txt": ""}, None, "op.txt"),
     ({"op.txt": OP_VALUES}, (0, 1.8, 0.9), "sweep.txt is missing"),
@@ -182,8 +205,9 @@ def test_garbled_output_fails(sky130, tmp_path, monkeypatch, files, sweep, messa
 
 
 def test_failed_run_fails(sky130, tmp_path):
-    # a length that no model bin covers stops ngspice with an error line
-    broken = {**sky130, "devices": {**sky130["devices"], "N3": {**sky130["devices"]["N3"], "l_um": 200.0}}}
+    # a length that no model bin covers stops ngspice with an error line; N6 follows N3 to pass sizes.check
+    long_n3 = {**sky130["devices"]["N3"], "l_um": 200.0}
+    broken = {**sky130, "devices": {**sky130["devices"], "N3": long_n3, "N6": dict(long_n3)}}
     with pytest.raises(SweepError, match="run.log"):
         operating.operating_point("sky130", broken, "typical", 5, SKY130_VOUT, tmp_path / "run", PDK_ROOT)
 

@@ -16,18 +16,57 @@ def typical():
         ("N2", 500e-6, 100e-6, 2e-6),
         ("N3", 10e-6, 2e-6, 0.5e-6),
         ("N4", 1e-3, 0.2e-3, 1e-6),
+        ("N5", 40e-6, 8e-6, 1e-6),
+        ("N6", 10e-6, 2e-6, 0.5e-6),
         ("P1", 10e-6, 2e-6, 1e-6),
         ("P2", 10e-6, 2e-6, 1e-6),
         ("P3", 10e-6, 2e-6, 1e-6),
         ("P4", 10e-6, 2e-6, 1e-6),
+        ("P6", 10e-6, 2e-6, 1e-6),
+        ("P7", 10e-6, 2e-6, 1e-6),
         ("P5", 0.5e-6, 0.1e-6, 0.01e-6),
     ):
         values.update({f"gm_{name}": gm, f"gmb_{name}": gmb, f"gds_{name}": gds})
     return values
 
 
+# input branch by hand
+def g5_conductance(values):
+    """N6's gds beside the P6/P7 cascode at G5."""
+    return values["gds_N6"] + 1 / relations.cascode_resistance(
+        values["gm_P7"], values["gmb_P7"], values["gds_P7"], values["gds_P6"])
+
+
+def loop_conductance(values):
+    """Y's conductance through the regulation. A move v_Y sets v_G5 = -gm6 v_Y / g_G5, and N5 then takes
+    gm5 v_G5 - (gm5 + gmb5 + gds5) v_Y from Y. With N1's gds added, Y follows IIN as
+    v_Y = -(gm1 - gds5) v_IIN / loop."""
+    return (values["gm_N5"] * values["gm_N6"] / g5_conductance(values)
+            + values["gm_N5"] + values["gmb_N5"] + values["gds_N5"] + values["gds_N1"])
+
+
 def input_admittance(values, frequency):
-    return values["gm_N1"] + values["gds_N1"] + values["gds_P5"] + 2j * math.pi * frequency * values["c_in"]
+    """The signal's admittance at IIN. N1 carries gm1 v_IIN + gds1 v_Y and Y moves against IIN, so the
+    diode's gds1 gives way to a small negative term."""
+    loop = loop_conductance(values)
+    return (values["gm_N1"] + values["gds_P5"] - values["gds_N1"] * (values["gm_N1"] - values["gds_N5"]) / loop
+            + 2j * math.pi * frequency * values["c_in"])
+
+
+def n1_noise_admittance(values, frequency):
+    """IIN's admittance to a current that N1 draws from Y. N5 must feed it from IIN, and Y moves by
+    (gds5 + gds_P5 + s C_in) v_IIN / (loop - gds1), which adds that share of gds1 to the input."""
+    node = values["gds_P5"] + 2j * math.pi * frequency * values["c_in"]
+    loop = loop_conductance(values)
+    return values["gm_N1"] + node + values["gds_N1"] * (values["gds_N5"] + node) / (loop - values["gds_N1"])
+
+
+def n5_noise_gain(values, frequency):
+    """Power gain of a current from IIN to Y inside N5. It reaches IIN only through gds1 over the loop."""
+    node = values["gds_P5"] + 2j * math.pi * frequency * values["c_in"]
+    loop = loop_conductance(values)
+    return np.abs(values["gm_N2"] * values["gds_N1"] / (
+        (loop - values["gds_N1"]) * (values["gm_N1"] + node) + values["gds_N1"] * (values["gds_N5"] + node))) ** 2
 
 
 # paper's relations
@@ -86,6 +125,8 @@ def test_pole():
 
 # small-signal model
 def test_mna_rout_matches_the_closed_form():
+    # IOUT reaches neither IIN nor the input branch, so the input side stays still and the closed form
+    # holds as before
     values = typical()
     r_up = relations.cascode_resistance(values["gm_P4"], values["gmb_P4"], values["gds_P4"], values["gds_P2"])
     closed = relations.rout_regulated(
@@ -108,8 +149,10 @@ def test_current_gain_at_dc():
 
 
 def test_current_gain_at_the_pole_lags_45_degrees():
+    # Y and G5 carry no capacitance, so the input stays one pole at its real admittance over 2 pi C_in
     values = typical()
-    pole = relations.pole_hz(values["gm_N1"], values["gds_N1"] + values["gds_P5"], values["c_in"])
+    conductance = input_admittance(values, 0.0).real
+    pole = relations.pole_hz(values["gm_N1"], conductance - values["gm_N1"], values["c_in"])
     gain = relations.current_gain(values, pole)
     assert abs(gain) == pytest.approx(abs(relations.current_gain(values, 0.0)) / math.sqrt(2), rel=1e-3)
     assert math.degrees(np.angle(gain)) == pytest.approx(-45, abs=0.1)
@@ -123,10 +166,13 @@ def test_keyword_arguments_match_the_dict():
 
 def test_noise_gains_of_the_mirror():
     values = typical()
-    pole = relations.pole_hz(values["gm_N1"], values["gds_N1"] + values["gds_P5"], values["c_in"])
+    # the pole of N1's own noise path, where its power gain halves
+    conductance = n1_noise_admittance(values, 0.0).real
+    capacitance = n1_noise_admittance(values, 1.0).imag / (2 * math.pi)
+    pole = relations.pole_hz(values["gm_N1"], conductance - values["gm_N1"], capacitance)
     frequencies = np.array([1.0, pole])
     gains = relations.noise_gains(values, frequencies)
-    hand = np.abs(values["gm_N2"] / input_admittance(values, frequencies)) ** 2
+    hand = np.abs(values["gm_N2"] / n1_noise_admittance(values, frequencies)) ** 2
     assert gains["N1"].shape == (2,)
     assert gains["N1"] == pytest.approx(hand, rel=0.01)
     assert gains["N1"][1] == pytest.approx(gains["N1"][0] / 2, rel=0.01)
@@ -148,10 +194,45 @@ def test_noise_of_n3_and_n4_is_small_with_a_strong_loop():
     assert np.all(gains["N4"] < 1e-3)
 
 
-def test_missing_parameter_is_refused():
+# noise of the input branch
+def test_noise_gain_of_n5_is_held_down_by_the_loop():
     values = typical()
-    del values["gds_N4"]
-    with pytest.raises(RelationError, match="gds_N4"):
+    frequencies = np.array([1.0, 1e6])
+    gains = relations.noise_gains(values, frequencies)
+    assert gains["N5"] == pytest.approx(n5_noise_gain(values, frequencies), rel=0.01)
+    assert np.all(gains["N5"] < 1e-3)
+
+
+def test_noise_of_n6_reaches_the_output_as_n5_current():
+    # N6's current at G5 moves G5 by i / g_G5, which N5 turns into gm5 / g_G5 times the current
+    values = typical()
+    gains = relations.noise_gains(values, np.array([1.0, 1e6]))
+    ratio = (values["gm_N5"] / g5_conductance(values)) ** 2
+    assert gains["N6"] == pytest.approx(gains["N5"] * ratio, rel=1e-6)
+    assert gains["N6"] == pytest.approx(n5_noise_gain(values, np.array([1.0, 1e6])) * ratio, rel=0.01)
+
+
+def test_noise_of_p6_and_p7_reaches_g5_through_the_cascode():
+    # P7's own current divides between its channel and gds of P6, while P6's passes P7 but for that share
+    values = typical()
+    gains = relations.noise_gains(values, np.array([1.0, 1e6]))
+    source = values["gm_P7"] + values["gmb_P7"] + values["gds_P7"] + values["gds_P6"]
+    assert gains["P7"] == pytest.approx(gains["N6"] * (values["gds_P6"] / source) ** 2, rel=1e-6)
+    assert gains["P6"] == pytest.approx(gains["N6"] * ((source - values["gds_P6"]) / source) ** 2, rel=1e-6)
+
+
+def test_noise_of_p5_enters_as_the_input_current():
+    values = typical()
+    frequencies = np.array([1.0, 1e6])
+    gains = relations.noise_gains(values, frequencies)
+    assert gains["P5"] == pytest.approx(np.abs(relations.current_gain(values, frequencies)) ** 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["gds_N4", "gm_N5", "gds_N6", "gmb_P7"])
+def test_missing_parameter_is_refused(name):
+    values = typical()
+    del values[name]
+    with pytest.raises(RelationError, match=name):
         relations.rout(values)
 
 

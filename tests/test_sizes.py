@@ -2,13 +2,14 @@
 
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from ginpix import kits, sizes
+from ginpix import kits, sizes, topology
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "sizes" / "sky130.json"
@@ -61,8 +62,107 @@ def test_missing_device(tmp_path):
 
 
 def test_unknown_device(tmp_path):
-    write_sizes(tmp_path, lambda data: data["devices"].update(N5=dict(data["devices"]["N3"])))
-    refused(tmp_path, "devices missing []", "unknown ['N5']")
+    write_sizes(tmp_path, lambda data: data["devices"].update(N7=dict(data["devices"]["N3"])))
+    refused(tmp_path, "devices missing []", "unknown ['N7']")
+
+
+# the input branch
+
+@pytest.mark.parametrize("device", ["N5", "N6", "P6", "P7"])
+def test_missing_input_branch_device(tmp_path, device):
+    path = write_sizes(tmp_path, lambda data: data["devices"].pop(device))
+    message = refused(tmp_path)
+    assert message == f"{path}: devices missing ['{device}'], unknown []"
+
+
+def test_first_cut_without_the_input_branch_is_refused(tmp_path):
+    path = tmp_path / "sizes" / "sky130.json"
+    path.parent.mkdir(parents=True)
+    path.write_text((ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json").read_text())
+    refused(tmp_path, "devices missing ['N5', 'N6', 'P6', 'P7'], unknown []")
+
+
+# One step either way from the partner, on every quantity that draws the device. Both start 4 um wide,
+# so that a narrower or split copy stays above the kit's least finger width.
+@pytest.mark.parametrize("copy", sorted(topology.MATCHED))
+@pytest.mark.parametrize("key, step", [("w_um", 0.01), ("w_um", -0.01), ("l_um", 0.01), ("l_um", -0.01),
+                                       ("fingers", 1), ("units", 1), ("series", 1)])
+def test_matched_copy_drawn_otherwise(tmp_path, copy, key, step):
+    original = topology.MATCHED[copy]
+
+    def change(data):
+        for name in (copy, original):
+            data["devices"][name]["w_um"] = 4.0
+        size = data["devices"][copy]
+        size[key] = size.get(key, 1) + step
+
+    write_sizes(tmp_path, change)
+    message = refused(tmp_path, f"{copy} must be drawn exactly as {original}")
+    assert message.count("\n") == 0
+
+
+@pytest.mark.parametrize("wider", ["N6", "N3"])
+def test_n6_and_n3_of_unequal_width_fail_in_either_order(tmp_path, wider):
+    def change(data):
+        data["devices"][wider]["w_um"] = 2 * data["devices"][wider]["w_um"]
+
+    write_sizes(tmp_path, change)
+    refused(tmp_path, "N6", "N3", "N6 must be drawn exactly as N3")
+
+
+@pytest.mark.parametrize("longer", ["P7", "P4"])
+def test_p7_and_p4_of_unequal_length_fail_in_either_order(tmp_path, longer):
+    write_sizes(tmp_path, lambda data: data["devices"][longer].update(l_um=data["devices"][longer]["l_um"] + 0.5))
+    refused(tmp_path, "P7 must be drawn exactly as P4")
+
+
+def test_p6_differing_from_p2_fails(tmp_path):
+    write_sizes(tmp_path, lambda data: data["devices"]["P6"].update(w_um=data["devices"]["P2"]["w_um"] + 0.5))
+    refused(tmp_path, "P6 must be drawn exactly as P2")
+
+
+def test_matched_copies_widened_together_load(tmp_path):
+    def change(data):
+        for copy, original in topology.MATCHED.items():
+            for name in (copy, original):
+                data["devices"][name]["w_um"] = 4.0
+
+    write_sizes(tmp_path, change)
+    devices = sizes.load("sky130", tmp_path)["devices"]
+    for copy, original in topology.MATCHED.items():
+        drawn = [(devices[copy].get(key, 1), devices[original].get(key, 1))
+                 for key in ("w_um", "l_um", "fingers", "units", "series")]
+        assert all(mine == theirs for mine, theirs in drawn)
+
+
+def test_series_of_one_written_out_matches_a_partner_without_it(tmp_path):
+    def change(data):
+        data["devices"]["N3"].pop("series", None)
+        data["devices"]["N6"]["series"] = 1
+
+    write_sizes(tmp_path, change)
+    assert sizes.load("sky130", tmp_path)["devices"]["N6"]["series"] == 1
+
+
+@pytest.mark.parametrize("device, change, words", [
+    ("N6", {"w_um": "0.42um"}, "N6.w_um: expected a number above 0"),
+    ("P7", {"l_um": None}, "P7.l_um: expected a number above 0"),
+    ("N5", {"fingers": 0}, "N5.fingers: expected a whole number of at least 1"),
+    ("N5", {"w_um": 0.8, "fingers": 2}, "N5 finger width 0.4 um is under the kit minimum"),
+])
+def test_garbled_input_branch_size(tmp_path, device, change, words):
+    write_sizes(tmp_path, lambda data: data["devices"][device].update(change))
+    refused(tmp_path, words)
+
+
+def test_input_branch_at_the_least_finger_width_loads(tmp_path):
+    write_sizes(tmp_path, lambda data: data["devices"]["N5"].update(w_um=0.84, fingers=2))
+    assert sizes.load("sky130", tmp_path)["devices"]["N5"]["w_um"] == 0.84
+
+
+def test_input_branch_device_that_is_not_an_object(tmp_path):
+    write_sizes(tmp_path, lambda data: data["devices"].update(N5=[4.0, 0.5]))
+    refused(tmp_path, "N5 must be an object")
 
 
 @pytest.mark.parametrize("device,key,value", [
@@ -126,6 +226,26 @@ def test_render_with_unknown_kit_exits_2_with_one_line(tmp_path):
     assert result.stdout == ""
     assert result.stderr.splitlines() == ["ginpix: unknown kit 'nokit' (known kits: sg13g2, sky130)"]
     assert not (tmp_path / "xschem").exists()
+
+
+def copy_of_the_tree(root, change):
+    """sizes/ and xschem/ of the tree under root, the sizes changed."""
+    write_sizes(root, change)
+    shutil.copytree(ROOT / "xschem", root / "xschem")
+
+
+def test_render_without_n5_exits_2_with_one_line(tmp_path):
+    copy_of_the_tree(tmp_path, lambda data: data["devices"].pop("N5"))
+    schematic = (tmp_path / "xschem" / "sky130" / "rccm.sch").read_text()
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "ginpix", "render", "--kit", "sky130", "--root", str(tmp_path)],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [
+        f"ginpix: {tmp_path / 'sizes' / 'sky130.json'}: devices missing ['N5'], unknown []"]
+    assert (tmp_path / "xschem" / "sky130" / "rccm.sch").read_text() == schematic
+    assert not (tmp_path / "netlist").exists()
 
 
 def test_series_stack_is_chained_from_source_to_drain(tmp_path):

@@ -201,9 +201,27 @@ def test_unknown_kit_names_the_known_ones():
         kits.kit("nokit")
 
 
-def test_unknown_corner_names_the_known_ones():
-    with pytest.raises(KitError, match=r"unknown corner 'nocorner' \(corners: typical, slow_hot, fast_cold\)"):
-        kits.corner("nocorner")
+KNOWN_CORNERS = r"\(corners: typical, slow_hot, fast_cold, ss_cold, ff_hot\)"
+
+
+@pytest.mark.parametrize("name", ["nocorner", "ss_cold ", "SS_COLD", "ff-hot", "", None])
+def test_unknown_corner_names_the_known_ones(name):
+    with pytest.raises(KitError, match=rf"unknown corner '{name}' {KNOWN_CORNERS}"):
+        kits.corner(name)
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("typical", ("tt", 27)), ("slow_hot", ("ss", 85)), ("fast_cold", ("ff", -40)),
+    ("ss_cold", ("ss", -40)), ("ff_hot", ("ff", 85)),
+])
+def test_corner_gives_process_and_temperature(name, expected):
+    assert kits.corner(name) == expected
+
+
+def test_crossing_corners_stay_out_of_the_specification_corners():
+    assert tuple(kits.CORNERS) == ("typical", "slow_hot", "fast_cold")
+    assert tuple(kits.TABLE_CORNERS) == ("typical", "slow_hot", "fast_cold", "ss_cold", "ff_hot")
+    assert not set(kits.CROSSING_CORNERS) & set(kits.CORNERS)
 
 
 def test_unknown_device_names_the_kit_devices():
@@ -233,7 +251,8 @@ def statement(deck, start):
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-@pytest.mark.parametrize("corner, temp", [("typical", 27), ("slow_hot", 85), ("fast_cold", -40)])
+@pytest.mark.parametrize("corner, temp", [("typical", 27), ("slow_hot", 85), ("fast_cold", -40), ("ss_cold", -40),
+                                         ("ff_hot", 85)])
 def test_sweep_deck_holds_every_length_and_the_temperature(kit_name, corner, temp):
     kit = kits.kit(kit_name)
     deck = sweeps.sweep_deck(kit, "n", corner, PDK_ROOT)
@@ -246,7 +265,8 @@ def test_sweep_deck_holds_every_length_and_the_temperature(kit_name, corner, tem
     assert f"Xm{len(kit.grid.lengths_um) + 1} " not in deck
 
 
-@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff")])
+@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("slow_hot", "ss"), ("fast_cold", "ff"),
+                                             ("ss_cold", "ss"), ("ff_hot", "ff")])
 def test_sg13g2_decks_load_the_corner_section(corner, process):
     kit = kits.kit("sg13g2")
     library = f".lib {PDK_ROOT}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
@@ -256,7 +276,7 @@ def test_sg13g2_decks_load_the_corner_section(corner, process):
     assert f"{library} mos_{process}_mismatch" in mismatch
 
 
-@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("fast_cold", "ff")])
+@pytest.mark.parametrize("corner, process", [("typical", "tt"), ("fast_cold", "ff"), ("ss_cold", "ss")])
 def test_sky130_decks_switch_mismatch(corner, process):
     kit = kits.kit("sky130")
     combined = f"{PDK_ROOT}/sky130A/libs.tech/combined"
@@ -375,6 +395,59 @@ def test_plan_holds_a_widths_run_a_device_and_corner():
     assert [str(run.folder) for run in widths] == ["nfet_01v8_typical_widths", "pfet_01v8_typical_widths",
                                                    "nfet_01v8_slow_hot_widths", "pfet_01v8_slow_hot_widths"]
     assert all(sweeps.memory_mb(run, kit) == sweeps.MEMORY_MB["run"] for run in widths)
+
+
+def runs_by_kind(runs):
+    found = {}
+    for run in runs:
+        found.setdefault(run.kind, set()).add((run.device, run.corner))
+    return found
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_plan_fits_mismatch_only_at_the_specification_corners(kit_name, reverse):
+    kit = kits.kit(kit_name)
+    corners = tuple(kits.TABLE_CORNERS)
+    found = runs_by_kind(sweeps.plan(kit, corners[::-1] if reverse else corners))
+    devices = (kit.nmos, kit.pmos)
+    assert set(found) == {"sweep", "widths", "mismatch"}
+    assert found["sweep"] == found["widths"] == {(device, corner) for device in devices for corner in corners}
+    assert found["mismatch"] == {(device, corner) for device in devices for corner in kits.CORNERS}
+
+
+@pytest.mark.parametrize("corners", [("ss_cold",), ("ff_hot",), ("ff_hot", "ss_cold")])
+def test_plan_at_crossing_corners_alone_makes_no_mismatch_run(corners):
+    runs = sweeps.plan(kits.kit("sky130"), corners)
+    assert len(runs) == 4 * len(corners)
+    assert {run.kind for run in runs} == {"sweep", "widths"}
+    assert {str(run.folder) for run in runs} == {f"{device}_{corner}{suffix}" for device in ("nfet_01v8", "pfet_01v8")
+                                                 for corner in corners for suffix in ("", "_widths")}
+
+
+def test_tables_are_built_at_all_five_corners(tmp_path, monkeypatch):
+    planned = []
+
+    def run_all(runs, *_, **__):
+        planned.extend(runs)
+        raise SweepError("stopped before ngspice")
+
+    monkeypatch.setattr(sweeps, "run_all", run_all)
+    with pytest.raises(SweepError, match="stopped before ngspice"):
+        sweeps.build("sky130", tmp_path / "out", tmp_path / "work", 1, PDK_ROOT)
+    assert {run.corner for run in planned if run.kind == "sweep"} == set(kits.TABLE_CORNERS)
+    assert {run.corner for run in planned if run.kind == "mismatch"} == set(kits.CORNERS)
+    assert not (tmp_path / "out").exists()
+
+
+def test_tables_of_an_unknown_corner_fail_before_any_run(tmp_path, monkeypatch):
+    def run_all(*_, **__):
+        raise AssertionError("a run started")
+
+    monkeypatch.setattr(sweeps, "run_all", run_all)
+    with pytest.raises(KitError, match=rf"unknown corner 'nocorner' {KNOWN_CORNERS}"):
+        sweeps.build("sky130", tmp_path / "out", tmp_path / "work", 1, PDK_ROOT, corners=("ss_cold", "nocorner"))
+    assert not (tmp_path / "out").exists()
 
 
 # width correction
