@@ -21,6 +21,10 @@ class EngineError(ValueError):
     pass
 
 
+# rows whose limits the bench or the specification holds, ahead of the engine's own
+LIMIT_ROWS = set(BINDING) | {"rout_window"}
+
+
 # The rout bench refuses to measure when I_OUT / I_IN at 1 uA leaves this window, so the engine holds
 # that ratio as a row of its own.
 ROUT_WINDOW = (9.7, 10.3)
@@ -33,7 +37,6 @@ OWN_ROWS = {"rout_window": ROUT_WINDOW, "y_window": (0.0, None), "pull_up": (0.0
 # rows whose margin is counted in decades, and where the regulation threshold sits in its band
 LOG_ROWS = ("threshold",)
 THRESHOLD_TARGET_UA = 1e6 * math.sqrt(predict.THRESHOLD_BAND[0] * predict.THRESHOLD_BAND[1])
-WINDOW_ROWS = ("y_window", "pull_up")
 
 # our targets inside the specification's limits
 MARGINS = {
@@ -330,6 +333,12 @@ def choose(scored):
     solved = [entry for entry in scored if entry["short"] is not None]
     if not solved:
         raise EngineError("every candidate of the group falls outside the tables or the loop")
+    # The specification's binding rows and the rout bench's window come before our own rows: where some
+    # candidates hold all of those limits, the others drop out. A share of -1 is a margin of zero.
+    held = [entry for entry in solved
+            if all(value >= -1 for name, value in entry["short"].items() if name in LIMIT_ROWS)]
+    if held:
+        solved = held
     names = set().union(*(entry["short"] for entry in solved))
     unreachable = {name for name in names if all(entry["short"].get(name, math.inf) < 0 for entry in solved)}
     for entry in solved:
