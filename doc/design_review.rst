@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, and the first sign-off on the R/C extraction added F11. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
+The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, the first sign-off on the R/C extraction added F11, and measurements of the engine's SG13G2 sizes and a review of the regulated input branch added F12 to F15. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -57,6 +57,26 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - high
      - The sign-off extracts R and C (``parasitics = "rc"``). The mirror's sources land on a wide metal1 bus under the row, which reaches the VSS track only from N1's source column at the row's centroid.
      - Every binding row in the sign-off run on the R/C extraction. ``make check-extracted-gain`` holds the extracted gain within 0.3 % of the schematic's at each corner, and the fault source_bus_removed (the bus left out, the ring strapped at its end as before) must fail it.
+   * - F12
+     - The paper's diode input holds V_DS1 at V_GS1(I_IN) while N3 holds V_DS2 at V_GS3(I_B), so the gain depends on the input current through N2's output conductance. On SG13G2 with the engine's earlier sizes, I_OUT/I_IN read 10.58 to 10.76 at 1 uA and 9.81 to 9.84 at 10 uA, and the rout bench's window failed at 1 uA.
+     - high
+     - The input side is regulated too. N5 sits between IIN and N1's drain (Y), and N6, drawn as N3 and fed through P6 and P7 drawn as P2 and P4, holds Y at V(X).
+     - The gain and rout rows (dc and rout benches) in the sign-off run, met after extraction on the SKY130 sizes with 10.04 at 5 uA and 10.23 to 10.24 at 1 uA. sizes/<kit>.json gives the gain at 0.5 to 10 uA for our circuit and for the paper's input at every corner, and SG13G2 now predicts 10.25 to 10.26 at 1 uA. tests/test_engine.py holds the DC loop, V(Y), V(G5), V(X) and the gain among them, against ngspice operating points at every corner and at 0.5 to 15 uA for both kits. The rows gain_1u and gain_10u of our own are not built yet (listed on signoff/pending).
+   * - F13
+     - V(Y) = V(X) must sit above V_DSsat of N1 and N2 at 15 uA and below V_GS1 at 1 uA less N5's drop. With SG13G2's 4 x 3 um unit there was no such window at ss, 85 C and at ff, 85 C at 1.08 V, N1 and N2 ran in triode at 5 uA and the bandwidth fell to 4.91 MHz.
+     - high
+     - The engine checks the window at the three corners of the specification and at ss, -40 C and ff, 85 C at 90 % of VDD, from tables at those two crossing corners too, and predicts the bandwidth at N1's solved V_DS. Its unit search on SG13G2 includes wide, short units.
+     - The engine's y_window row in sizes/<kit>.json at the five points. SKY130 holds it with 79 to 100 mV, and its sign-off run meets bw after extraction (6.11 MHz at slow_hot). SG13G2 misses it at three points, by up to 279 mV, which the note "Sizing engine" explains (listed on signoff/pending). tests/test_input_branch.py tests the window's edges, the pull-up's ceiling and the regulation threshold with cases either side of each limit.
+   * - F14
+     - P6 and P7 do not see the drain voltages of P2 and P4. With a pull-up in triode, N3 and N6 get different currents and Y leaves X, 30 to 46 mV apart in G5 and G4 on SG13G2 at ss, 85 C.
+     - low
+     - The engine holds G4 and G5 at 15 uA below the highest drain voltage at which the P2/P4 stack is saturated (P4 at its V_DSsat and the stack within 5 % of its current at mid-supply), at all five window points, and predicts the offset V(Y) - V(X) from 0.5 to 15 uA.
+     - The engine's pull_up row in sizes/<kit>.json. SKY130 holds it with 46 mV at ss, -40 C and 1.62 V and more elsewhere, and its predicted offset V(Y) - V(X) stays within 0.07 mV. tests/test_engine.py holds V(Y) - V(X) of the loop within 2 mV of ngspice at every corner and current for both kits.
+   * - F15
+     - The locked gain_mc row held only the upper edge of mean +- 3 sigma, so a lower edge of -6.5 % would have passed.
+     - medium
+     - Both locked limits files hold min = -6 beside max = 6.
+     - The gain_mc row in the sign-off run, whose edges on the SKY130 sizes read -4.39 and +4.50 % at fast_cold.
 
 Second review
 -------------

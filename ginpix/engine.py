@@ -344,15 +344,16 @@ def choose(scored):
     for entry in solved:
         reachable = [value for name, value in entry["short"].items() if name not in unreachable]
         entry["worst"] = min(reachable, default=math.inf)
-        entry["beyond"] = min((entry["short"][name] for name in unreachable if name in entry["short"]),
-                              default=math.inf)
+        # the rows that none meets, the specification's and the bench's first and our own after them
+        entry["beyond"] = tuple(min((entry["short"][name] for name in unreachable & group if name in entry["short"]),
+                                    default=math.inf) for group in (LIMIT_ROWS, set(names) - LIMIT_ROWS))
     passing = [entry for entry in solved if entry["worst"] >= 0]
     if not passing:
         return max(solved, key=lambda entry: entry["worst"]), passing, unreachable
-    if unreachable:
-        best = max(entry["beyond"] for entry in passing)
+    for place in range(2):
+        best = max(entry["beyond"][place] for entry in passing)
         # within a tenth of the target of the best, the smaller design wins
-        passing = [entry for entry in passing if entry["beyond"] >= best - 0.1]
+        passing = [entry for entry in passing if entry["beyond"][place] >= best - 0.1]
     return min(passing, key=lambda entry: entry["area"]), passing, unreachable
 
 

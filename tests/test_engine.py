@@ -35,39 +35,70 @@ def typical(sky130):
     return block, solution, small, values
 
 
-# DC loop against an ngspice operating point
+# DC loop against an ngspice operating point, at every corner and input current
 
-IIN_UA = 5.0
+LOOP_CURRENTS_UA = (0.5, 1.0, 5.0, 10.0, 15.0)
 # node voltages in mV, currents and gain in percent of ngspice
-BOUNDS = {"v_iin": 10, "v_x": 15, "v_g4": 25, "i_n3": 10, "i_s": 25, "gain": 0.5}
-VOLTAGES = {"v_iin", "v_x", "v_g4"}
+BOUNDS = {"v_iin": 10, "v_y": 10, "v_g5": 30, "v_x": 15, "v_g4": 25, "y_minus_x": 2, "i_n3": 10, "i_s": 25,
+          "gain": 0.3}
+VOLTAGES = {"v_iin", "v_y", "v_g5", "v_x", "v_g4", "y_minus_x"}
+# Cases that miss their bound stay in as listed misses, each on signoff/pending as well. A listed case
+# that comes back within its bound fails, so that the list stays true.
+LOOP_MISSES = {
+    ("sky130", "fast_cold", 0.5, "v_g4"): "loop 25.2 mV under ngspice, against 25 mV",
+}
 
 
 @pytest.fixture(scope="module")
 def loop_errors(tmp_path_factory):
     found = {}
 
-    def errors(kit_name):
-        if kit_name not in found:
+    def errors(kit_name, corner, current_ua):
+        key = (kit_name, corner, current_ua)
+        if key not in found:
             data = sizes.load(kit_name, ROOT)
             vout = predict.vout_mid(kits.kit(kit_name))
-            solution = Block(kit_name, data, "typical", ROOT, CACHE).solve(IIN_UA * 1e-6, vout)
-            work = tmp_path_factory.mktemp("operating") / kit_name
-            point = operating.operating_point(kit_name, data, "typical", IIN_UA, vout, work, PDK_ROOT)
-            simulated = {"v_iin": point["v_iin"], "v_x": point["v_x"], "v_g4": point["v_g4"],
-                         "i_n3": point["i_n3"], "i_s": point["i_p5"], "gain": point["i_out"] / (IIN_UA * 1e-6)}
-            loop = {name: getattr(solution, name) for name in BOUNDS}
-            found[kit_name] = {name: 1e3 * (loop[name] - simulated[name]) if name in VOLTAGES
-                               else 100 * (loop[name] / simulated[name] - 1) for name in BOUNDS}
-        return found[kit_name]
+            solution = Block(kit_name, data, corner, ROOT, CACHE).solve(current_ua * 1e-6, vout)
+            work = tmp_path_factory.mktemp("operating") / f"{kit_name}_{corner}_{current_ua:g}"
+            point = operating.operating_point(kit_name, data, corner, current_ua, vout, work, PDK_ROOT)
+            simulated = {name: point[name] for name in VOLTAGES - {"y_minus_x"}}
+            simulated.update(y_minus_x=point["v_y"] - point["v_x"], i_n3=point["i_n3"], i_s=point["i_p5"],
+                             gain=point["i_out"] / (current_ua * 1e-6))
+            loop = {name: getattr(solution, name) for name in BOUNDS if name != "y_minus_x"}
+            loop["y_minus_x"] = solution.v_y - solution.v_x
+            found[key] = {name: 1e3 * (loop[name] - simulated[name]) if name in VOLTAGES
+                          else 100 * (loop[name] / simulated[name] - 1) for name in BOUNDS}
+        return found[key]
     return errors
 
 
 @pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("corner", list(kits.CORNERS))
+@pytest.mark.parametrize("current_ua", LOOP_CURRENTS_UA)
 @pytest.mark.parametrize("name", list(BOUNDS))
-def test_dc_loop_against_ngspice(loop_errors, kit_name, name):
-    error = loop_errors(kit_name)[name]
-    assert abs(error) <= BOUNDS[name], f"{kit_name} {name}: loop minus ngspice {error:+.3g}, bound {BOUNDS[name]}"
+def test_dc_loop_against_ngspice(loop_errors, kit_name, corner, current_ua, name):
+    error = loop_errors(kit_name, corner, current_ua)[name]
+    where = f"{kit_name} {corner} {current_ua:g} uA {name}: loop minus ngspice {error:+.3g}, bound {BOUNDS[name]}"
+    if (kit_name, corner, current_ua, name) in LOOP_MISSES:
+        assert abs(error) > BOUNDS[name], f"listed miss now within its bound, so drop it here and on signoff/pending: {where}"
+    else:
+        assert abs(error) <= BOUNDS[name], where
+
+
+def test_gain_at_1ua_by_hand(sky130):
+    """At 1 uA the gain reads high by P5's share, and Y sits at X, so the loop's figure is that share.
+
+    P5's 24 nA put the gain 2.4 % above 10, about eight times the 0.3 % bound on the gain against ngspice,
+    so the bound catches P5's current wrong by an eighth, or a Y that leaves X by 30 mV at a gds/I_D
+    of 0.1 /V."""
+    block = Block("sky130", sky130, "typical", ROOT, CACHE)
+    solution = block.solve(1e-6, predict.vout_mid(block.kit))
+    small = block.small_signal(solution)
+    share = solution.i_s / solution.iin
+    offset = small["N1"]["gds"] / solution.i_n1 * (solution.v_x - solution.v_y)
+    by_hand = 10 * (1 + share) * (1 + offset)
+    assert share > 7 * BOUNDS["gain"] / 100
+    assert abs(solution.gain / by_hand - 1) <= 0.002
 
 
 # THD of the input node with an exponential device

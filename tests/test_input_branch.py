@@ -175,18 +175,21 @@ def test_standing_options_give_the_most_current_first(kit_name):
     assert all(length >= sizes.MIN_LENGTH_UM[kit_name] and series >= 1 for length, series in options)
 
 
-def test_with_regulator_centres_y_at_the_tightest_point(regulated):
+def test_with_regulator_centres_the_threshold_in_its_band(regulated):
     data = engine.with_regulator(regulated.data, 1.0, CACHE, ROOT)
     assert data["devices"]["N6"] == data["devices"]["N3"]
     assert data["devices"]["N3"]["l_um"] == 1.0
 
-    # the nearest edge above and the nearest below, over every window point, within a bisection step
-    windows = engine.y_targets("sky130", data, ROOT, CACHE)
+    # V(Y) as far above the regulating level at the band's middle at one point as below it at another,
+    # within a bisection step, and the threshold inside its band at every window point
+    targets = engine.y_targets("sky130", data, ROOT, CACHE)
     levels = engine.regulated_y("sky130", data, ROOT, CACHE)
-    above = min(levels[point] - low for point, (low, _) in windows.items())
-    below = min(high - levels[point] for point, (_, high) in windows.items())
-    assert above > 0 and below > 0
-    assert above == pytest.approx(below, abs=0.01)
+    offsets = [levels[point] - target for point, target in targets.items()]
+    assert max(offsets) + min(offsets) == pytest.approx(0, abs=0.01)
+    low, high = predict.THRESHOLD_BAND
+    for point in predict.WINDOW_POINTS:
+        threshold = predict.regulation_threshold(predict.window_block("sky130", data, point, ROOT, CACHE))
+        assert low < threshold < high, f"{point}: {threshold:.3g} A"
 
 
 # the pull-up's ceiling
@@ -585,3 +588,73 @@ def test_window_at_the_crossing_points(regulated, point):
     block = predict.window_block("sky130", regulated.data, point, ROOT, CACHE)
     window = predict.window(block)
     assert 0 < window["low"] < window["v_y"] < window["high"] < window["ceiling"] < block.vdd
+
+
+# the regulation threshold's band, in decades
+
+BAND_UA = tuple(1e6 * current for current in predict.THRESHOLD_BAND)
+
+
+def test_threshold_band_lies_between_the_thd_swings():
+    # the thd bench at 50 nA swings to 75 nA, at 500 nA down to 250 nA
+    assert BAND_UA == pytest.approx((0.075, 0.25))
+
+
+@pytest.mark.parametrize("figure, expected", [
+    (0.075 * 1.01, math.log10(1.01)), (0.075 / 1.01, -math.log10(1.01)),
+    (0.25 / 1.01, math.log10(1.01)), (0.25 * 1.01, -math.log10(1.01))])
+def test_threshold_margin_in_decades_either_side_of_its_band(figure, expected):
+    margin = engine.margins({"typical": {"threshold": figure}}, {})[("threshold", "typical")]
+    assert margin == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("figure", [0.0, -0.1, float("nan"), float("inf")])
+def test_threshold_that_is_no_current_is_not_met(figure):
+    assert engine.margins({"typical": {"threshold": figure}}, {})[("threshold", "typical")] == -math.inf
+
+
+@pytest.mark.parametrize("order", [("typical", "ff_hot_low_vdd"), ("ff_hot_low_vdd", "typical")])
+def test_worst_threshold_sets_the_shortfall(order):
+    figures = {order[0]: {"threshold": 0.137}, order[1]: {"threshold": 0.08}}
+    expected = (math.log10(0.08 / 0.075) - engine.MARGINS["threshold"]) / engine.MARGINS["threshold"]
+    assert engine.shortfalls(figures, {})["threshold"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("current", [0.1e-6, 0.2e-6])
+def test_regulating_y_is_where_the_branch_just_regulates(regulated, current):
+    # with Y held a little under that level the input branch regulates at the current, a little over it not
+    block = regulated
+    present = block.solve(predict.GAIN_CURRENT, vout(block)).v_y
+    level = predict.regulating_y(block, current, present)
+    ceiling = predict.pull_up_ceiling(block)
+    v_iin = block["N1"].vgs_for(current + block.standing_current(level), level)
+    assert level < v_iin
+    for shift, regulates in ((-0.01, True), (0.01, False)):
+        v_y = level + shift
+        total = current + block.standing_current(v_iin)
+        gate = block["N1"].vgs_for(total, v_y)
+        try:
+            drop = predict.n5_drop(block, total, ceiling, v_y)
+        except LoopError:
+            drop = math.inf
+        assert (gate - v_y >= drop) == regulates
+
+
+# a candidate that holds every limit of the specification comes first
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_candidate_within_every_limit_beats_one_nearer_our_own_row(reverse):
+    # gain_mc at -1 share is on its limit, y_window far short; the other misses gain_mc's limit but not y_window
+    within = {"data": "within", "area": 2.0, "short": {"gain_mc": -0.9, "y_window": -5.0}}
+    beyond = {"data": "beyond", "area": 1.0, "short": {"gain_mc": -1.2, "y_window": 0.5}}
+    scored = [within, beyond][::-1] if reverse else [within, beyond]
+    assert engine.choose(scored)[0]["data"] == "within"
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_unreachable_limit_row_counts_before_an_unreachable_own_row(reverse):
+    # both miss gain_mc's target and y_window; the one nearer on gain_mc wins whatever y_window says
+    nearer = {"data": "nearer", "area": 2.0, "short": {"gain_mc": -0.2, "y_window": -9.0, "bw": 1.0}}
+    farther = {"data": "farther", "area": 1.0, "short": {"gain_mc": -0.6, "y_window": -1.0, "bw": 1.0}}
+    scored = [nearer, farther][::-1] if reverse else [nearer, farther]
+    assert engine.choose(scored)[0]["data"] == "nearer"

@@ -93,7 +93,7 @@ def test_sky130_deck_draws_every_unit_and_finger(layout_sizes):
 
 def test_sky130_deck_sources(sky130):
     lines = operating.deck("sky130", sky130, "slow_hot", 5, SKY130_VOUT, PDK_ROOT).splitlines()
-    for expected in ("vdd VDD 0 dc 1.8", "iin 0 IIN dc 5u", "cin IIN 0 0.5p", "iref IBIAS 0 dc 0.5u",
+    for expected in ("vdd VDD 0 dc 1.8", "iin 0 IIN dc 5u", "cin IIN 0 0.5p", f"iref IBIAS 0 dc {sky130['i_ref_ua']:g}u",
                      "vout IOUT 0 dc 1.275", "vsn3 G4 N3_D 0", "vsn6 G5 N6_D 0", "vsp5 P5_D IIN 0",
                      "vsn4 IOUT N4_D 0", ".temp 85",
                      f".include {PDK_ROOT}/sky130A/libs.tech/combined/corners/ss.spice"):

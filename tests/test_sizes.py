@@ -249,7 +249,7 @@ def test_render_without_n5_exits_2_with_one_line(tmp_path):
 
 
 def test_series_stack_is_chained_from_source_to_drain(tmp_path):
-    write_sizes(tmp_path)
+    write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(series=3))
     data = sizes.load("sky130", tmp_path)
     stack = [row for row in sizes.instances(data, "sky130") if row["device"].name == "P5"]
     count = data["devices"]["P5"]["series"]
@@ -263,7 +263,7 @@ def test_series_stack_is_chained_from_source_to_drain(tmp_path):
 
 
 def test_units_in_parallel_and_series_together(tmp_path):
-    write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(units=2))
+    write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(units=2, series=3))
     refused(tmp_path, "P5 can have units in parallel or in series, not both")
 
 

@@ -12,38 +12,41 @@ The sign-off holds the pixel at three corners, typical (tt, 27 C), slow_hot (ss,
 | ss_rc_low | ss | 85 | 1.8 | low |
 | ff_rc_high | ff | -40 | 1.8 | high |
 
-The corners are defined in `signoff/studies/rccm_sky130_crossings.toml`, which takes the benches and the rows from the sign-off's own files. `make crossings` runs every bench once at each corner with no mismatch, then the dc bench with the sign-off's 30 seeds for gain_mc:
+The corners are defined in `signoff/studies/rccm_sky130_crossings.toml`, which takes the benches and the rows from the sign-off's own files. `make crossings` runs every bench once at each corner with no mismatch, then the dc and thd benches with the sign-off's 30 seeds. The thd bench runs its seeds at its own default input of 50 nA, because mismatch samples set no input current:
 
 ```
 signoff sim signoff/studies/rccm_sky130_crossings.toml ac compliance dc noise rout thd --corner ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 0 --out build/crossings/nominal
-signoff sim signoff/studies/rccm_sky130_crossings.toml dc --corner ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 30 --out build/crossings/mismatch
+signoff sim signoff/studies/rccm_sky130_crossings.toml dc thd --corner ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high --samples 30 --out build/crossings/mismatch
 ```
 
 ## Results
 
-The figures below come from one `make crossings` run on 2026-12-23 on the layout of the engine's sizes (unit 1.5 x 3 um, three P5 devices in series, see "Sizing engine"). Every binding row is met at every crossing corner, so no crossing row goes on the pending list.
+The figures below come from one `make crossings` run on 2026-12-23 on the layout of the engine's sizes with the regulated input branch (unit 5 x 3 um, N3 = N6 = 4.6 / 1 um, one 1 x 15 um P5, see "Sizing engine"). Every binding row is met at every crossing corner, so no crossing row goes on the pending list.
 
 | Row | ss_cold | ss_cold_low_vdd | ff_hot_low_vdd | ss_rc_low | ff_rc_high | Limit |
 |---|---|---|---|---|---|---|
-| gain | 9.987 | 9.958 | 9.953 | 9.964 | 9.981 | 9.7 to 10.3 |
-| gain_mc, mean + 3 sigma (%) | 4.58 | 4.27 | 3.24 | 3.21 | 4.71 | at most 6 |
-| gain_mc, mean - 3 sigma (%) | -5.37 | -5.63 | -4.60 | -4.34 | -5.62 | |
-| bw (MHz) | 7.41 | 7.40 | 5.86 | 5.61 | 7.73 | at least 5 |
-| thd at 50 nA (dB) | -48.7 | -48.7 | -43.9 | -43.4 | -48.2 | at most -40 |
-| thd at 500 nA, 5 uA and 10 uA, worst (dB) | -57.0 | -52.6 | -43.5 | -47.1 | -57.9 | at most -40 |
-| rout (MOhm) | 1972 | 489 | 3502 | 6255 | 9028 | at least 1 |
-| I_OUT/I_IN on the rout bench at 1 uA | 10.270 | 10.242 | 10.186 | 10.182 | 10.237 | 9.7 to 10.3 (the bench's own window) |
-| compliance error (%) | 0.103 | 0.046 | 0.018 | 0.052 | 0.015 | at most 1 |
-| compliance low edge (V) | 0.541 | 0.499 | 0.495 | 0.532 | 0.512 | at most 0.75 |
-| iq (uA) | 1.016 | 0.953 | 1.015 | 1.012 | 1.020 | at most 3 (stretch) |
-| noise (nA RMS) | 42.7 | 42.5 | 38.5 | 37.5 | 43.6 | at most 10 (stretch, missed) |
+| gain | 10.041 | 10.041 | 10.044 | 10.046 | 10.042 | 9.7 to 10.3 |
+| gain_mc, mean + 3 sigma (%) | 4.45 | 4.45 | 3.56 | 3.55 | 4.50 | -6 to 6 |
+| gain_mc, mean - 3 sigma (%) | -4.34 | -4.34 | -3.23 | -3.18 | -4.39 | |
+| bw (MHz) | 7.79 | 7.79 | 6.17 | 6.11 | 7.88 | at least 5 |
+| thd at 50 nA (dB) | -43.7 | -43.7 | -40.8 | -41.1 | -43.8 | at most -40 |
+| thd at 50 nA, worst of 30 seeds (dB) | -43.3 | -43.3 | -40.5 | -40.7 | -43.4 | at most -40 |
+| thd at 500 nA, 5 uA and 10 uA, worst (dB) | -56.1 | -56.1 | -53.3 | -53.3 | -56.2 | at most -40 |
+| rout (MOhm) | 5591 | 5170 | 5398 | 6227 | 5093 | at least 1 |
+| I_OUT/I_IN on the rout bench at 1 uA | 10.225 | 10.225 | 10.234 | 10.244 | 10.226 | 9.7 to 10.3 (the bench's own window) |
+| compliance error (%) | 0.0006 | 0.0006 | 0.0005 | 0.0011 | 0.0007 | at most 1 |
+| compliance low edge (V) | 0.439 | 0.439 | 0.331 | 0.350 | 0.412 | at most 0.75 |
+| iq (uA) | 0.562 | 0.559 | 0.560 | 0.563 | 0.565 | at most 3 (stretch) |
+| noise (nA RMS) | 48.8 | 48.8 | 47.1 | 46.8 | 49.3 | at most 10 (stretch, missed) |
+
+## THD at 50 nA under mismatch
+
+The sign-off holds thd at its nominal figures only, so the thd bench also ran with the sign-off's 30 seeds at slow_hot on the R/C extraction, outside CI (`signoff sim signoff/rccm_sky130.toml thd --corner slow_hot --samples 30`, on 2026-12-23). The 30 seeds gave -41.44 to -40.72 dB at 50 nA, a mean of -41.06 dB and a sigma of 0.16 dB, against -41.06 dB without mismatch. The worst seed stays 0.72 dB inside the row. The crossing run's own mismatch pass gives the same spread at ss_rc_low, which is slow_hot again for this pixel (see below), and -41.22 to -40.49 dB at ff_hot_low_vdd, the worst of all, 0.51 dB inside the row.
 
 ## What the runs show
 
-The rout bench's own operating-point window is again tightest at ss_cold, where P5's standing current is largest. I_OUT/I_IN at 1 uA comes to 10.270 there, 0.030 inside the 10.3 edge. The first cut read 10.294 at the same corner. The engine holds this window at the three sign-off corners only, with 0.03 of margin, and its prediction of 10.255 at fast_cold sits 0.018 above the extracted 10.237, so the cold slow corner is covered by that margin rather than by a prediction of its own.
+The regulated input branch moved the tight places. The gain no longer shifts with the input current through N2's output conductance, so the rout bench's window at 1 uA reads 10.22 to 10.24 at every crossing corner, where the first layout's read up to 10.270 at ss_cold. What is left above 10 is P5's standing current, which on the 1 um wide P5 changes little from corner to corner.
 
-The hot fast corner at 1.62 V is the new tight place for THD at 10 uA (-43.5 dB). N4 carries 100 uA there with the least headroom, and the 3.5 dB that remain are still the least margin of any THD figure outside 50 nA. Cold slow silicon at 1.62 V costs rout the most (489 MOhm), because N4 and P2 lose headroom, but it leaves the compliance edges with more room.
+THD at 50 nA is now tightest at the hot corners, slow_hot and ff_hot_low_vdd, where N1's weak-inversion gm at a given current is lowest. At 50 nA the input branch does not regulate (the engine puts its threshold at 0.09 to 0.13 uA), so the input node behaves as the paper's diode input with P5's current added. Cold slow silicon at 1.62 V no longer costs rout much (5170 MOhm), because N4 is now 80 um wide and V(X) sits lower.
 
-The first cut, run the same way on its own layout, met every row as well. Its figures were within a few percent of these, except that its thd at 50 nA reached -40.2 dB at ss_rc_low and its window 10.294 at ss_cold.
-
-The two passive crossings reproduce slow_hot and fast_cold to the last printed digit. The res and cap settings select the kit's resistor and capacitor models, and the pixel uses neither. The wiring R and C come from one Magic extraction and are the same at every corner. So these two runs confirm the transistor corners but say nothing about the spread of the wiring itself. A hand estimate covers that instead. The whole effect of wire resistance on the gain is -0.021 to -0.023 % on the engine's sizes (`make check-extracted-gain`), and it scales with the resistance, so even twice the extracted resistance would leave the gain within 0.05 % of the schematic's. On the first cut's layout the wiring added 92 fF over all nets. Even if every femtofarad of that sat on IIN, 30 % more of it (28 fF) would cost about 3.5 % of bandwidth with the 0.78 pF that the engine predicts at IIN at slow_hot, against the row's margin of 12 % (5.61 MHz at slow_hot).
+The two passive crossings reproduce slow_hot and fast_cold to the last printed digit. The res and cap settings select the kit's resistor and capacitor models, and the pixel uses neither. The wiring R and C come from one Magic extraction and are the same at every corner. So these two runs confirm the transistor corners but say nothing about the spread of the wiring itself. A hand estimate covers that instead. The whole effect of wire resistance on the gain is -0.029 to -0.038 % on these sizes (`make check-extracted-gain`), and it scales with the resistance, so even twice the extracted resistance would leave the gain within 0.08 % of the schematic's. The extraction holds 124 fF of wiring over all nets (rccm.wiring_fF of the sign-off run). Even if all of it sat on IIN, 30 % more of it (37 fF) would cost about 2.6 % of bandwidth against the 1.40 pF that the engine predicts at IIN at slow_hot, while the bandwidth row has 22 % of margin there (6.11 MHz against 5 MHz).

@@ -6,40 +6,46 @@
 
 Each transistor of the block is read from the tables of its corner at its own length (ginpix/devices.py). The tables hold one width, 1 um, so a second sweep at seven widths and every length gives widths.csv, which maps the table onto the device's finger width through a gate shift, a current ratio and a gds/I_D ratio read in weak, moderate and strong inversion (see "Device tables of SKY130 and SG13G2"). The shift matters most. At typical and L = 20 um the SKY130 pfet needs 78 mV less V_SG than the table's 1 um device at W = 0.42 um, and 76 mV more at W = 5 um. Without the correction the engine had P5's current of the first cut up to 37 % off and V(IBIAS) 30 mV low.
 
-Units in series with one gate and one bulk act as one device of the summed length, so P5's stack of 20 um devices is one device 60 or 80 um long. Past the table's longest device (20 um on SKY130, 8 um on SG13G2) the current goes as 1/L. Below the smallest V_DS of the grid (10 mV) the channel is taken as linear. The output conductance is interpolated on a log scale across V_DS, because it falls by a decade or more between two grid points at the saturation edge (P4 sits there at about 0.2 V).
+Units in series with one gate and one bulk act as one device of the summed length, so a P5 stack of several devices is one device of their summed length. Past the table's longest device (20 um on SKY130, 8 um on SG13G2) the current goes as 1/L. Below the smallest V_DS of the grid (10 mV) the channel is taken as linear. The output conductance is interpolated on a log scale across V_DS, because it falls by a decade or more between two grid points at the saturation edge (P4 sits there at about 0.2 V).
 
 ## DC loop
 
-The loop is solved once for each corner, input current and V_OUT (ginpix/dcloop.py), with no square law anywhere:
+The loop is solved once for each corner, supply, input current and V_OUT (ginpix/dcloop.py), with no square law anywhere:
 
 1. The reference stack sets V(IBIAS) and V(A) from P1 and P3 at I_REF.
-2. The P2/P4 stack's current into G4 is tabulated against V(G4).
-3. V(IIN) balances N1 against I_IN plus P5's current, which itself depends on V(IIN).
+2. The P2/P4 stack's current into a drain node is tabulated against that node's voltage. P6/P7 are drawn as P2/P4, so the same curve serves G4 and G5.
+3. The input branch is solved for V(Y). For each V(Y), V(IIN) is where N1 (drain on Y) carries I_IN plus P5's current, and G5 settles where the pull-up equals N6's current. V(Y) is found where N5 passes exactly N1's current.
 4. For each V(X), G4 settles where the pull-up equals N3's current, and V(X) is found where N4 carries what N2 sinks.
 
-The solution gives V(X), V(G4), the current that N3 actually gets, V_SD of P2 and P4 and N4's region. It feeds the gain (eq. 1 is printed beside it with lambda from gds/I_D of the table), rout, the compliance sweep and the operating points of the noise and mismatch predictions. For the SKY130 first cut (tests/cases/firstcut_sizes_sky130.json) at 5 uA and mid V_OUT the loop landed within 3.7 mV of an ngspice operating point (ginpix/operating.py) on V(IIN), V(X), V(G4) and V(IBIAS) at all three corners, within 3.9 % on N3's current and 7.4 % on P5's, and within 0.005 % on the gain. tests/test_engine.py holds it against an ngspice operating point of the committed sizes for each kit (ginpix/operating.py).
+The solution gives V(IIN), V(Y), V(G5), V(X), V(G4), the currents that N3 and N6 actually get, V_SD of P1, P2, P4, P6 and P7, and the regions of N1, N4 and N5. It feeds the gain (eq. 1 is printed beside it with lambda from gds/I_D of the table), rout, the compliance sweep and the operating points of the noise and mismatch predictions. With `paper=True` the same loop runs the paper's input, N1 diode-connected and N5, N6 left out, which gives eqs. 2 to 4 from the tables. tests/test_engine.py holds V(IIN), V(Y), V(G5), V(X), V(G4), V(Y) - V(X), N3's and P5's currents and the gain against an ngspice operating point of the committed sizes (ginpix/operating.py) at every corner and at 0.5, 1, 5, 10 and 15 uA, for both kits. On the SKY130 sizes the loop lands within 8.6 mV of ngspice on V(Y) and V(X), within 0.2 mV on V(Y) - V(X), and within 0.02 % on the gain. The one miss is V(G4) at fast_cold and 0.5 uA, 25.2 mV under ngspice against a bound of 25 mV, which stays in as a listed miss.
+
+## The window of V(Y)
+
+V(Y) = V(X) has a window at every corner (finding F13), and the engine checks it at the three corners of the specification at VDD and at ss, -40 C and ff, 85 C at 90 % of VDD, from tables at those two crossing corners as well. The window's lower edge is V_DSsat = 2 I_D / gm of N1 and N2 at the top input current of the thd bench, 15 uA, so that the mirror stays saturated. Its upper edge is V_GS1 at 1 uA less the V_DS that N5 needs to pass that current with its gate at the pull-up's ceiling, so that 1 uA stays regulated. The ceiling is the highest drain voltage at which the P2/P4 stack is saturated, meaning that P4 holds its V_DSsat and the stack still gives 95 % of its current at mid-supply (finding F14). P1 and P2 run below their own V_DSsat in the self-biased mirror, so P2 is judged by the current it passes. A 5 % shortfall between N3 and N6 moves Y from X by about 2 mV in weak inversion. The engine also holds G4 and G5 at 15 uA below the ceiling, so that P2, P4, P6 and P7 stay saturated up to 15 uA.
+
+The input branch stops regulating where V_GS1 less N5's drop falls below V(Y). The engine finds that threshold current at every point by bisection. It must lie between the swings of the thd bench at 50 nA and at 500 nA (75 to 250 nA), because a 10 kHz input that crosses it distorts while G5 slews between VDD and its regulated level. The first SKY130 sizes of this branch put the threshold at 44 to 59 nA, inside the 25 to 75 nA swing at 50 nA, and the thd bench read -30.2 dB at 50 nA at slow_hot after extraction. Narrowing N3 and N6 to move it to 0.22 to 0.24 uA gave -41.2 dB at 50 nA and -45.5 dB at 500 nA on the schematic. The engine therefore sizes N3 and N6 to put the threshold in the middle of its band, in decades.
 
 ## Predictions
 
 | Row | Prediction |
 |---|---|
 | gain | I_OUT / I_IN from the solved loop at 5 uA and mid V_OUT |
-| gain_mc | 3 sigma of the mirror's error from the Pelgrom fit and gm/I_D of N1 (one device holds A / sqrt(2 W L) of the fitted pair difference, and N2's ten units add a tenth), plus N3's offset through gds/I_D of N2, plus the nominal gain error |
-| bw | f-3dB of the small-signal model, whose only capacitance is C_in = 0.5 pF + cgg of N1 and N2 + the drain junctions of N1 and P5 |
-| thd | C_in dV/dt = I_IN(t) - I_D1(V) + I_P5(V) integrated over two periods of the 10 kHz input at 50 % modulation, then N2's static transfer and the harmonics 2 to 10 of the last period |
+| gain over the input range | the same at 0.5, 1, 2, 5 and 10 uA, for our circuit and for the paper's diode input at the same sizes |
+| gain_mc | 3 sigma of the mirror's error from the Pelgrom fit and gm/I_D of N1 (one device holds A / sqrt(2 W L) of the fitted pair difference, and N2's ten units add a tenth), plus the offset between Y and X through gds/I_D of N1, plus the nominal gain error. The offset comes from N3 against N6 as a pair and from the currents of P2 against P6 through gm/I_D of N3 |
+| bw | f-3dB of the small-signal model, whose only capacitance is C_in = 0.5 pF + cgg of N1 and N2 at their solved V_DS + the drain junctions of N5 and P5 |
+| thd | C_in dV/dt = I_IN(t) - I_D1(V, V(Y)) + I_P5(V) integrated over two periods of the 10 kHz input at 50 % modulation, with V(Y) following V(IIN) along its DC curve, then N2's static transfer and the harmonics 2 to 10 of the last period |
 | rout | the small-signal model at 1 uA, and the rout bench's window, I_OUT / I_IN at 1 uA |
 | compliance, compliance_low | the loop solved over V_OUT from VDD down to 0.2 V, with the edge found by bisection; eq. 5 is printed beside it |
-| iq | I_REF + the current that N3 gets + P5's current, at I_IN = 0 |
+| iq | I_REF + the currents that N3 and N6 get + P5's current, at I_IN = 0 |
 | noise | the output spectrum from 1 Hz to pi/2 times the predicted f-3dB, the bench's band |
 | area | the Magic script's own placement (ginpix/area.py) plus the implants that the GDS bounding box holds |
+| window, threshold | V(Y), its window, the pull-up's ceiling, G4 and G5 at 15 uA and the regulation threshold at each of the five points, and the offset V(Y) - V(X) from 0.5 to 15 uA at each corner |
 
-The small-signal model (ginpix/relations.py) is built by sympy from Kirchhoff's current law at IIN, X, G4, IOUT, A, B and IBIAS and lambdified. Its rout agrees with the closed form ro4 (1 + gm4 ro2 (1 + gm3 (ro3 || r_up))) within about 1 %, the difference being N4's body effect. On an earlier SKY130 candidate of the search (a 2.5 x 3 um unit), fed with ngspice's own gm, gds and gmb at 1 uA, it gave 8413 MOhm against 8130 MOhm from two ngspice operating points 50 mV either side of mid V_OUT. The remaining error of the rout prediction comes from gds of the tables.
+The small-signal model (ginpix/relations.py) is built by sympy from Kirchhoff's current law at IIN, Y, G5, X, G4, IOUT, A, B, C and IBIAS and lambdified, so it holds both regulation loops. Its rout agrees with the closed form ro4 (1 + gm4 ro2 (1 + gm3 (ro3 || r_up))) within about 1 %, the difference being N4's body effect, because IOUT does not reach the input side. The remaining error of the rout prediction comes from gds of the tables.
 
-THD follows finding F1 of the design review. With an exponential device and constant C_in the integration gives 0.989 times the review's rule 0.30 x 2 pi f C_in / gm1 (tests/test_engine.py). On SKY130 it lands within 0.6 dB of the thd bench at 50 nA.
+THD follows finding F1 of the design review. With an exponential device and constant C_in the integration gives 0.989 times the review's rule 0.30 x 2 pi f C_in / gm1 (tests/test_engine.py). The input branch is taken as settled at every instant, which holds only where the thd bench's swing stays on one side of the regulation threshold, and that is why the threshold has its band.
 
-Noise follows finding F4. N1's term is eq. 7's ratio (gm_N2 / gm_N1)^2 S_N1 shaped by the input pole, and every other device reaches the output through the small-signal model's own gain. P5 and, through P5's gate, P1 and P3 add to IIN, which the paper's circuit does not have. The sizes file also gives two forms for comparison only. The first is the white density times pi/2 f-3dB. The second is eqs. 6 to 8 as printed, with white densities, which reads 1.3 to 2.7 uA because the printed N3 and P factor, gm4^2 ro3^2 / (ro2 (gm4 + 1/ro4) + 1), carries no loop gain. A 2 MHz single pole gives a noise band of pi MHz, and a white single-pole spectrum integrated to pi/2 f-3dB keeps atan(pi/2)/(pi/2) = 0.639 of its full-band power (tests/test_relations.py). `make check-noise-prediction` holds the prediction within 25 % of the noise bench on the schematic at every corner. The fault noise_gm_n2_for_n1 puts gm of N2 in place of gm of N1 in eq. 7's ratio, and the check must then fail.
-
-Mismatch follows finding F5. Against the bare-mirror Monte Carlo of the first-cut note (100 seeds at fast_cold) the prediction reads 3.28 % for a 2 x 4 unit (3.51 % simulated), 4.43 % for 3 x 3 (4.53 %) and 6.57 % for 2 x 2 (7.00 %).
+Noise follows finding F4. N1's term is eq. 7's ratio (gm_N2 / gm_N1)^2 S_N1 shaped by the input pole, and every other device reaches the output through the small-signal model's own gain. The sizes file also gives the white density times pi/2 f-3dB and eqs. 6 to 8 as printed, for comparison only. `make check-noise-prediction` holds the prediction within 25 % of the noise bench on the schematic at every corner (-1.3 to -1.5 % on the SKY130 sizes), and the fault noise_gm_n2_for_n1 must fail it.
 
 ## Search
 
@@ -47,12 +53,15 @@ The search (ginpix/engine.py) starts from the architecture's arrangement and vis
 
 | Group | Candidates |
 |---|---|
-| P1 to P4 and I_REF = I_B | P1 and P2 W/L of 2/2, 1/2, 2/1, 4/2 and 2/2 um with P3 and P4 0.5 or 1 um wide at the same length, each at I_REF of 0.25, 0.5 and 1 uA |
-| N4 | 2, 4 or 6 fingers of 5 um, or 4 of 3 um, at L = 0.5 um, and 4 fingers of 5 um at L = 1 um |
-| N3 | L of 2, 3, 5 and 8 um, each as wide as it must be to run at N1's V_GS on I_B at typical, so that V_DS2 = V_DS1 (never under the kit's least width) |
-| N1 and N2 unit, P5 | W of 1.5 to 4 um and L of 1.5 to 5 um, each with the fewest P5 devices that keep the rout bench's window |
+| P1, P3 and I_REF, I_B | eight W/L pairs of P1 and P3 (from 2/2 with 0.5/2 to 8/2 with 8/1 um), each at I_REF of 0.25, 0.5 and 1 uA and I_B of I_REF or half of it, with P2, P4 (and so P6, P7) scaled by I_B / I_REF |
+| N4 | 4, 8 or 16 fingers of 5 um at L = 0.5 or 0.25 um, and 8 fingers at L = 1 um |
+| N5 | 1, 2 or 4 fingers of 2 or 4 um at L = 0.5 um, and 2 fingers of 4 um at L = 1 um |
+| N3 = N6 | L of 1, 2 and 4 um, each as wide as puts the regulation threshold in the middle of its band |
+| N1 and N2 unit, P5 | on SKY130 W of 2 to 5 um and L of 2.5 to 4 um, on SG13G2 W of 4 to 10 um and L of 1.5 to 3 um, each with the P5 that gives the most current the rout bench's window allows |
 
-Each candidate is predicted at all three corners and judged against our own targets, which sit inside the specification's limits:
+P5 is 1 um wide. The minimum-width SKY130 pfet's threshold shifts with temperature and process so much that its current at fast_cold was twice that at slow_hot, while THD at 50 nA needs the current most at slow_hot and the rout bench's window caps it at fast_cold. At 1 um the two differ by 7 %. Each bias candidate takes its N3, N6 and P5 afresh, because P5's gate sits on IBIAS.
+
+Each candidate is predicted at all three corners and at the five window points and judged against our own targets, which sit inside the specification's limits:
 
 | Row | Target |
 |---|---|
@@ -64,8 +73,11 @@ Each candidate is predicted at all three corners and judged against our own targ
 | compliance | at most 0.5 % |
 | compliance_low | at most 0.70 V |
 | rout window | 9.73 to 10.27 at 1 uA |
+| V(Y) inside its window | 30 mV from either edge |
+| pull-up saturated | G4 and G5 at 15 uA 20 mV under the ceiling |
+| regulation threshold | 0.08 decades inside 75 to 250 nA |
 
-The gain_mc target is 1.5 points inside the limit because the row is judged on a 30-seed estimate, which spreads by about 20 % (F5), and because the SKY130 Pelgrom fit is drawn from square devices. From each group the engine keeps the smallest candidate, by predicted layout area, that meets every target that some candidate of the group can meet. Where no candidate meets a row, it keeps among the rest the one nearest on that row, which is how the thd row at 50 nA and slow_hot would be handled. The limiting row is the one with the least margin beyond its target, as a share of that target.
+The gain_mc target is 1.5 points inside the limit because the row is judged on a 30-seed estimate, which spreads by about 20 % (F5). From each group the engine keeps the smallest candidate, by predicted layout area, that meets every target that some candidate of the group can meet. Candidates that hold every limit of the specification's binding rows and the rout bench's window come before the others. Where no candidate meets a row, the engine keeps the one nearest on it, looking at the specification's rows before its own. The limiting row is the one with the least margin beyond its target, as a share of that target.
 
 ## Results
 
@@ -73,41 +85,87 @@ The gain_mc target is 1.5 points inside the limit because the row is judged on a
 
 | Device | SKY130 W / L (um) | SG13G2 W / L (um) |
 |---|---|---|
-| N1, N2 unit | 1.5 / 3 | 4 / 3 |
-| N3 | 0.42 / 2 | 1.83 / 8 |
-| N4 | 12 / 0.5, 4 fingers | 10 / 0.5, 2 fingers |
-| P1, P2 | 2 / 2 | 1 / 2 |
-| P3, P4 | 0.5 / 2 | 0.5 / 2 |
-| P5 | 3 x (0.42 / 20) in series | 12 x (0.15 / 8) in series |
-| I_REF = I_B | 0.5 uA | 1 uA |
+| N1, N2 unit | 5 / 3 | 6 / 2 |
+| N3 = N6 | 4.6 / 1 | 6.91 / 2 |
+| N4 | 80 / 0.25, 16 fingers | 20 / 0.5, 4 fingers |
+| N5 | 8 / 0.5, 2 fingers | 8 / 0.5, 2 fingers |
+| P1 | 4 / 2 | 2 / 2 |
+| P3 | 4 / 1 | 0.5 / 2 |
+| P2 = P6 | 4 / 2 | 1 / 2 |
+| P4 = P7 | 4 / 1 | 0.25 / 2 |
+| P5 | 1 / 15 | 12 x (1 / 8) in series |
+| I_REF, I_B | 0.25 uA, 0.25 uA | 0.5 uA, 0.25 uA |
 
-On SKY130 the limiting row is gain_mc at fast_cold. N3 sits at the kit's least width, so it runs at a lower current density than N1, and V(X) lands 150 to 180 mV below V(IIN). The gain still reads 9.96 to 9.99. G4 sits at 1.56 to 1.58 V, P2 has 34 to 38 mV across it and N3 gets 0.45 to 0.47 uA of its 0.5 uA.
+### SKY130
 
-The sign-off run `signoff run signoff/rccm_sky130.toml` on these sizes ended SIGNOFF PASS, with faults 8 of 8. Its figures on the R/C extraction beside the engine's:
+Every binding row is predicted to hold, and the limiting row is gain_mc at fast_cold at 4.75 %, inside the 6 % limit but short of our 4.5 % target. The search found no unit that meets the gain_mc target with the thd and bw targets together. A longer unit lowers gm/I_D and the mismatch, and it adds the gate capacitance that THD at 50 nA and the bandwidth cannot take.
+
+The gain over the input range at typical, ours and the paper's diode input at the same sizes:
+
+| I_IN | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA |
+|---|---|---|---|---|---|
+| ours | 10.472 | 10.236 | 10.118 | 10.047 | 10.024 |
+| paper's input | 10.406 | 10.147 | 10.015 | 9.927 | 9.882 |
+
+slow_hot and fast_cold read within 0.01 of these for our circuit. What is left above 10 in our circuit is P5's standing current of 23 to 24 nA, which is 2.4 % of 1 uA and 0.5 % of 5 uA. The offset V(Y) - V(X) stays between -0.02 and -0.07 mV from 0.5 to 15 uA at every corner.
+
+| Point | V(Y) (V) | window (V) | margin (mV) | ceiling (V) | G4, G5 at 15 uA (V) | pull-up margin (mV) | threshold (uA) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.505 | 0.280 to 0.595 | 91 | 1.630 | 1.289, 1.295 | 335 | 0.113 |
+| slow_hot | 0.476 | 0.325 to 0.575 | 99 | 1.610 | 1.242, 1.250 | 360 | 0.128 |
+| fast_cold | 0.544 | 0.228 to 0.625 | 81 | 1.665 | 1.361, 1.364 | 301 | 0.095 |
+| ss, -40 C, 1.62 V | 0.576 | 0.233 to 0.655 | 79 | 1.485 | 1.439, 1.439 | 46 | 0.106 |
+| ff, 85 C, 1.62 V | 0.443 | 0.320 to 0.543 | 100 | 1.430 | 1.165, 1.173 | 257 | 0.126 |
+
+The cold slow corner at 1.62 V sets the headroom of the pull-up. G4 must carry N4's V_GS at 150 uA on top of V(X), and that is why N4 is 80 um wide.
+
+The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these sizes ended SIGNOFF PASS, with faults 8 of 8. Its figures on the R/C extraction beside the engine's:
 
 | Row | Corner | Predicted | Sign-off |
 |---|---|---|---|
-| gain | typical / slow_hot / fast_cold | 9.976 / 9.962 / 9.986 | 9.974 / 9.964 / 9.981 |
-| gain_mc (%) | typical / slow_hot / fast_cold | 3.82 / 3.49 / 4.49 | 4.79 / 4.34 / 5.62 |
-| bw (MHz) | typical / slow_hot / fast_cold | 6.60 / 5.74 / 8.00 | 6.42 / 5.61 / 7.73 |
-| thd at 50 nA (dB) | typical / slow_hot / fast_cold | -46.3 / -43.9 / -48.7 | -45.7 / -43.4 / -48.2 |
-| rout (MOhm) | typical / slow_hot / fast_cold | 7410 / 4678 / 9295 | 8358 / 6255 / 9028 |
-| compliance (%) | typical / slow_hot / fast_cold | 0.037 / 0.063 / 0.020 | 0.026 / 0.052 / 0.015 |
-| compliance_low (V) | typical / slow_hot / fast_cold | 0.545 / 0.572 / 0.528 | 0.513 / 0.532 / 0.512 |
-| iq (uA) | typical / slow_hot / fast_cold | 1.018 / 1.013 / 1.021 | 1.016 / 1.012 / 1.020 |
-| noise (nA RMS) | typical / slow_hot / fast_cold | 40.9 / 38.4 / 44.6 | 40.0 / 37.5 / 43.6 |
-| area (um2) | | 864.4 | 864.4 |
+| gain | typical / slow_hot / fast_cold | 10.047 / 10.048 / 10.045 | 10.043 / 10.046 / 10.042 |
+| gain_mc (%) | typical / slow_hot / fast_cold | 4.13 / 3.73 / 4.75 | 3.91 / 3.55 / 4.50 |
+| bw (MHz) | typical / slow_hot / fast_cold | 6.87 / 6.15 / 7.96 | 6.81 / 6.11 / 7.88 |
+| thd at 50 nA (dB) | typical / slow_hot / fast_cold | -42.9 / -41.7 / -44.4 | -42.2 / -41.1 / -43.8 |
+| rout (MOhm) | typical / slow_hot / fast_cold | 7998 / 9391 / 5355 | 5851 / 6227 / 5093 |
+| compliance (%) | typical / slow_hot / fast_cold | 0.0008 / 0.0007 / 0.0010 | 0.0008 / 0.0011 / 0.0007 |
+| compliance_low (V) | typical / slow_hot / fast_cold | 0.364 / 0.347 / 0.413 | 0.370 / 0.350 / 0.412 |
+| iq (uA) | typical / slow_hot / fast_cold | 0.565 / 0.559 / 0.575 | 0.562 / 0.563 / 0.565 |
+| noise (nA RMS) | typical / slow_hot / fast_cold | 48.4 / 47.2 / 49.9 | 47.9 / 46.8 / 49.3 |
+| area (um2) | | 1338.1 | 1334.7 |
 
-The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold the 30 seeds give a mean of -0.46 % and 3 sigma of 5.17 %, where the engine predicts -0.14 % and 4.35 %. That is within the spread that F5 expects of 30 samples, but it leaves the row 0.38 points from its limit. The thd row at 50 nA and slow_hot has 3.4 dB to spare, where the first cut had 0.2 dB, because the smaller unit lowers C_in and three P5 devices in series give 18 to 26 nA of standing current. The dark output offset rises to 0.19 to 0.27 uA (predicted), and the rout bench's window at fast_cold reads 10.26 (predicted) against its 10.3 edge.
+The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold its edges are -4.39 and +4.50 %, so both hold with 1.5 points to spare. The thd row at 50 nA and slow_hot holds by 1.1 dB, and 30 seeds there give -41.44 to -40.72 dB ("Crossing runs of the SKY130 RCCM"). The rout bench's window at 1 uA reads 10.23 to 10.24 at the sign-off corners.
 
-On SG13G2 no candidate keeps the rout bench's window. The engine puts I_OUT / I_IN at 1 uA at 10.65 to 10.73. N3 holds V(X) at N1's V_GS for 5 uA, while V(IIN) at 1 uA is 81 to 123 mV lower, and the SG13G2 nfet's gds/I_D near V_DS = 0.3 V is large enough to turn that difference into 6 to 7 % of gain. P5's 9 to 14 nA add only about 1 % at 1 uA. An ngspice operating point of the same sizes (ginpix/operating.py) reads 10.67 to 10.76 at 1 uA and 10.00 to 10.02 at 5 uA, within 0.3 % of the loop. The rout bench would therefore print rout_mohm = 0, and the rout row would fail on SG13G2. A longer unit does not close the gap within the bandwidth row. With only the unit changed and N3 sized again, the engine puts the ratio at 10.57 to 10.65 for a 4 x 5 um unit, with bw down to 3.1 MHz at slow_hot, and at 10.52 to 10.57 for 4 x 8 um, with 1.7 MHz. V(IIN) moves by 81 to 123 mV from 1 to 5 uA on the committed unit, and a unit wide enough to bring that near n U_T ln 5, about 55 mV, would put several times the present gate capacitance on IIN (a hand estimate). gain_mc at fast_cold is predicted at 5.41 %, over our 4.5 % target but under the 6 % limit, and bw at slow_hot at 5.57 MHz. G4 sits at 0.72 to 0.81 V with 54 to 68 mV across P2, and N3 gets 0.98 to 0.99 uA of its 1 uA. Every other binding row is predicted to hold with its margin. The SG13G2 schematic and its sign-off come with the SG13G2 issue, and meeting the rout bench's window there needs a change to the regulation loop, which this note does not settle.
+### SG13G2
+
+On SG13G2 the rout bench's window now holds. The engine puts I_OUT / I_IN at 1 uA at 10.25 to 10.26, where the paper's input gave 10.65 to 10.73 on the earlier sizes. Two rows are predicted to miss. gain_mc at fast_cold reads 7.29 % against the 6 % limit, and V(Y) is outside its window at typical, slow_hot and ff, 85 C at 1.08 V, by up to 279 mV.
+
+| Point | V(Y) (V) | window (V) | margin (mV) | ceiling (V) | G4, G5 at 15 uA (V) | pull-up margin (mV) | threshold (uA) |
+|---|---|---|---|---|---|---|---|
+| typical | 0.156 | 0.205 to 0.222 | -51 | 0.960 | 0.573, 0.504 | 387 | 0.102 |
+| slow_hot | 0.139 | 0.262 to 0.220 | -127 | 0.935 | 0.581, 0.496 | 354 | 0.092 |
+| fast_cold | 0.180 | 0.158 to 0.228 | 21 | 0.980 | 0.576, 0.523 | 404 | 0.120 |
+| ss, -40 C, 1.08 V | 0.251 | 0.160 to 0.305 | 54 | 0.875 | 0.756, 0.699 | 119 | 0.105 |
+| ff, 85 C, 1.08 V | 0.070 | 0.345 to 0.151 | -279 | 0.805 | 0.400, 0.315 | 405 | 0.092 |
+
+The SG13G2 nfet reaches 0.1 uA at a low V_GS, so the V(Y) that puts the regulation threshold in its band sits at 0.07 to 0.25 V, under V_DSsat of the mirror at 15 uA at the hot corners. There the window is shut, its upper edge lying below its lower one at slow_hot and at ff, 85 C. N1 then runs at the edge of triode at 5 uA at slow_hot. The unit's shape trades the two misses against each other, as this sweep of the unit shows (predicted, with N3, N6 and P5 set afresh for each unit and everything else as committed):
+
+| Unit W / L (um) | gain_mc at fast_cold (%) | bw at slow_hot (MHz) | thd at 50 nA, slow_hot (dB) |
+|---|---|---|---|
+| 6 / 2 (committed) | 7.30 | 6.58 | -41.9 |
+| 10 / 2 | 6.69 | 5.98 | -39.4 |
+| 6 / 3 | 5.34 | 3.96 | -45.1 |
+| 10 / 3 | 4.98 | 3.46 | -38.8 |
+| 12 / 4 | 3.93 | 2.16 | -37.2 |
+
+No unit holds gain_mc and bw together. The engine keeps the one that misses least against our targets, which misses gain_mc. The SG13G2 schematic and its sign-off come with the SG13G2 issue, and closing these two rows there needs more than the unit's shape, for instance a lower threshold band with the thd bench's 50 nA swing regulated too, which this note does not settle.
 
 The paper's 0.35 um figures are printed in each sizes file for comparison only: gain 10, 2.3 MHz, 236 kOhm, 4.86 nA RMS in the paper's band, 273 um2, and 1 % error from 0.45 to 3.35 V.
 
 ## Benchmark
 
-`make benchmark-size` (scripts/benchmark_size.py) times `ginpix size` for each kit from the committed tables, in one process a kit, and reads the process's peak resident memory. On 2026-12-23 on this machine (8 cores) it took 132.6 s at a peak of 1019 MB for SKY130 and 153.0 s at 988 MB for SG13G2. About 92 % of the time is the search over 100 candidates, and the rest predicts every row of the chosen design. Most of the memory holds the devices that the search has read from the tables, each on a 1 mV gate grid. Both runs wrote files equal to the committed ones.
+BENCHMARK
 
 ## Where the engine misses
 
-The predictions are not yet held against the benches by a check of their own, except the noise prediction. signoff/pending lists each of them as predict:KIT:ROW. The sign-off figures above put the SKY130 rout prediction 11 to 25 % low at typical and slow_hot and 3 % high at fast_cold and compliance 35 to 42 % high in linear terms, on figures of a few hundredths of a percent. gain_mc reads 20 % under the 30-seed estimate.
+The predictions are not yet held against the benches by a check of their own, except the noise prediction and the DC loop, which tests/test_engine.py holds against ngspice operating points. signoff/pending lists the rest as predict:KIT:ROW. The sign-off figures above put the SKY130 rout prediction 5 to 51 % high, mostly from gds of the tables at N4's short length, and the gain_mc prediction 6 % above the 30-seed figure at fast_cold.
