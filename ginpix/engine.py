@@ -3,10 +3,10 @@
 import copy
 import json
 import math
-
-import numpy as np
 import tomllib
 from pathlib import Path
+
+import numpy as np
 
 from . import area, kits, predict, sizes as sizes_module, topology
 from .dcloop import Block, LoopError

@@ -301,9 +301,8 @@ def regulating_y(block, current, v_y):
     return vgs1 - drop
 
 
-def regulation_threshold(block, vout=None):
+def regulation_threshold(block):
     """The input current below which G5 rises past the pull-up's ceiling and N6 loses its bias."""
-    vout = (COMPLIANCE_FLOOR_V + block.vdd) / 2 if vout is None else vout
     ceiling = pull_up_ceiling(block)
 
     def above(current):
@@ -428,7 +427,7 @@ def corner_figures(block, root="."):
 
     # the input branch: gain over the range, the offset of Y from X, and where it stops regulating
     figures["input_range"] = input_range(block, middle)
-    figures["threshold_ua"] = 1e6 * regulation_threshold(block, middle)
+    figures["threshold_ua"] = 1e6 * regulation_threshold(block)
     return figures
 
 

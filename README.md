@@ -42,11 +42,11 @@ make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-g
 
 ## Device tables
 
-The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. Besides the three corners of the specification, ss at -40 C and ff at 85 C have tables too, because the engine checks the input branch's window there at 90 % of VDD. widths.csv maps the 1 um table onto other widths at all five, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 49.7 s at a peak of 1191 MB and the SG13G2 tables in 16.3 s at 600 MB, with 18 model loads for each kit.
+The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. Besides the three corners of the specification, ss at -40 C and ff at 85 C have tables too, because the engine checks the input branch's window there at 90 % of VDD. widths.csv maps the 1 um table onto other widths at all five, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 94.6 s at a peak of 1327 MB and the SG13G2 tables in 40.4 s at 600 MB, with 26 model loads for each kit.
 
 ## Sizing engine
 
-`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes pass the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA now holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 132.6 s at a peak of 1019 MB and SG13G2 in 153.0 s at 988 MB, one process a kit, from the committed tables.
+`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes pass the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA now holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
 
 ## Tools
 

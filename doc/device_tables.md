@@ -103,15 +103,15 @@ Each Pelgrom fit is also held against a direct Monte Carlo of 30 pairs at W = 4.
 
 `make check-tables` rebuilds both kits under build/tables/ and fails when a value differs from the committed one. A value passes within 2e-4 of itself (two units in the fifth printed digit) or within a floor for its column. The floors are 1 fA and 1 fS for currents and conductances, 1 uV for V_th, 1e-21 F for capacitances and 1e-34 A^2/Hz for noise densities.
 
-`make benchmark-tables` (scripts/benchmark_tables.py) records the build time and the peak resident memory of the whole process tree, sampled every 50 ms. It also records the model loads, counted as ngspice runs, because each run parses the kit's models once. On 2026-12-23, on this machine with 8 cores, it gave (once with 8 jobs and once with `--jobs 2`):
+`make benchmark-tables` (scripts/benchmark_tables.py) records the build time and the peak resident memory of the whole process tree, sampled every 50 ms. It also records the model loads, counted as ngspice runs, because each run parses the kit's models once. On 2026-12-23, on this machine with 8 cores, it gave:
 
 | Kit | Jobs | Build time (s) | Peak memory (MB) | Model loads |
 |---|---|---|---|---|
-| SKY130 | 8 | 49.7 | 1191 | 18 |
-| SG13G2 | 8 | 16.3 | 600 | 18 |
+| SKY130 | 8 | 94.6 | 1327 | 26 |
+| SG13G2 | 8 | 40.4 | 600 | 26 |
 | SKY130 | 2 | 130.1 | 1008 | 18 |
 | SG13G2 | 2 | 63.4 | 266 | 18 |
 
-The widths runs add one run for each device and corner, six for each kit, so each kit now takes 18 runs.
+The widths runs add one run for each device and corner, and the two crossing corners add a sweep and a widths run for each device, so each kit now takes 26 runs. The 8-job figures are from the 26-run build. The 2-job figures are from the earlier build of 18 runs, before the crossing corners, and were not measured again.
 
 The peak must stay under 2 GB. A SKY130 transistor with mismatch models costs ngspice about 1 MB, so one mismatch deck of 800 transistors takes 0.8 GB. On 8 cores the first build reached 3.5 GB. Runs now start only while their memory estimates fit a budget of 1.4 GB, so the SKY130 mismatch decks run one at a time.

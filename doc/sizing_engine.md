@@ -140,6 +140,15 @@ The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At f
 
 On SG13G2 the rout bench's window now holds. The engine puts I_OUT / I_IN at 1 uA at 10.25 to 10.26, where the paper's input gave 10.65 to 10.73 on the earlier sizes. Two rows are predicted to miss. gain_mc at fast_cold reads 7.29 % against the 6 % limit, and V(Y) is outside its window at typical, slow_hot and ff, 85 C at 1.08 V, by up to 279 mV.
 
+The gain over the input range at slow_hot, where the two circuits differ most, ours and the paper's diode input at the same sizes:
+
+| I_IN | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA |
+|---|---|---|---|---|---|
+| ours | 10.519 | 10.255 | 10.120 | 10.031 | 9.979 |
+| paper's input | 9.975 | 9.449 | 9.098 | 8.628 | 8.108 |
+
+typical and fast_cold read within 0.04 of these for our circuit. The paper's input fares worse here than on the earlier sizes, because N3 and N6 are now sized to hold V(X) near 0.14 to 0.18 V, far under V_GS1, which the paper's diode puts on N1's drain alone. The offset V(Y) - V(X) stays under 0.16 mV at 0.5 uA and grows to 1.0 to 2.3 mV at 15 uA, because N1 runs close to triode there.
+
 | Point | V(Y) (V) | window (V) | margin (mV) | ceiling (V) | G4, G5 at 15 uA (V) | pull-up margin (mV) | threshold (uA) |
 |---|---|---|---|---|---|---|---|
 | typical | 0.156 | 0.205 to 0.222 | -51 | 0.960 | 0.573, 0.504 | 387 | 0.102 |
@@ -164,7 +173,7 @@ The paper's 0.35 um figures are printed in each sizes file for comparison only: 
 
 ## Benchmark
 
-BENCHMARK
+`make benchmark-size` (scripts/benchmark_size.py) times `ginpix size` for each kit from the committed tables, in one process a kit, and reads the process's peak resident memory. On 2026-12-23 on this machine (8 cores) it took 378.8 s at a peak of 366 MB for SKY130 and 352.3 s at 271 MB for SG13G2. About 95 % of the time is the search over 166 to 168 candidates, each judged at three corners and five window points, and the rest predicts every row of the chosen design. The devices of one length share their curves from the tables, which keeps the memory low. Both runs wrote files equal to the committed ones (`ginpix compare-sizes`).
 
 ## Where the engine misses
 
