@@ -16,7 +16,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
      - high
      - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current from P5 now raises N1's current at low light (second review, case 1). The sizing engine predicts THD from the input node's dynamics, and THD at 50 nA is one of the rows each candidate of its search is held to.
-     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction on the engine's sizes with -43.4 dB at 50 nA and slow_hot. ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. tests/test_engine.py holds the engine's integration of the input node against 0.30 x 2 pi f C_in / gm1 at a weak-inversion point within 5 %. The engine's figures lie within 0.6 dB of the sign-off's at 50 nA ("Sizing engine"), which no check holds yet (predict:sky130:thd on signoff/pending).
+     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction on the engine's sizes with -41.1 dB at 50 nA and slow_hot, and with -40.7 dB at worst over 30 seeds there ("Crossing runs of the SKY130 RCCM"). ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. tests/test_engine.py holds the engine's integration of the input node against 0.30 x 2 pi f C_in / gm1 at a weak-inversion point within 5 %. The engine's figures lie within 0.7 dB of the sign-off's at 50 nA ("Sizing engine"), which no check holds yet (predict:sky130:thd on signoff/pending).
    * - F2
      - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
      - high
@@ -36,7 +36,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The unit's gm/I_D is 18 to 26 % higher at fast_cold than at typical, so fast_cold is the worst gain_mc corner. The plan's 4.4 um2 unit gave a true 3 sigma near 5.5 % there, and a 30-seed estimate can land above 6 %.
      - medium
      - Pelgrom coefficients are fitted for each kit and corner, and the unit is sized at fast_cold for a true 3 sigma near 5 %. Bandwidth and THD are rechecked in the same pass.
-     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run, on the unit that the engine sized at fast_cold for a predicted 3 sigma plus mean of at most 4.5 %. The Pelgrom fits of both kits at every corner are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). tests/test_engine.py holds the engine's mismatch figure against a hand calculation from the fit. The 30-seed figure of the sign-off reads 20 % above the prediction at fast_cold (predict:sky130:gain_mc on signoff/pending).
+     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run, on the unit that the engine sized at fast_cold against a target of 4.5 % for the predicted 3 sigma plus mean (4.75 % on the sizes with the input branch, inside the 6 % limit). The Pelgrom fits of both kits at the three corners of the specification are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). tests/test_engine.py holds the engine's mismatch figure against a hand calculation from the fit. On the sizes with the input branch the prediction reads 6 % above the sign-off's 30-seed figure at fast_cold (predict:sky130:gain_mc on signoff/pending).
    * - F6
      - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
      - medium

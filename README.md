@@ -46,7 +46,7 @@ The sizing engine reads each kit's transistors from gm/ID tables under tables/<k
 
 ## Sizing engine
 
-`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes pass the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA now holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
+`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes meet every locked row of the sign-off after extraction, and the sign-off stays open only on the rows of our own whose benches are not built yet. On SG13G2 the rout bench's window at 1 uA now holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
 
 ## Tools
 

@@ -119,7 +119,7 @@ slow_hot and fast_cold read within 0.01 of these for our circuit. What is left a
 
 The cold slow corner at 1.62 V sets the headroom of the pull-up. G4 must carry N4's V_GS at 150 uA on top of V(X), and that is why N4 is 80 um wide.
 
-The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these sizes ended SIGNOFF PASS, with faults 8 of 8. Its figures on the R/C extraction beside the engine's:
+The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these sizes ended SIGNOFF PASS, with faults 8 of 8, before the rows of our own (gain_1u, gain_10u, peaking, overshoot and startup) went into the configuration. With them it ends SIGNOFF OPEN on those five rows alone, because their benches are not built yet, and every other check passes with the same figures. Its figures on the R/C extraction beside the engine's:
 
 | Row | Corner | Predicted | Sign-off |
 |---|---|---|---|
