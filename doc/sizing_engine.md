@@ -17,7 +17,7 @@ The loop is solved once for each corner, supply, input current and V_OUT (ginpix
 3. The input branch is solved for V(Y). For each V(Y), V(IIN) is where N1 (drain on Y) carries I_IN plus P5's current, and G5 settles where the pull-up equals N6's current. V(Y) is found where N5 passes exactly N1's current.
 4. For each V(X), G4 settles where the pull-up equals N3's current, and V(X) is found where N4 carries what N2 sinks.
 
-The solution gives V(IIN), V(Y), V(G5), V(X), V(G4), the currents that N3 and N6 actually get, V_SD of P1, P2, P4, P6 and P7, and the regions of N1, N4 and N5. It feeds the gain (eq. 1 is printed beside it with lambda from gds/I_D of the table), rout, the compliance sweep and the operating points of the noise and mismatch predictions. With `paper=True` the same loop runs the paper's input, N1 diode-connected and N5, N6 left out, which gives eqs. 2 to 4 from the tables. tests/test_engine.py holds V(IIN), V(Y), V(G5), V(X), V(G4), V(Y) - V(X), N3's and P5's currents and the gain against an ngspice operating point of the committed sizes (ginpix/operating.py) at every corner and at 0.5, 1, 5, 10 and 15 uA, for both kits. On the SKY130 sizes the loop lands within 8.6 mV of ngspice on V(Y) and V(X), within 0.2 mV on V(Y) - V(X), and within 0.02 % on the gain. The one miss is V(G4) at fast_cold and 0.5 uA, 25.2 mV under ngspice against a bound of 25 mV, which stays in as a listed miss.
+The solution gives V(IIN), V(Y), V(G5), V(X), V(G4), the currents that N3 and N6 actually get, V_SD of P1, P2, P4, P6 and P7, and the regions of N1, N4 and N5. It feeds the gain (eq. 1 is printed beside it with lambda from gds/I_D of the table), rout, the compliance sweep and the operating points of the noise and mismatch predictions. With `paper=True` the same loop runs the paper's input, N1 diode-connected and N5, N6 left out, which gives eqs. 2 to 4 from the tables. tests/test_engine.py holds V(IIN), V(Y), V(G5), V(X), V(G4), V(Y) - V(X), N3's and P5's currents and the gain against an ngspice operating point of the committed sizes (ginpix/operating.py) at every corner and at 0.5, 1, 5, 10 and 15 uA, for both kits. On the SKY130 sizes the loop lands within 8.6 mV of ngspice on V(Y) and V(X), within 0.2 mV on V(Y) - V(X), and within 0.04 % on the gain. The one miss is V(G4) at fast_cold and 0.5 uA, 25.2 mV under ngspice against a bound of 25 mV, which stays in as a listed miss.
 
 ## The window of V(Y)
 
