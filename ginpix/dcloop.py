@@ -173,7 +173,7 @@ class Block:
 
     def input_branch(self, iin):
         """V(IIN), V(Y) and V(G5): N1 carries I_IN and P5's current, N5 passes it, and N6 holds Y."""
-        n1, n5 = self["N1"], self["N5"]
+        n1 = self["N1"]
 
         def gate_for(v_y):
             def offset(v_iin):
@@ -184,9 +184,7 @@ class Block:
             return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A and V(Y) = {v_y:.4g} V")
 
         def balance(v_y):
-            v_iin = gate_for(v_y)
-            v_g5 = self.g_for("N6", v_y)
-            return n5.current(v_g5 - v_y, v_iin - v_y, v_y) - n1.current(v_iin, v_y)
+            return self._branch_excess(gate_for(v_y), v_y)
 
         # N1 can't carry the current with too little V_DS, so the search starts where it can
         low = None
@@ -203,14 +201,14 @@ class Block:
         v_iin = gate_for(v_y)
         return InputBranch(v_iin=v_iin, v_y=v_y, v_g5=self.g_for("N6", v_y), i_s=self.standing_current(v_iin))
 
+    def _branch_excess(self, v_iin, v_y):
+        """What N5 passes beyond N1's current, with G5 where N6 puts it for this V(Y)."""
+        return self["N5"].current(self.g_for("N6", v_y) - v_y, v_iin - v_y, v_y) - self["N1"].current(v_iin, v_y)
+
     def y_at(self, v_iin):
         """V(Y) in DC with IIN held at v_iin, where N5 passes exactly N1's current."""
-        n1, n5 = self["N1"], self["N5"]
-
-        def balance(v_y):
-            return n5.current(self.g_for("N6", v_y) - v_y, v_iin - v_y, v_y) - n1.current(v_iin, v_y)
-
-        return _solve(balance, 1e-4, v_iin, f"the input regulation at V(IIN) = {v_iin:.4g} V")
+        return _solve(lambda v_y: self._branch_excess(v_iin, v_y), 1e-4, v_iin,
+                      f"the input regulation at V(IIN) = {v_iin:.4g} V")
 
     def solve(self, iin, vout, paper=False):
         """Node voltages and currents at one input current and output voltage.

@@ -1,6 +1,7 @@
 """One transistor of the block at one corner, read from the gm/ID tables at its own length and width."""
 
 import math
+import weakref
 
 import numpy as np
 
@@ -168,8 +169,12 @@ class _Curves(dict):
         return values
 
 
+# curves of each table by length, dropped with the table
+_CURVES = weakref.WeakKeyDictionary()
+
+
 def _curves(table, length_um, gates):
-    store = table.__dict__.setdefault("_curves_by_length", {})
+    store = _CURVES.setdefault(table, {})
     key = round(length_um, 9)
     if key not in store:
         store[key] = _Curves(table, length_um, gates)

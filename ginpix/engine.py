@@ -300,8 +300,7 @@ def quick_figures(kit_name, data, root, cache, rows_wanted):
         figures[corner] = values
     for point in predict.WINDOW_POINTS:
         block = predict.window_block(kit_name, data, point, root, cache)
-        figures.setdefault(point, {}).update(window_rows(predict.window(block)))
-        figures[point]["threshold"] = 1e6 * predict.regulation_threshold(block)
+        figures.setdefault(point, {}).update(window_rows(predict.window_figures(block)))
     return figures
 
 
@@ -429,7 +428,7 @@ def with_standing_current(data, root, cache):
 
 
 def unit_candidates(kit, data, rows, root, cache):
-    """Every unit, each with N3 and N6 set for it and the fewest P5 devices that keep the rout bench's
+    """Every unit, each with N3 and N6 set for it and the P5 of most current that keeps the rout bench's
     window at fast_cold."""
     length = data["devices"]["N3"]["l_um"]
     candidates = []

@@ -272,12 +272,7 @@ def window(block, vout=None):
     low = block.solve(ROUT_CURRENT, vout)
     vdsat = max(saturation_voltage(block["N1"], top.v_iin, top.v_y, 0.0),
                 saturation_voltage(block["N2"], top.v_iin, top.v_x, 0.0))
-    vgs1 = block["N1"].vgs_for(low.i_n1, regulated.v_y)
-    try:
-        drop = n5_drop(block, low.i_n1, ceiling, regulated.v_y)
-    except LoopError:
-        # N5 can't pass 1 uA below the ceiling at any V_DS, so the window is shut from above
-        drop = block.vdd - regulated.v_y
+    vgs1, drop = regulating_parts(block, low.i_n1, regulated.v_y, ceiling)
     high = vgs1 - drop
     headroom = {"g4_top": top.v_g4, "g5_top": top.v_g5, "g5_low": low.v_g5}
     return {
@@ -287,17 +282,23 @@ def window(block, vout=None):
     }
 
 
-def regulating_y(block, current, v_y):
-    """The V(Y) below which the input branch regulates at input current `current`: V_GS1 less the drop
-    that N5 needs with its gate at the pull-up's ceiling, both read with Y near v_y."""
-    ceiling = pull_up_ceiling(block)
-    n1 = block["N1"]
-    total = current + block.standing_current(n1.vgs_for(current, v_y))
-    vgs1 = n1.vgs_for(total, v_y)
+def regulating_parts(block, total, v_y, ceiling):
+    """V_GS1 that carries N1's total current with its drain at v_y, and the V_DS that N5 needs to pass it
+    with its gate at the ceiling."""
+    vgs1 = block["N1"].vgs_for(total, v_y)
     try:
         drop = n5_drop(block, total, ceiling, v_y)
     except LoopError:
+        # N5 can't pass the current below the ceiling at any V_DS, so the branch can't regulate there
         drop = block.vdd - v_y
+    return vgs1, drop
+
+
+def regulating_y(block, current, v_y):
+    """The V(Y) below which the input branch regulates at input current `current`: V_GS1 less the drop
+    that N5 needs with its gate at the pull-up's ceiling, both read with Y near v_y."""
+    total = current + block.standing_current(block["N1"].vgs_for(current, v_y))
+    vgs1, drop = regulating_parts(block, total, v_y, pull_up_ceiling(block))
     return vgs1 - drop
 
 

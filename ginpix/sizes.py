@@ -100,10 +100,10 @@ def check(data, kit_name, where="sizes"):
         raise SizesError(f"{where}: N1 and N2 must be built from the same unit device")
     if output["units"] != topology.GAIN * unit["units"]:
         raise SizesError(f"{where}: N2 must hold {topology.GAIN} times the units of N1")
-    for copy, original in topology.MATCHED.items():
-        if any(devices[copy].get(key, 1) != devices[original].get(key, 1)
+    for twin, original in topology.MATCHED.items():
+        if any(devices[twin].get(key, 1) != devices[original].get(key, 1)
                for key in ("w_um", "l_um", "fingers", "units", "series")):
-            raise SizesError(f"{where}: {copy} must be drawn exactly as {original}")
+            raise SizesError(f"{where}: {twin} must be drawn exactly as {original}")
 
     layout = data.get("layout")
     if not isinstance(layout, dict):

@@ -85,6 +85,24 @@ def test_dc_loop_against_ngspice(loop_errors, kit_name, corner, current_ua, name
         assert abs(error) <= BOUNDS[name], where
 
 
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+@pytest.mark.parametrize("corner", list(kits.CORNERS))
+def test_regulation_threshold_against_ngspice(tmp_path, kit_name, corner):
+    """Twice the engine's threshold, ngspice gives N6 the current N3 gets; at half of it, N6 has lost more
+    than the pull-up's 5 % (the SKY130 sizes lose 44 to 48 % there), so a threshold wrong by a factor
+    of 2 either way fails."""
+    data = sizes.load(kit_name, ROOT)
+    vout = predict.vout_mid(kits.kit(kit_name))
+    threshold = predict.regulation_threshold(Block(kit_name, data, corner, ROOT, CACHE))
+    shares = {}
+    for factor in (0.5, 2.0):
+        point = operating.operating_point(kit_name, data, corner, 1e6 * factor * threshold, vout,
+                                          tmp_path / f"at_{factor:g}", PDK_ROOT)
+        shares[factor] = point["i_n6"] / point["i_n3"]
+    assert shares[2.0] >= predict.PULL_UP_SHARE, shares
+    assert shares[0.5] < predict.PULL_UP_SHARE, shares
+
+
 def test_gain_at_1ua_by_hand(sky130):
     """At 1 uA the gain reads high by P5's share, and Y sits at X, so the loop's figure is that share.
 

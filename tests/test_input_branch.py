@@ -324,24 +324,16 @@ def saturated_figure(device, vgs, vds):
     return 2 * device.current(vgs, vds) / device.small_signal(vgs, vds)["gm"]
 
 
-@pytest.mark.parametrize("v_y, v_x", [(0.60, 0.55), (0.55, 0.60)])
+@pytest.mark.parametrize("v_y, v_x", [(0.60, 0.55), (0.55, 0.60), (0.02, 0.5), (0.5, 0.02)])
 def test_window_takes_the_lower_of_y_and_x(regulated, v_y, v_x):
+    # a device in triode still reads its saturated figure, and the lower drain sets the margin
     window = predict.window(shifted(regulated, {"v_y": v_y, "v_x": v_x}))
     top = regulated.solve(predict.TOP_CURRENT, vout(regulated))
     low = max(saturated_figure(regulated["N1"], top.v_iin, v_y), saturated_figure(regulated["N2"], top.v_iin, v_x))
     assert window["low"] == pytest.approx(low, rel=1e-9)
-    assert window["margin_low"] == pytest.approx(0.55 - low, rel=1e-9)
-
-
-@pytest.mark.parametrize("v_y, v_x", [(0.02, 0.5), (0.5, 0.02)])
-def test_window_of_a_mirror_in_triode(regulated, v_y, v_x):
-    # the device in triode still reads its saturated figure, and its own drain sets the margin
-    window = predict.window(shifted(regulated, {"v_y": v_y, "v_x": v_x}))
-    top = regulated.solve(predict.TOP_CURRENT, vout(regulated))
-    low = max(saturated_figure(regulated["N1"], top.v_iin, v_y), saturated_figure(regulated["N2"], top.v_iin, v_x))
-    assert window["low"] == pytest.approx(low, rel=1e-9)
-    assert window["margin_low"] == pytest.approx(0.02 - low, rel=1e-9)
-    assert window["margin_low"] < -0.2
+    assert window["margin_low"] == pytest.approx(min(v_y, v_x) - low, rel=1e-9)
+    if min(v_y, v_x) < 0.1:
+        assert window["margin_low"] < -0.2
 
 
 @pytest.mark.parametrize("v_g4, v_g5", [(1.3, 1.5), (1.5, 1.3)])
