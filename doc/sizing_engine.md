@@ -23,7 +23,7 @@ The solution gives V(IIN), V(Y), V(G5), V(X), V(G4), the currents that N3 and N6
 
 V(Y) = V(X) has a window at every corner (finding F13), and the engine checks it at the three corners of the specification at VDD and at ss, -40 C and ff, 85 C at 90 % of VDD, from tables at those two crossing corners as well. The window's lower edge is V_DSsat = 2 I_D / gm of N1 and N2 at the top input current of the thd bench, 15 uA, so that the mirror stays saturated. Its upper edge is V_GS1 at 1 uA less the V_DS that N5 needs to pass that current with its gate at the pull-up's ceiling, so that 1 uA stays regulated. The ceiling is the highest drain voltage at which the P2/P4 stack is saturated, meaning that P4 holds its V_DSsat and the stack still gives 95 % of its current at mid-supply (finding F14). P1 and P2 run below their own V_DSsat in the self-biased mirror, so P2 is judged by the current it passes. A 5 % shortfall between N3 and N6 moves Y from X by about 2 mV in weak inversion. The engine also holds G4 and G5 at 15 uA below the ceiling, so that P2, P4, P6 and P7 stay saturated up to 15 uA.
 
-The input branch stops regulating where V_GS1 less N5's drop falls below V(Y). The engine finds that threshold current at every point by bisection. It must lie between the swings of the thd bench at 50 nA and at 500 nA (75 to 250 nA), because a 10 kHz input that crosses it distorts while G5 slews between VDD and its regulated level. The first SKY130 sizes of this branch put the threshold at 44 to 59 nA, inside the 25 to 75 nA swing at 50 nA, and the thd bench read -30.2 dB at 50 nA at slow_hot after extraction. Narrowing N3 and N6 to move it to 0.22 to 0.24 uA gave -41.2 dB at 50 nA and -45.5 dB at 500 nA on the schematic. The engine therefore sizes N3 and N6 to put the threshold in the middle of its band, in decades.
+The input branch stops regulating where V_GS1 less N5's drop falls below V(Y). The engine finds that threshold current at every point by bisection. It must lie between the swings of the thd bench at 50 nA and at 500 nA (75 to 250 nA), because a 10 kHz input that crosses it distorts while G5 slews between VDD and its regulated level. The first SKY130 sizes of this branch put the threshold at 44 to 59 nA, inside the 25 to 75 nA swing at 50 nA, and the thd bench read -30.2 dB at 50 nA at slow_hot after extraction. Narrowing N3 and N6 to move it to 0.22 to 0.24 uA gave -41.2 dB at 50 nA and -45.5 dB at 500 nA on the schematic. The engine therefore sizes N3 and N6 to put the threshold in the middle of its band, in decades. tests/test_engine.py holds the threshold against ngspice operating points of the committed sizes of both kits at every corner: at twice the threshold N6 gets the current that N3 gets, and at half of it N6 has lost 44 to 48 % on SKY130 and 30 to 31 % on SG13G2.
 
 ## Predictions
 
