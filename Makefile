@@ -17,7 +17,7 @@ SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study pending clean
 
 all: netlist layout
 	$(GINPIX) table --kit $(KIT)
@@ -76,6 +76,19 @@ check-noise-prediction: benches venv
 	signoff sim signoff/rccm_$(KIT).toml noise --schematic --samples 0 --out build/noisecheck/run > build/noisecheck/run.log
 	$(GINPIX).noisecheck build/noisecheck/run/spec/values.csv --kit $(KIT)
 
+# the gain over the input range, our input beside the paper's diode input, on both kits: the figures of the
+# note "The gain over the input range", over the committed page
+input-study: venv
+	$(GINPIX).study --out doc/input_range_figures.md --work build/study/input_range --jobs 4
+
+# the same run beside the committed page: its held figures must hold and the page must not have changed
+check-input-study: venv
+	mkdir -p build/study
+	$(GINPIX).study --out build/study/input_range_figures.md --work build/study/input_range --jobs 4
+	cmp -s build/study/input_range_figures.md doc/input_range_figures.md || \
+	  { diff doc/input_range_figures.md build/study/input_range_figures.md; \
+	    echo "FAIL input study: doc/input_range_figures.md differs from a fresh run (make input-study)"; exit 1; }
+
 # sizes/<kit>.json from the tables: the search and every prediction, over the committed file
 size: venv
 	for kit in $(TABLE_KITS); do $(GINPIX) size --kit $$kit || exit 1; done
@@ -114,6 +127,7 @@ test: benches layout
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s check-noise-prediction
 	$(MAKE) -s handcheck
+	$(MAKE) -s check-input-study
 	$(MAKE) -s check-tables
 	$(MAKE) -s opcheck
 	$(MAKE) -s check-sizes
@@ -139,7 +153,7 @@ benchmark-tables: venv
 
 # 300 mismatch seeds a corner on the dc bench, outside CI
 mc-long: benches layout
-	signoff sim signoff/rccm_$(KIT).toml dc --samples 300
+	signoff sim signoff/rccm_$(KIT).toml dc --samples 300 --out build/mc-long/run
 
 # every bench once at the crossing corners on the R/C extraction, then the dc and thd benches with 30 seeds
 # The mismatch runs set no input current, so the thd bench runs them at its default of 50 nA.

@@ -16,6 +16,18 @@ CURRENTS = ("N3", "N6", "P5", "N4")
 SAVES = (tuple(f"v({node.lower()})" for node in NODES) + ("i(vout)",)
          + tuple(f"i(vs{name.lower()})" for name in CURRENTS))
 
+# The paper's input (Figure 4): N1 diode-connected, its drain Y tied to IIN by a 0 V source, and no input
+# regulation, so N5, N6, P6 and P7 and their nets are left out.
+PAPER_LEFT_OUT = ("N5", "N6", "P6", "P7")
+PAPER_NODES = tuple(node for node in NODES if node not in ("G5", "C"))
+PAPER_CURRENTS = tuple(name for name in CURRENTS if name not in PAPER_LEFT_OUT)
+PAPER_SAVES = (tuple(f"v({node.lower()})" for node in PAPER_NODES) + ("i(vout)",)
+               + tuple(f"i(vs{name.lower()})" for name in PAPER_CURRENTS))
+
+
+def _saved(paper):
+    return (PAPER_NODES, PAPER_CURRENTS, PAPER_SAVES) if paper else (NODES, CURRENTS, SAVES)
+
 
 def _number(where, value, low=None):
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
@@ -40,16 +52,19 @@ def _sweep_points(vout_sweep):
     return start, stop, step, start + step * np.arange(count)
 
 
-def _block(kit, data):
+def _block(kit, data, paper=False):
     """Instance lines of the block, and the 0 V sources that carry the measured drain currents.
 
     A device of several fingers is drawn as one instance a finger, each W / fingers wide, so that every
-    line comes from kits.instance as the tables' devices do."""
-    lines = []
+    line comes from kits.instance as the tables' devices do. With paper=True the input is the paper's."""
+    _, currents, _ = _saved(paper)
+    lines = ["vdiode Y IIN 0"] if paper else []
     for row in sizes.instances(data, kit.name):
         device = row["device"]
+        if paper and device.name in PAPER_LEFT_OUT:
+            continue
         nets = dict(row["nets"])
-        if device.name in CURRENTS and nets["drain"] == device.drain:
+        if device.name in currents and nets["drain"] == device.drain:
             nets["drain"] = f"{device.name}_D"
         nodes = " ".join("0" if nets[pin] == "VSS" else nets[pin] for pin in ("drain", "gate", "source", "body"))
         fingers = row["fingers"]
@@ -58,14 +73,14 @@ def _block(kit, data):
             lines.append(kits.instance(kit, device.polarity, name, nodes, row["w"] / fingers, row["l"])[0])
 
     senses = []
-    for name in CURRENTS:
+    for name in currents:
         device = topology.BY_NAME[name]
         ends = (device.drain, f"{name}_D") if device.polarity == "n" else (f"{name}_D", device.drain)
         senses.append(f"vs{name.lower()} {ends[0]} {ends[1]} 0")
     return lines, senses
 
 
-def _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep):
+def _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep, paper=False):
     kit = kits.kit(kit_name)
     sizes.check(data, kit.name)
     process, temp = kits.corner(corner)
@@ -76,28 +91,29 @@ def _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep):
         start, stop, step, _ = _sweep_points(vout_sweep)
         sweep = {"start": _text(start), "stop": _text(stop), "step": _text(step)}
 
-    lines, senses = _block(kit, data)
+    lines, senses = _block(kit, data, paper)
     text = TEMPLATES.get_template("operating.spice.j2").render(
         kit=kit, corner=corner, temp=temp, models=kits.model_lines(kit, pdk_root, process),
         vdd=_text(kit.vdd), iin=_text(iin_ua), iref=_text(data["i_ref_ua"]), vout=_text(vout), lines=lines,
-        senses=senses, saves=SAVES, sweep=sweep)
+        senses=senses, saves=_saved(paper)[2], sweep=sweep, paper=paper)
     return kit, text
 
 
-def deck(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep=None):
+def deck(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep=None, paper=False):
     """The whole block at one corner with I_IN into IIN and IOUT held at vout, as an ngspice deck."""
-    return _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep)[1]
+    return _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep, paper)[1]
 
 
-def _read(folder, vout_sweep=None):
+def _read(folder, vout_sweep=None, paper=False):
     """The figures of a finished run in folder. A missing, short or unparsed file fails, never reads as zero."""
     folder = Path(folder)
-    values = dict(zip(SAVES, sweeps.read_columns(folder / "op.txt", 1 + len(SAVES), 1)[0, 1:]))
-    found = {f"v_{node.lower()}": float(values[f"v({node.lower()})"]) for node in NODES}
+    nodes, currents, saves = _saved(paper)
+    values = dict(zip(saves, sweeps.read_columns(folder / "op.txt", 1 + len(saves), 1)[0, 1:]))
+    found = {f"v_{node.lower()}": float(values[f"v({node.lower()})"]) for node in nodes}
 
     # I(vout) flows from IOUT into the source, against the current the block sinks
     found["i_out"] = -float(values["i(vout)"])
-    found.update({f"i_{name.lower()}": float(values[f"i(vs{name.lower()})"]) for name in CURRENTS})
+    found.update({f"i_{name.lower()}": float(values[f"i(vs{name.lower()})"]) for name in currents})
 
     if vout_sweep is not None:
         *_, points = _sweep_points(vout_sweep)
@@ -108,9 +124,11 @@ def _read(folder, vout_sweep=None):
     return found
 
 
-def operating_point(kit_name, data, corner, iin_ua, vout, work, pdk_root=None, vout_sweep=None):
-    """Node voltages and currents of the block in volts and amperes, each positive in normal operation."""
+def operating_point(kit_name, data, corner, iin_ua, vout, work, pdk_root=None, vout_sweep=None, paper=False):
+    """Node voltages and currents of the block in volts and amperes, each positive in normal operation.
+
+    With paper=True the block has the paper's diode input, and V(G5), V(C) and N6's current are not read."""
     pdk_root = pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")
-    kit, text = _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep)
+    kit, text = _render(kit_name, data, corner, iin_ua, vout, pdk_root, vout_sweep, paper)
     sweeps.run_deck(work, text, kit, pdk_root)
-    return _read(work, vout_sweep)
+    return _read(work, vout_sweep, paper)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from ginpix import step
+
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches" / "sky130"
 CASES = Path(__file__).resolve().parent / "cases"
@@ -246,3 +248,107 @@ def test_noise_band_follows_the_pole(tmp_path, fpole):
     band = math.pi / 2 * minus_3db(fpole) - 1
     expected = math.sqrt(4 * BOLTZMANN * KELVIN / rnoise * band) * 1e9
     assert figures["out_na"] == pytest.approx(expected, rel=5e-3)
+
+
+# ac peaking
+
+
+def resonance_peak_db(q):
+    """Peak of a second-order low-pass above its DC gain, in dB; 0 where q is at most 1/sqrt(2)."""
+    if q * q <= 0.5:
+        return 0.0
+    return 20 * math.log10(q / math.sqrt(1 - 1 / (4 * q * q)))
+
+
+def q_for_peak(peak_db):
+    """The quality factor whose peak is peak_db, from q^4 - M^2 q^2 + M^2 / 4 = 0."""
+    square = 10 ** (peak_db / 10)
+    return math.sqrt((square + math.sqrt(square * square - square)) / 2)
+
+
+def test_ac_single_pole_has_no_peaking(tmp_path):
+    figures = bench("ac", "rccm_mirror.spice", mirror(), tmp_path, "peaking_db")
+    assert figures["peaking_db"] == 0
+
+
+@pytest.mark.parametrize("peak_db", [0.95, 1.05, 3.0])
+def test_ac_peaking_of_a_resonance(tmp_path, peak_db):
+    # a case each side of the 1 dB row, and one well past it
+    q = q_for_peak(peak_db)
+    assert resonance_peak_db(q) == pytest.approx(peak_db, abs=1e-9)
+    figures = bench("ac", "rccm_resonant.spice", {"gain": 10, "f0": 1e6, "q": q}, tmp_path, "peaking_db")
+    assert figures["peaking_db"] == pytest.approx(peak_db, abs=0.01)
+
+
+def test_ac_damped_resonance_has_no_peaking(tmp_path):
+    figures = bench("ac", "rccm_resonant.spice", {"gain": 10, "f0": 1e6, "q": 0.6}, tmp_path, "peaking_db")
+    assert figures["peaking_db"] == pytest.approx(0, abs=1e-6)
+
+
+# range
+
+
+@pytest.mark.parametrize("rout", [1e7, 2e7])
+def test_range_reads_each_current_with_the_dark_current(tmp_path, rout):
+    # Rout to VSS at V_OUT adds a fixed current, as a dark current does, so the two gains differ by
+    # that current over 1 uA and over 10 uA
+    figures = bench("range", "rccm_mirror.spice", mirror(rout=rout), tmp_path, "gain_1u", "gain_10u")
+    dark = VMID / rout
+    assert figures["gain_1u"] == pytest.approx(10 + dark / 1e-6, rel=1e-6)
+    assert figures["gain_10u"] == pytest.approx(10 + dark / 10e-6, rel=1e-6)
+
+
+# step
+
+
+def step_figures(tmp_path, standin, params):
+    run_deck(load_deck("step"), standin, params, tmp_path)
+    return step.figures(*step.read(tmp_path / "step.txt"))
+
+
+def second_order_overshoot_pct(q):
+    zeta = 1 / (2 * q)
+    return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def q_for_overshoot(percent):
+    shrink = math.log(percent / 100)
+    zeta = -shrink / math.sqrt(math.pi ** 2 + shrink ** 2)
+    return 1 / (2 * zeta)
+
+
+@pytest.mark.parametrize("percent", [9.9, 10.1])
+def test_step_overshoot_of_a_resonance(tmp_path, percent):
+    # a linear stand-in overshoots by the same share on both edges; one case each side of the 10 % row
+    q = q_for_overshoot(percent)
+    assert second_order_overshoot_pct(q) == pytest.approx(percent, rel=1e-9)
+    figures = step_figures(tmp_path, "rccm_resonant.spice", {"gain": 10, "f0": 1e6, "q": q})
+    assert figures["overshoot_rise_pct"] == pytest.approx(percent, abs=0.03)
+    assert figures["overshoot_fall_pct"] == pytest.approx(percent, abs=0.03)
+    assert figures["overshoot_pct"] == max(figures["overshoot_rise_pct"], figures["overshoot_fall_pct"])
+
+
+def test_step_settling_of_a_single_pole(tmp_path):
+    # I_OUT approaches each level as exp(-t / tau); it leaves the 1 % band of the final value when the
+    # remaining step is 1 % of that value, so the fall, against a final value 200 times smaller, takes longer
+    fpole = 1e6
+    tau = 1 / (2 * math.pi * fpole)
+    figures = step_figures(tmp_path, "rccm_mirror.spice", mirror(fpole=fpole))
+    low, high = 10 * 50e-9, 10 * 10e-6
+    assert figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
+    assert figures["settle_rise_us"] == pytest.approx(1e6 * tau * math.log((high - low) / (0.01 * high)), abs=0.015)
+    assert figures["settle_fall_us"] == pytest.approx(1e6 * tau * math.log((high - low) / (0.01 * low)), abs=0.015)
+
+
+# start-up
+
+
+@pytest.mark.parametrize("tau", [5e-6, 20e-6])
+def test_startup_reads_the_gain_50us_after_the_ramp(tmp_path, tau):
+    # the stand-in's gain follows VDD through a lag of tau; after a ramp of 10 us it has reached
+    # 1 - (tau / 10 us) (exp(10 us / tau) - 1) exp(-t / tau) of its full value at time t
+    ramp, read_at = 10e-6, 60e-6
+    share = 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-read_at / tau)
+    figures = bench("startup", "rccm_supply.spice", {"gain": 10, "vfull": 1.8, "tau": tau}, tmp_path,
+                    "gain_startup")
+    assert figures["gain_startup"] == pytest.approx(10 * share, rel=2e-4)

@@ -239,3 +239,39 @@ def test_bad_arguments_fail(sky130, tmp_path, change, error, message):
     with pytest.raises(error, match=message):
         operating.operating_point("sky130", sky130, work=tmp_path / "run", pdk_root=PDK_ROOT, **arguments)
     assert not (tmp_path / "run").exists()
+
+
+# the paper's diode input, for the input-range study
+
+
+def test_paper_deck_leaves_the_input_branch_out(sky130):
+    lines = operating.deck("sky130", sky130, "typical", 1, SKY130_VOUT, PDK_ROOT, paper=True).splitlines()
+    names = {line.split()[0].upper() for line in lines if line and line[0].upper() in "XMV"}
+    assert "VDIODE" in names
+    for left_out in ("XN5", "XN6", "XP6", "XP7", "VSN6"):
+        assert not any(name == left_out or name.startswith(left_out + "_F") for name in names), left_out
+    assert "XN1" in names and "XP5" in names
+    # ours keeps the branch and has no diode link
+    ours = operating.deck("sky130", sky130, "typical", 1, SKY130_VOUT, PDK_ROOT).splitlines()
+    assert not any(line.upper().startswith("VDIODE") for line in ours)
+    assert any(line.upper().startswith("XN6 ") for line in ours)
+
+
+def test_paper_input_runs_with_its_drain_on_its_gate(tmp_path, sky130):
+    # at 10 uA the diode input puts N1's drain on V_GS1, far above X, so N1 takes more of the current and
+    # the gain falls below ours, whose Y sits on X
+    paper = operating.operating_point("sky130", sky130, "typical", 10, SKY130_VOUT, tmp_path / "paper", PDK_ROOT,
+                                      paper=True)
+    ours = operating.operating_point("sky130", sky130, "typical", 10, SKY130_VOUT, tmp_path / "ours", PDK_ROOT)
+    assert paper["v_y"] == pytest.approx(paper["v_iin"], abs=1e-9)
+    assert paper["v_y"] - paper["v_x"] > 0.2
+    assert abs(ours["v_y"] - ours["v_x"]) < 0.002
+    assert paper["i_out"] < ours["i_out"]
+    assert "v_g5" not in paper and "i_n6" not in paper
+
+
+def test_paper_run_read_as_ours_fails(tmp_path, sky130):
+    # the paper's op.txt has fewer columns than ours, so reading it as ours must fail, not shift columns
+    operating.operating_point("sky130", sky130, "typical", 1, SKY130_VOUT, tmp_path / "run", PDK_ROOT, paper=True)
+    with pytest.raises(SweepError):
+        operating._read(tmp_path / "run")

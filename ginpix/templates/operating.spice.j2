@@ -1,4 +1,4 @@
-* {{ kit.name }} RCCM at {{ corner }}, I_IN = {{ iin }} uA, V_OUT = {{ vout }} V, made by ginpix operating
+* {{ kit.name }} RCCM{{ ' with the paper\'s diode input' if paper else '' }} at {{ corner }}, I_IN = {{ iin }} uA, V_OUT = {{ vout }} V, made by ginpix operating
 {% for line in models %}
 {{ line }}
 {% endfor %}

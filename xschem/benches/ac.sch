@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {ac bench: I_OUT/I_IN from 1 kHz up at I_IN = 5 uA} -420 -300 0 0 0.4 0.4 {}
+T {ac bench: I_OUT/I_IN from 1 kHz up at the DC input current iin, 5 uA unless set} -420 -300 0 0 0.4 0.4 {}
 C {rccm.sym} 0 0 0 0 {name=x1}
 C {lab_pin.sym} -100 -20 0 0 {name=l1 lab=iin}
 C {lab_pin.sym} -100 20 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 100 0 0 1 {name=l3 lab=iout}
 C {lab_pin.sym} 0 -80 0 0 {name=l4 lab=vdd}
 C {gnd.sym} 0 80 0 0 {name=l5 lab=GND}
-C {isource.sym} -300 -100 0 0 {name=Iin value="dc 5u ac 1"}
+C {isource.sym} -300 -100 0 0 {name=Iin value="dc \{iin\} ac 1"}
 C {gnd.sym} -300 -130 2 0 {name=l6 lab=GND}
 C {lab_pin.sym} -300 -70 0 0 {name=l7 lab=iin}
 C {capa.sym} -400 -100 0 0 {name=Cdet value=0.5p m=1}
@@ -27,6 +27,10 @@ C {vsource.sym} 250 -150 0 0 {name=Vdd value="\{vdd\}" savecurrent=false}
 C {lab_pin.sym} 250 -180 0 0 {name=l14 lab=vdd}
 C {gnd.sym} 250 -120 0 0 {name=l15 lab=GND}
 C {code_shown.sym} -420 200 0 0 {name=control only_toplevel=false value="
+* The default input is the bandwidth row's 5 uA; the peaking row sets its own iin, and signoff
+* writes that .param after the deck, where the last one wins.
+.param iin=5u
+
 .control
 ac dec 50 1k 10G
 let response = db(i(vout))
@@ -34,6 +38,8 @@ let gain_db = response[0]
 let edge = gain_db - 3
 meas ac bw_hz when response = $&edge fall = 1
 let bw_mhz = bw_hz / 1e6
-print gain_db bw_mhz
+* the largest rise above the 1 kHz gain; 0 where the response never rises
+let peaking_db = vecmax(response) - gain_db
+print gain_db bw_mhz peaking_db
 .endc
 "}

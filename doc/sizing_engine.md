@@ -119,7 +119,7 @@ slow_hot and fast_cold read within 0.01 of these for our circuit. What is left a
 
 The cold slow corner at 1.62 V sets the headroom of the pull-up. G4 must carry N4's V_GS at 150 uA on top of V(X), and that is why N4 is 80 um wide.
 
-The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these sizes ended SIGNOFF PASS, with faults 8 of 8, before the rows of our own (gain_1u, gain_10u, peaking, overshoot and startup) went into the configuration. With them it ends SIGNOFF OPEN on those five rows alone, because their benches are not built yet, and every other check passes with the same figures. Its figures on the R/C extraction beside the engine's:
+The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these sizes, with the rows of our own (gain_1u, gain_10u, peaking, overshoot and startup) and their benches, ended SIGNOFF PASS with faults 9 of 9. Its figures on the R/C extraction beside the engine's (the engine predicts no peaking, overshoot or start-up):
 
 | Row | Corner | Predicted | Sign-off |
 |---|---|---|---|
@@ -132,9 +132,19 @@ The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these s
 | compliance_low (V) | typical / slow_hot / fast_cold | 0.364 / 0.347 / 0.413 | 0.370 / 0.350 / 0.412 |
 | iq (uA) | typical / slow_hot / fast_cold | 0.565 / 0.559 / 0.575 | 0.562 / 0.563 / 0.565 |
 | noise (nA RMS) | typical / slow_hot / fast_cold | 48.4 / 47.2 / 49.9 | 47.9 / 46.8 / 49.3 |
+| gain_1u | typical / slow_hot / fast_cold | 10.236 / 10.239 / 10.227 | 10.233 / 10.244 / 10.226 |
+| gain_10u | typical / slow_hot / fast_cold | 10.024 / 10.024 / 10.023 | 10.019 / 10.020 / 10.017 |
 | area (um2) | | 1338.1 | 1334.7 |
 
-The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold its edges are -4.39 and +4.50 %, so both hold with 1.5 points to spare. The thd row at 50 nA and slow_hot holds by 1.1 dB, and 30 seeds there give -41.44 to -40.72 dB ("Crossing runs of the SKY130 RCCM"). The rout bench's window at 1 uA reads 10.23 to 10.24 at the sign-off corners.
+The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold its edges are -4.39 and +4.50 %, so both hold with 1.5 points to spare. `make mc-long` on 2026-12-23 ran the dc bench with 300 seeds at each corner on the same R/C extraction (`signoff sim signoff/rccm_sky130.toml dc --samples 300`); mean and sigma are read from the 300 runs' gain_err_pct:
+
+| Corner | 300 seeds: mean, sigma (%) | mean +- 3 sigma (%) | larger edge, 300 seeds | larger edge, 30 seeds | engine |
+|---|---|---|---|---|---|
+| typical | 0.342, 1.161 | -3.14 to +3.82 | 3.82 | 3.91 | 4.13 |
+| slow_hot | 0.378, 1.032 | -2.72 to +3.47 | 3.47 | 3.55 | 3.73 |
+| fast_cold | 0.309, 1.361 | -3.77 to +4.39 | 4.39 | 4.50 | 4.75 |
+
+The 30 seeds read 0.1 point above the 300, and the engine 0.3 to 0.4 point above those, in the direction of the SKY130 Pelgrom fit, which reads 15 % high against 100 pairs at one size (note "Device tables of SKY130 and SG13G2"). The mean of +0.31 to +0.38 % sits near the gain's offset without mismatch (10.042 to 10.046 at 5 uA, +0.4 %). The thd row at 50 nA and slow_hot holds by 1.1 dB, and 30 seeds there give -41.44 to -40.72 dB ("Crossing runs of the SKY130 RCCM"). The rout bench's window at 1 uA reads 10.23 to 10.24 at the sign-off corners.
 
 ### SG13G2
 
