@@ -61,7 +61,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The paper's diode input holds V_DS1 at V_GS1(I_IN) while N3 holds V_DS2 at V_GS3(I_B), so the gain depends on the input current through N2's output conductance. On SG13G2 with the engine's earlier sizes, I_OUT/I_IN read 10.58 to 10.76 at 1 uA and 9.81 to 9.84 at 10 uA, and the rout bench's window failed at 1 uA.
      - high
      - The input side is regulated too. N5 sits between IIN and N1's drain (Y), and N6, drawn as N3 and fed through P6 and P7 drawn as P2 and P4, holds Y at V(X).
-     - The gain and rout rows (dc and rout benches) in the sign-off run, met after extraction on the SKY130 sizes with 10.04 at 5 uA and 10.23 to 10.24 at 1 uA. sizes/<kit>.json gives the gain at 0.5 to 10 uA for our circuit and for the paper's input at every corner, and SG13G2 now predicts 10.25 to 10.26 at 1 uA. tests/test_engine.py holds the DC loop, V(Y), V(G5), V(X) and the gain among them, against ngspice operating points at every corner and at 0.5 to 15 uA for both kits. The rows gain_1u and gain_10u of our own are not built yet (listed on signoff/pending).
+     - The gain and rout rows (dc and rout benches) in the sign-off run, met after extraction on the SKY130 sizes with 10.04 at 5 uA and 10.23 to 10.24 at 1 uA. sizes/<kit>.json gives the gain at 0.5 to 10 uA for our circuit and for the paper's input at every corner, and SG13G2 now predicts 10.25 to 10.26 at 1 uA. tests/test_engine.py holds the DC loop, V(Y), V(G5), V(X) and the gain among them, against ngspice operating points at every corner and at 0.5 to 15 uA for both kits. The rows gain_1u and gain_10u of our own gate the sign-off and read 10.226 to 10.244 and 10.017 to 10.020 after extraction. The note "The gain over the input range" sets the paper's input beside ours on both kits from ngspice operating points (``make check-input-study`` in CI): with the paper's input SKY130 would read 9.89 to 9.91 at 10 uA and SG13G2 8.41 to 9.25.
    * - F13
      - V(Y) = V(X) must sit above V_DSsat of N1 and N2 at 15 uA and below V_GS1 at 1 uA less N5's drop. With SG13G2's 4 x 3 um unit there was no such window at ss, 85 C and at ff, 85 C at 1.08 V, N1 and N2 ran in triode at 5 uA and the bandwidth fell to 4.91 MHz.
      - high
