@@ -1,26 +1,30 @@
 KIT := sky130
+KITS := sky130 sg13g2
 PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 # the tree's own package, not the one the venv was installed from, so that a patched copy runs its patch
 GINPIX := PYTHONPATH=$(CURDIR) $(BIN)/python -m ginpix
 PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_sky130 := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEMRC_sg13g2 := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PDK_sky130 := sky130A
+PDK_sg13g2 := ihp-sg13g2
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 # xschem wants a .xschem folder in HOME, so batch runs get a HOME of their own
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
-XSCHEM := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC)
+XSCHEM = HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK_$(1)) xschem -n -s -q -x --rcfile $(XSCHEMRC_$(1))
 
 SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 pending clean
 
-all: netlist layout
-	$(GINPIX) table --kit $(KIT)
+all: size benches layout
+	for kit in $(KITS); do $(GINPIX) table --kit $$kit || exit 1; done
 
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -30,25 +34,37 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 render: venv
-	$(GINPIX) render --kit $(KIT)
+	for kit in $(KITS); do $(GINPIX) render --kit $$kit || exit 1; done
 
 $(XSCHEM_HOME)/.xschem:
 	mkdir -p $@
 
 # netlist/<kit>/rccm.spice is netlisted from the schematic, never rendered apart from it
 netlist: render $(XSCHEM_HOME)/.xschem
-	mkdir -p build/netlist/$(KIT)
-	$(XSCHEM) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist/$(KIT) -N rccm.spice xschem/$(KIT)/rccm.sch
-	sed -e '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
-	    -e '1a ** Netlisted by xschem from the schematic (make netlist); edit sizes/$(KIT).json, not this file' \
-	    build/netlist/$(KIT)/rccm.spice > netlist/$(KIT)/rccm.spice
+	$(foreach kit,$(KITS),$(call netlist_of,$(kit)))
 
+define netlist_of
+mkdir -p build/netlist/$(1)
+$(call XSCHEM,$(1)) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/netlist/$(1) -N rccm.spice xschem/$(1)/rccm.sch
+sed -e '1s|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+    -e '1a ** Netlisted by xschem from the schematic (make netlist); edit sizes/$(1).json, not this file' \
+    build/netlist/$(1)/rccm.spice > netlist/$(1)/rccm.spice
+
+endef
+
+# the benches are drawn once and netlisted for each kit; our own SG13G2 runs want the kit's .spiceinit beside each deck
 benches: netlist
-	mkdir -p build/benches/$(KIT)
-	for bench in $(BENCHES); do \
-	  $(XSCHEM) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/$(KIT)" \
-	    -o $(CURDIR)/build/benches/$(KIT) -N $$bench.spice xschem/benches/$$bench.sch || exit 1; \
-	done
+	$(foreach kit,$(KITS),$(call benches_of,$(kit)))
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/benches/sg13g2/.spiceinit
+
+define benches_of
+mkdir -p build/benches/$(1)
+for bench in $(BENCHES); do \
+  $(call XSCHEM,$(1)) --tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem/$(1)" \
+    -o $(CURDIR)/build/benches/$(1) -N $$bench.spice xschem/benches/$$bench.sch || exit 1; \
+done
+
+endef
 
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) mag/$(KIT)/rccm.tcl < /dev/null
@@ -123,7 +139,10 @@ char: benches venv
 
 test: benches layout
 	$(BIN)/python -m pytest -q
-	signoff run signoff/rccm_$(KIT).toml
+	signoff run signoff/rccm_sky130.toml
+	$(GINPIX) predict --kit sky130 --values build/signoff/rccm_sky130/spec/values.csv --report build/signoff/rccm_sky130/report.json
+	signoff run signoff/rccm_sg13g2.toml
+	$(GINPIX) predict --kit sg13g2 --values build/signoff/rccm_sg13g2/spec/values.csv
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s check-noise-prediction
 	$(MAKE) -s handcheck
@@ -161,6 +180,14 @@ CROSSINGS := ss_cold,ss_cold_low_vdd,ff_hot_low_vdd,ss_rc_low,ff_rc_high
 crossings: benches layout
 	signoff sim signoff/studies/rccm_sky130_crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 --out build/crossings/nominal
 	signoff sim signoff/studies/rccm_sky130_crossings.toml dc thd --corner $(CROSSINGS) --samples 30 --out build/crossings/mismatch
+
+# the SG13G2 schematic at its crossing corners: every bench once, then the dc bench with 30 seeds
+# A missed row makes signoff sim exit 1, so both passes run before the target fails.
+crossings-sg13g2: benches
+	status=0; \
+	signoff sim signoff/studies/rccm_sg13g2_crossings.toml $(BENCHES) --schematic --corner $(CROSSINGS) --samples 0 --out build/crossings-sg13g2/nominal || status=1; \
+	signoff sim signoff/studies/rccm_sg13g2_crossings.toml dc --schematic --corner $(CROSSINGS) --samples 30 --out build/crossings-sg13g2/mismatch || status=1; \
+	exit $$status
 
 # the dc bench at the sign-off corners on the schematic and on the capacitance-only extraction
 extraction-study: benches layout

@@ -1,11 +1,11 @@
-"""Command line: ginpix render, table, tables and compare-tables."""
+"""Command line: ginpix render, table, tables, compare-tables, size, compare-sizes and predict."""
 
 import argparse
 import os
 import sys
 import time
 
-from . import dcloop, engine, kits, render, sizes, sweeps, tables
+from . import dcloop, engine, kits, predictcheck, render, runs, sizes, sweeps, tables
 
 
 def size_table(kit_name, root="."):
@@ -77,6 +77,13 @@ def compare_sizes(args):
                    f"{engine.SIZES_TOLERANCE:g} of the committed one")
 
 
+def predict_check(args):
+    """ginpix predict: every prediction of sizes/<kit>.json against the figures of a sign-off run."""
+    lines, failed = predictcheck.run(args.kit, args.values, args.report, args.pending, args.root)
+    print("\n".join(lines))
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="ginpix")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -102,6 +109,12 @@ def main(argv=None):
     again.add_argument("--kit", required=True)
     again.add_argument("built")
     again.add_argument("--root", default=".")
+    held = commands.add_parser("predict", help="hold every predicted figure against a sign-off run")
+    held.add_argument("--kit", required=True)
+    held.add_argument("--values", required=True, help="spec/values.csv of the run")
+    held.add_argument("--report", help="report.json of the run, for the area")
+    held.add_argument("--pending", help="pending file (default signoff/pending)")
+    held.add_argument("--root", default=".")
     args = parser.parse_args(argv)
     try:
         if args.command == "render":
@@ -115,10 +128,12 @@ def main(argv=None):
             return size_block(args)
         elif args.command == "compare-sizes":
             return compare_sizes(args)
+        elif args.command == "predict":
+            return predict_check(args)
         else:
             print(size_table(args.kit, args.root))
     except (kits.KitError, sizes.SizesError, sweeps.SweepError, tables.TableError, engine.EngineError,
-            dcloop.LoopError) as error:
+            dcloop.LoopError, runs.RunError, predictcheck.PredictError) as error:
         print(f"ginpix: {error}", file=sys.stderr)
         return 2
     return 0

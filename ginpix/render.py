@@ -26,6 +26,16 @@ def _number(value):
     return f"{value:g}"
 
 
+def attributes(kit, row):
+    """The instance attributes of one device in the kit's own symbol: SKY130's W, L and nf in um and
+    fingers, SG13G2's w, l in metres and ng gates."""
+    if kit.family == "bsim4":
+        return [f"W={_number(row['w'])}", f"L={_number(row['l'])}", f"nf={row['fingers']}", "mult=1",
+                f"model={row['model']}", "spiceprefix=X"]
+    return [f"w={_number(row['w'])}u", f"l={_number(row['l'])}u", f"ng={row['fingers']}", "m=1",
+            f"model={row['model']}", "spiceprefix=X"]
+
+
 def schematic_items(data, kit):
     items = []
     counts = {"n": 0, "p": 0}
@@ -39,8 +49,8 @@ def schematic_items(data, kit):
         for pin, (dx, dy) in PIN_OFFSETS[device.polarity].items():
             labels.append(dict(pin=pin[0], net=row["nets"][pin], x=x + dx, y=y + dy, flip=1 if pin == "gate" else 0))
         symbol = kit.nmos_symbol if device.polarity == "n" else kit.pmos_symbol
-        items.append(dict(index=index, name=row["name"], symbol=symbol, model=row["model"], x=x, y=y,
-                          w=_number(row["w"]), l=_number(row["l"]), fingers=row["fingers"], labels=labels))
+        items.append(dict(index=index, name=row["name"], symbol=symbol, x=x, y=y, labels=labels,
+                          attributes=attributes(kit, row)))
     return items
 
 

@@ -103,6 +103,24 @@ def test_regulation_threshold_against_ngspice(tmp_path, kit_name, corner):
     assert shares[0.5] < predict.PULL_UP_SHARE, shares
 
 
+@pytest.mark.parametrize("corner", list(kits.CORNERS))
+def test_narrow_sg13g2_regulator_against_ngspice(tmp_path, corner):
+    """N3 and N6 at 0.5 um wide, the first cut's hazard: the narrow-width effect raises their V_th, so
+    V(X) and V(G4) sit far higher than with the committed sizes. The loop must follow ngspice there."""
+    data = sizes.load("sg13g2", ROOT)
+    narrow = copy.deepcopy(data)
+    narrow["devices"]["N3"].update(w_um=0.5)
+    narrow = engine.matched(narrow)
+    vout = predict.vout_mid(kits.kit("sg13g2"))
+    committed = Block("sg13g2", data, corner, ROOT, CACHE).solve(5e-6, vout)
+    loop = Block("sg13g2", narrow, corner, ROOT, CACHE).solve(5e-6, vout)
+    point = operating.operating_point("sg13g2", narrow, corner, 5, vout, tmp_path / "narrow", PDK_ROOT)
+    assert loop.v_x - committed.v_x > 0.08
+    assert abs(loop.v_x - point["v_x"]) * 1e3 <= BOUNDS["v_x"]
+    assert abs(loop.v_g4 - point["v_g4"]) * 1e3 <= BOUNDS["v_g4"]
+    assert abs(loop.gain / (point["i_out"] / 5e-6) - 1) * 100 <= BOUNDS["gain"]
+
+
 def test_gain_at_1ua_by_hand(sky130):
     """At 1 uA the gain reads high by P5's share, and Y sits at X, so the loop's figure is that share.
 

@@ -1,6 +1,7 @@
 """Sizes loader: every broken sizes file is refused with a message that names the fault."""
 
 import json
+import re
 import os
 import shutil
 import subprocess
@@ -271,3 +272,46 @@ def test_units_in_parallel_and_series_together(tmp_path):
 def test_bad_series_count(tmp_path, series):
     write_sizes(tmp_path, lambda data: data["devices"]["P5"].update(series=series))
     refused(tmp_path, "P5.series", "expected a whole number of at least 1")
+
+
+@pytest.mark.parametrize("kit_name, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_render_of_the_other_kits_sizes_exits_2_with_one_line(tmp_path, kit_name, other):
+    # the SKY130 sizes file put where the SG13G2 one belongs, and the reverse
+    (tmp_path / "sizes").mkdir()
+    shutil.copy(ROOT / "sizes" / f"{other}.json", tmp_path / "sizes" / f"{kit_name}.json")
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    result = subprocess.run([sys.executable, "-m", "ginpix", "render", "--kit", kit_name, "--root", str(tmp_path)],
+                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.splitlines() == [
+        f"ginpix: {tmp_path / 'sizes' / f'{kit_name}.json'}: kit is '{other}', expected '{kit_name}'"]
+    assert not (tmp_path / "xschem").exists()
+
+
+DEVICE_NAMES = {"sky130": ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"),
+                "sg13g2": ("sg13_lv_nmos", "sg13_lv_pmos")}
+
+
+@pytest.mark.parametrize("kit_name, other", [("sky130", "sg13g2"), ("sg13g2", "sky130")])
+def test_netlist_holds_only_its_own_kits_devices(kit_name, other):
+    netlist = (ROOT / "netlist" / kit_name / "rccm.spice").read_text()
+    instances = [line.split() for line in netlist.splitlines() if line.upper().startswith("X")]
+    data = sizes.load(kit_name, ROOT)
+    assert len(instances) == len(sizes.instances(data, kit_name))
+    for fields in instances:
+        assert fields[5] in DEVICE_NAMES[kit_name], fields
+    for name in DEVICE_NAMES[other] + ("sky130_fd_pr", "sg13_"):
+        if not any(name in own for own in DEVICE_NAMES[kit_name]):
+            assert name not in netlist
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
+def test_schematic_uses_the_kits_symbols(kit_name):
+    schematic = (ROOT / "xschem" / kit_name / "rccm.sch").read_text()
+    symbols = {"sky130": "sky130_fd_pr/", "sg13g2": "sg13g2_pr/"}
+    other = symbols["sg13g2" if kit_name == "sky130" else "sky130"]
+    assert symbols[kit_name] in schematic
+    assert other not in schematic
+    # every unit its own instance, and no multiplier other than 1 on any of them
+    assert not re.search(r"^(m|mult)=(?!1$)", schematic, re.MULTILINE)

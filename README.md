@@ -6,7 +6,7 @@ N1 and N2, ten units of the same device, share their gates on IIN, and N2 mirror
 
 Below about 0.1 uA the input branch stops regulating. G5 rises to VDD, N5 is fully on and the input behaves as the paper's diode-connected N1. The engine places that threshold between the swings of the thd bench at 50 nA and at 500 nA, because a 10 kHz input that crosses it distorts while G5 slews.
 
-The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, "First-cut sizes of the SKY130 RCCM" gives the hand sizing that came before it, "Crossing runs of the SKY130 RCCM" holds the pixel at the crossing corners, "The gain over the input range" sets our regulated input beside the paper's diode input on both kits, and "Design review findings" lists the review findings with the test or run that covers each.
+The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, "First-cut sizes of the SKY130 RCCM" gives the hand sizing that came before it, "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM" hold the pixel at the crossing corners, "The gain over the input range" sets our regulated input beside the paper's diode input on both kits, and "Design review findings" lists the review findings with the test or run that covers each.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -32,14 +32,15 @@ The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/I
 ## Set-up and use
 
 ```
-make            # renders and lays out the sized pixel, prints its size table
-make test       # tests, the whole sign-off of the SKY130 pixel, the extracted-gain match, the noise
-                # prediction, the hand checks, the input-range study of both kits, the rebuilt device
-                # tables of both kits and their check against ngspice, and both kits sized afresh and
-                # compared with the committed sizes
+make            # sizes both kits, renders and netlists both, lays out SKY130, prints the size tables
+make test       # tests, the whole sign-off of the SKY130 pixel and the schematic sign-off of the SG13G2
+                # pixel, each with the engine's predictions held against it, the extracted-gain match,
+                # the noise prediction, the hand checks, the input-range study of both kits, the rebuilt
+                # device tables of both kits and their check against ngspice, and both kits sized afresh
+                # and compared with the committed sizes
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol from the sizes), `make netlist` (netlist/sky130/rccm.spice, netlisted from that schematic by xschem), `make benches`, `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one) and `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one). Six targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the crossing corners), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long`, `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one) and `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one). Seven targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long`, `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 
@@ -47,7 +48,7 @@ The sizing engine reads each kit's transistors from gm/ID tables under tables/<k
 
 ## Sizing engine
 
-`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes meet every locked row and every row of our own in the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA now holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
+`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes meet every locked row and every row of our own in the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. The schematic sign-off misses gain_mc at fast_cold too, and the SG13G2 crossing runs miss bw where V(Y)'s window is shut. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
 
 ## Tools
 
@@ -65,7 +66,11 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 
 ## Benches and rows
 
-The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`; each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, and the peaking over the input range at the DC input current iin), thd, rout, compliance and noise serve the locked rows. Five rows of our own stand in signoff/rccm_sky130.rows.toml beside them, with the reason for each limit in its `about`, because a camera needs the same gain at every photocurrent and a pixel that rings or fails to start is no pixel: gain_1u and gain_10u (the range bench, I_OUT/I_IN at 1 and 10 uA with the dark current left in, 9.7 to 10.3), peaking (at most 1 dB at 50 nA, 1, 5, 10 and 15 uA), overshoot (the step bench, I_IN from 50 nA to 10 uA and back with 10 ns edges, at most 10 %) and startup (VDD and I_REF ramp from 0 in 10 us with I_IN = 5 uA, the gain 50 us later, 9.7 to 10.3). The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value.
+The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`; each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, and the peaking over the input range at the DC input current iin), thd, rout, compliance and noise serve the locked rows. Five rows of our own stand in signoff/rccm.rows.toml beside them, with the reason for each limit in its `about`, because a camera needs the same gain at every photocurrent and a pixel that rings or fails to start is no pixel: gain_1u and gain_10u (the range bench, I_OUT/I_IN at 1 and 10 uA with the dark current left in, 9.7 to 10.3), peaking (at most 1 dB at 50 nA, 1, 5, 10 and 15 uA), overshoot (the step bench, I_IN from 50 nA to 10 uA and back with 10 ns edges, at most 10 %) and startup (VDD and I_REF ramp from 0 in 10 us with I_IN = 5 uA, the gain 50 us later, 9.7 to 10.3). The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value.
+
+The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists (later work), that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The SG13G2 schematic meets every row but gain_mc at fast_cold, 6.94 % against 6 % (signoff run of 2026-12-23), which stands on the list with the reason given in the note "Sizing engine".
+
+`ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain within 2 %, every other row within 25 %. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
 
 `signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
 

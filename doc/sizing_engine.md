@@ -177,7 +177,33 @@ The SG13G2 nfet reaches 0.1 uA at a low V_GS, so the V(Y) that puts the regulati
 | 10 / 3 | 4.98 | 3.46 | -38.8 |
 | 12 / 4 | 3.93 | 2.16 | -37.2 |
 
-No unit holds gain_mc and bw together. The engine keeps the one that misses least against our targets, which misses gain_mc. The SG13G2 schematic and its sign-off come with the SG13G2 issue, and closing these two rows there needs more than the unit's shape, for instance a lower threshold band with the thd bench's 50 nA swing regulated too, which this note does not settle.
+By the engine's figures no unit holds gain_mc and bw together. The engine keeps the one that misses least against our targets, which misses gain_mc.
+
+The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 10 % low on SG13G2 (6.56 against 7.25 MHz at slow_hot). gm1 agrees with ngspice within 3 %, but cgg of the 6 um unit at V_DS = 0.13 V reads 84 fF from the 1 um table against 73.5 fF in ngspice, so C_in reads 8 % high. widths.csv corrects V_GS and I_D for the width, not the capacitance.
+
+The same unit sweep on the schematic (`signoff sim` of the dc bench with 30 seeds at fast_cold and of the ac bench at slow_hot, with N3, N6 and P5 set afresh by the engine's rules for each unit) gives:
+
+| Unit W / L (um) | gain_mc at fast_cold (%) | bw at slow_hot (MHz) |
+|---|---|---|
+| 6 / 2 (the committed unit, N3 and N6 set to 6.76 um) | 6.95 | 7.29 |
+| 4 / 2.5 | 6.20 | 6.09 |
+| 5 / 2.5 | 6.03 | 5.85 |
+| 6 / 2.5 | 5.88 | 5.63 |
+| 8 / 2.5 | 5.64 | 5.14 |
+| 4 / 3 | 5.39 | 4.85 |
+| 6 / 3 | 5.13 | 4.43 |
+
+So a 6 x 2.5 um unit holds both rows on the schematic, by 0.12 point and 0.63 MHz, which leaves little for the extraction. The engine does not choose it, because with C_in 8 % high it predicts 5.02 MHz for that unit, under our 5.5 MHz target, and 6.15 % for gain_mc. The miss stands on signoff/pending as rccm_sg13g2:spec:gain_mc/schematic.
+
+The solved bias of the output side, beside ngspice at 5 uA (tests/test_engine.py holds both within the loop's bounds):
+
+| Corner | V(G4), engine / ngspice (V) | N3's current, engine / ngspice (uA) | V_SD of P2 (mV) |
+|---|---|---|---|
+| typical | 0.494 / 0.485 | 0.263 / 0.266 | 24 |
+| slow_hot | 0.488 / 0.479 | 0.247 / 0.251 | 25 |
+| fast_cold | 0.511 / 0.503 | 0.297 / 0.293 | 25 |
+
+G4 sits near 0.5 V, so the P2/P4 stack has about 0.7 V at 1.2 V, and P2 runs at 24 to 25 mV of V_SD in the self-biased mirror. A first cut with N3 0.5 um wide put V(X) far higher through the narrow-width rise of V_th. With the committed sizes and N3 and N6 at 0.5 um, the loop puts V(X) 0.09 to 0.15 V higher and V(G4) at 0.62 to 0.67 V, within 1.3 mV and 3.2 mV of ngspice (tests/test_engine.py, test_narrow_sg13g2_regulator_against_ngspice). The input regulation now tracks that rise, so the gain stays at 10.05 where the first cut read 9.68 at fast_cold.
 
 The paper's 0.35 um figures are printed in each sizes file for comparison only: gain 10, 2.3 MHz, 236 kOhm, 4.86 nA RMS in the paper's band, 273 um2, and 1 % error from 0.45 to 3.35 V.
 
