@@ -51,7 +51,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - Without an SG13G2 layout, every binding row of rccm_sg13g2 fails as having no layout yet. A blanket rccm_sg13g2:spec:* entry on the pending list would also hide a schematic regression.
      - medium
      - The locked pending list names the seven SG13G2 rows one by one, and the ROW/schematic items keep holding the schematic to each row until the layout exists.
-     - The locked pending list. The SG13G2 layout belongs to a later issue and is not built yet.
+     - ``signoff run signoff/rccm_sg13g2.toml`` in CI, with ``layout = ""``: every ROW/schematic item holds except gain_mc at fast_cold (6.94 % against 6 %), which has a pending row of its own, so a schematic regression of any other row fails CI. The SG13G2 layout is later work, and drc, lvs, pex, lef and the faults have nothing to judge until it exists.
    * - F11
      - The sign-off extracted wiring capacitance only. With wire resistance as well, the gain on the first layout read 10.130, 10.115 and 10.150 instead of about 10.03, gain_mc reached 6.27 % at fast_cold and the rout bench left its window at fast_cold. The sources of N1 and the ten N2 units met VSS through the row's tap ring, strapped at one end, so N2's 50 uA set a drop along the ring between N1's source and theirs.
      - high

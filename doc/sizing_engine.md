@@ -179,7 +179,7 @@ The SG13G2 nfet reaches 0.1 uA at a low V_GS, so the V(Y) that puts the regulati
 
 By the engine's figures no unit holds gain_mc and bw together. The engine keeps the one that misses least against our targets, which misses gain_mc.
 
-The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 10 % low on SG13G2 (6.56 against 7.25 MHz at slow_hot). gm1 agrees with ngspice within 3 %, but cgg of the 6 um unit at V_DS = 0.13 V reads 84 fF from the 1 um table against 73.5 fF in ngspice, so C_in reads 8 % high. widths.csv corrects V_GS and I_D for the width, not the capacitance.
+The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 10 % low on SG13G2 (6.56 against 7.25 MHz at slow_hot). Its input conductance is gm1, within 3 % of ngspice (59.3 against 60.8 uS at slow_hot and 5 uA), so the difference lies in C_in, which the engine puts at 1.436 pF where the bench's bandwidth and ngspice's gm1 give 1.334 pF. Two parts account for most of it. The table gives the unit's gate capacitance 4 % high (84.6 fF against 81.1 fF from an AC run of one 6 x 2 um device at the same bias, overlaps included), which is 0.04 pF over the eleven units. And the engine's small-signal model has no capacitance but C_in, so the output regulation holds X still at every frequency and N2's gate-drain capacitance counts whole (about 125 fF over ten units, which run near triode). An AC run of the block at slow_hot shows X following IIN by 0.41 at 7 MHz, against 0.02 at 10 kHz, which takes about 0.05 pF off. On SKY130 the engine's bw lands within 1 % of the bench, with N2 at a V_DS of about 0.5 V.
 
 The same unit sweep on the schematic (`signoff sim` of the dc bench with 30 seeds at fast_cold and of the ac bench at slow_hot, with N3, N6 and P5 set afresh by the engine's rules for each unit) gives:
 
@@ -193,7 +193,7 @@ The same unit sweep on the schematic (`signoff sim` of the dc bench with 30 seed
 | 4 / 3 | 5.39 | 4.85 |
 | 6 / 3 | 5.13 | 4.43 |
 
-So a 6 x 2.5 um unit holds both rows on the schematic, by 0.12 point and 0.63 MHz, which leaves little for the extraction. The engine does not choose it, because with C_in 8 % high it predicts 5.02 MHz for that unit, under our 5.5 MHz target, and 6.15 % for gain_mc. The miss stands on signoff/pending as rccm_sg13g2:spec:gain_mc/schematic.
+So a 6 x 2.5 um unit holds both rows on the schematic, by 0.12 point and 0.63 MHz, which leaves little for the extraction. The engine does not choose it, because it predicts 5.02 MHz for that unit, under our 5.5 MHz target, and 6.15 % for gain_mc. The miss stands on signoff/pending as rccm_sg13g2:spec:gain_mc/schematic.
 
 The solved bias of the output side, beside ngspice at 5 uA (tests/test_engine.py holds both within the loop's bounds):
 
