@@ -181,19 +181,19 @@ By the engine's figures no unit holds gain_mc and bw together. The engine keeps 
 
 The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 10 % low on SG13G2 (6.56 against 7.25 MHz at slow_hot). Its input conductance is gm1, within 3 % of ngspice (59.3 against 60.8 uS at slow_hot and 5 uA), so the difference lies in C_in, which the engine puts at 1.436 pF where the bench's bandwidth and ngspice's gm1 give 1.334 pF. Two parts account for most of it. The table gives the unit's gate capacitance 4 % high (84.6 fF against 81.1 fF from an AC run of one 6 x 2 um device at the same bias, overlaps included), which is 0.04 pF over the eleven units. And the engine's small-signal model has no capacitance but C_in, so the output regulation holds X still at every frequency and N2's gate-drain capacitance counts whole (about 125 fF over ten units, which run near triode). An AC run of the block at slow_hot shows X following IIN by 0.41 at 7 MHz, against 0.02 at 10 kHz, which takes about 0.05 pF off. On SKY130 the engine's bw lands within 1 % of the bench, with N2 at a V_DS of about 0.5 V.
 
-The same unit sweep on the schematic (`signoff sim` of the dc bench with 30 seeds at fast_cold and of the ac bench at slow_hot, with N3, N6 and P5 set afresh by the engine's rules for each unit) gives:
+The same unit sweep on the schematic, with N3, N6 and P5 set afresh by the engine's rules for each unit, was run with `.venv/bin/python scripts/unit_sweep.py --kit sg13g2 6x2 4x2.5 5x2.5 6x2.5 8x2.5 4x3 6x3` on 2026-12-23. It runs the dc bench with 30 seeds at fast_cold and the ac bench at slow_hot through `signoff sim` in a copy of the tree for each unit:
 
-| Unit W / L (um) | gain_mc at fast_cold (%) | bw at slow_hot (MHz) |
-|---|---|---|
-| 6 / 2 (the committed unit, N3 and N6 set to 6.76 um) | 6.95 | 7.29 |
-| 4 / 2.5 | 6.20 | 6.09 |
-| 5 / 2.5 | 6.03 | 5.85 |
-| 6 / 2.5 | 5.88 | 5.63 |
-| 8 / 2.5 | 5.64 | 5.14 |
-| 4 / 3 | 5.39 | 4.85 |
-| 6 / 3 | 5.13 | 4.43 |
+| Unit W / L (um) | N3 = N6 W (um) | gain_mc at fast_cold (%) | bw at slow_hot (MHz) |
+|---|---|---|---|
+| 6 / 2 | 6.76 | 6.95 | 7.29 |
+| 4 / 2.5 | 4.09 | 6.20 | 6.09 |
+| 5 / 2.5 | 5.2 | 6.03 | 5.85 |
+| 6 / 2.5 | 6.19 | 5.88 | 5.63 |
+| 8 / 2.5 | 8.4 | 5.64 | 5.14 |
+| 4 / 3 | 3.92 | 5.39 | 4.85 |
+| 6 / 3 | 5.93 | 5.13 | 4.43 |
 
-So a 6 x 2.5 um unit holds both rows on the schematic, by 0.12 point and 0.63 MHz, which leaves little for the extraction. The engine does not choose it, because it predicts 5.02 MHz for that unit, under our 5.5 MHz target, and 6.15 % for gain_mc. The miss stands on signoff/pending as rccm_sg13g2:spec:gain_mc/schematic.
+The 6 x 2 um row is the committed unit with N3 and N6 at 6.76 um, where the search left them at 6.91 um, so it reads a little off the sign-off's 6.94 % and 7.25 MHz. So a 6 x 2.5 um unit holds both rows on the schematic, by 0.12 point and 0.63 MHz, which leaves little for the extraction. The engine does not choose it, because it predicts 5.02 MHz for that unit, under our 5.5 MHz target, and 6.15 % for gain_mc. The miss stands on signoff/pending as rccm_sg13g2:spec:gain_mc/schematic.
 
 The solved bias of the output side, beside ngspice at 5 uA (tests/test_engine.py holds both within the loop's bounds):
 
