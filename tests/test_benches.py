@@ -1,6 +1,7 @@
 """Bench decks against ideal stand-ins for rccm, with figures known by hand."""
 
 import math
+import os
 import re
 import shutil
 import subprocess
@@ -352,3 +353,27 @@ def test_startup_reads_the_gain_50us_after_the_ramp(tmp_path, tau):
     figures = bench("startup", "rccm_supply.spice", {"gain": 10, "vfull": 1.8, "tau": tau}, tmp_path,
                     "gain_startup")
     assert figures["gain_startup"] == pytest.approx(10 * share, rel=2e-4)
+
+
+# both kits
+
+
+def bench_without_cell(kit_name, name):
+    path = ROOT / "build" / "benches" / kit_name / f"{name}.spice"
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: run make benches")
+    text = CELL.sub("", path.read_text())
+    return [line for line in text.splitlines() if not line.startswith("** s")]
+
+
+@pytest.mark.parametrize("name", sorted(path.stem for path in (ROOT / "xschem" / "benches").glob("*.sch")))
+def test_each_bench_is_the_same_deck_on_both_kits(name):
+    # drawn once in xschem/benches/, so only the cell and the paths that xschem notes differ
+    assert bench_without_cell("sky130", name) == bench_without_cell("sg13g2", name)
+
+
+def test_sg13g2_benches_have_the_kits_spiceinit():
+    spiceinit = ROOT / "build" / "benches" / "sg13g2" / ".spiceinit"
+    assert spiceinit.is_file(), "run make benches"
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    assert spiceinit.read_bytes() == kit.read_bytes()
