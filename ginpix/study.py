@@ -1,7 +1,7 @@
 """The gain over the input range: our regulated input beside the paper's diode input, on both kits.
 
-Every figure is an ngspice operating point of the sized block (ginpix.operating, the same devices the
-schematic holds) at the three locked corners, V_OUT midway between the compliance floor and VDD. The
+Every figure is an ngspice operating point of the sized block (ginpix.operating, one instance a finger,
+as the engine's DC-loop tests draw it) at the three locked corners, V_OUT midway between the compliance floor and VDD. The
 current below which the input branch stops regulating is found by bisection on those operating points:
 the input current at which N6 carries PULL_UP_SHARE of N3's current, the share the engine's own threshold
 uses. Two figures are held, and the run fails where either misses its bound:

@@ -1,10 +1,10 @@
 # The gain over the input range
 
-The paper's input, N1 diode-connected (Figure 4 of the paper), puts N1's drain on V_GS1(I_IN) while N2's drain sits on X, which the output regulation holds near V_GS3. The two drains then differ by a voltage that grows with the input current, and the mirror ratio moves with it through the devices' output conductance. Our input regulation (N5, N6, P6 and P7, see "The block" in the architecture) holds N1's drain Y on X instead. This note sets the two inputs side by side on both kits, with the same sizes, so that the change can be judged by its figures.
+The paper's input, N1 diode-connected ("Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS", Section 3, Figure 4), puts N1's drain on V_GS1(I_IN) while N2's drain sits on X, which the output regulation holds near V_GS3. The two drains then differ by a voltage that grows with the input current, and the mirror ratio moves with it through the devices' output conductance. Our input regulation (N5, N6, P6 and P7, see "ginpix-sizer architecture", section The block) holds N1's drain Y on X instead. This note sets the two inputs side by side on both kits, with the same sizes, so that the change can be judged by its figures.
 
 ## How the figures were made
 
-`make input-study` (python -m ginpix.study) runs ngspice operating points of the sized block from `sizes/<kit>.json`, with the same devices that the schematic holds, at the three locked corners and V_OUT midway between 0.75 V and VDD. For the paper's input it leaves N5, N6, P6 and P7 out and ties Y to IIN. It writes the page "Figures of the input-range study", which `make check-input-study` in CI makes again and compares line by line. The figures quoted here are from that page as made on 2026-12-23 from the committed sizes.
+`make input-study` (python -m ginpix.study) runs ngspice operating points of the sized block from `sizes/<kit>.json`, drawn one instance a finger as in the DC-loop tests of the engine, at the three locked corners and V_OUT midway between 0.75 V and VDD. For the paper's input it leaves N5, N6, P6 and P7 out and ties Y to IIN. It writes the page "Figures of the input-range study", which `make check-input-study` in CI makes again and compares line by line. The figures quoted here are from that page as made on 2026-12-23 from the committed sizes.
 
 Two figures are held, and the run fails where either misses its bound of 0.3 %:
 
