@@ -427,16 +427,20 @@ def with_standing_current(data, root, cache):
     return trial
 
 
+def unit_candidate(data, width, length, root, cache):
+    """One mirror unit with N3 and N6 set for it at their present length, and the P5 of most current that
+    keeps the rout bench's window at fast_cold."""
+    regulator = data["devices"]["N3"]["l_um"]
+    return with_standing_current(with_regulator(with_unit(data, width, length), regulator, cache, root), root, cache)
+
+
 def unit_candidates(kit, data, rows, root, cache):
-    """Every unit, each with N3 and N6 set for it and the P5 of most current that keeps the rout bench's
-    window at fast_cold."""
-    length = data["devices"]["N3"]["l_um"]
+    """Every unit of the kit's grid, each as unit_candidate sets it."""
     candidates = []
     for width in UNIT_WIDTHS[kit.name]:
         for unit_length in UNIT_LENGTHS[kit.name]:
             try:
-                trial = with_standing_current(with_regulator(with_unit(data, width, unit_length), length, cache, root),
-                                              root, cache)
+                trial = unit_candidate(data, width, unit_length, root, cache)
             except (LoopError, TableError):
                 continue
             # where no stack keeps the window, the unit stays in with the least standing current

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kits, sweeps, tables
+from . import kits, runs, sweeps, tables
 from .devices import WidthCorrection
 from .render import TEMPLATES
 
@@ -244,14 +244,10 @@ def mismatch(kit, pdk_root, work, root):
 
 
 def listed_misses(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path} is missing")
-    keys = set()
-    for line in path.read_text().splitlines():
-        if line.strip() and not line.strip().startswith("#"):
-            keys.add(line.split()[0])
-    return keys
+    try:
+        return runs.pending_keys(path)
+    except runs.RunError as error:
+        raise CheckError(str(error)) from None
 
 
 def judge(results, listed):

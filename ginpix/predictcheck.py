@@ -8,14 +8,16 @@ from pathlib import Path
 
 from . import kits, runs, sizes
 
-BOUND_PCT = {"gain": 2.0}
+BOUND_PCT = {"gain": 2.0, "gain_1u": 2.0, "gain_10u": 2.0}
 DEFAULT_BOUND_PCT = 25.0
-UNITS = {"gain": "", "gain_mc": "%", "bw": "MHz", "thd": "dB", "rout": "MOhm", "compliance": "%",
+UNITS = {"gain": "", "gain_1u": "", "gain_10u": "", "gain_mc": "%", "bw": "MHz", "thd": "dB", "rout": "MOhm", "compliance": "%",
          "compliance_low": "V", "iq": "uA", "noise": "nA RMS", "area": "um2"}
 # rows measured once for the whole block, whose bench line names no corner
 WHOLE_BLOCK = ("area",)
 # rows the bench gives as the two edges of mean +- 3 sigma, while the engine gives |mean| + 3 sigma
 EDGES = ("gain_mc",)
+# the range bench's rows, from the engine's gain of our circuit over the input range
+RANGE_ROWS = {"gain_1u": "1e-06", "gain_10u": "1e-05"}
 NETLISTS = {"layout": "the R/C extraction", "schematic": "the schematic"}
 AREA_FIGURE = "rccm.area_um2"
 INPUT_CURRENT = re.compile(r"\biin=(\d+(?:\.\d*)?(?:e[+-]?\d+)?)([pnum]?)(?=\s|,|$)")
@@ -70,7 +72,7 @@ def _figure(entry, where):
 def predicted_figures(predictions, where="sizes"):
     """{Key: figure} of every predicted row, row by row.
 
-    Entries without a figure (input_range, threshold_ua) are not rows."""
+    input_range gives gain_1u and gain_10u; other entries without a figure (threshold_ua) are not rows."""
     if not isinstance(predictions, dict) or not predictions:
         raise PredictError(f"{where}: no predictions")
     found, whole = {}, {}
@@ -80,6 +82,13 @@ def predicted_figures(predictions, where="sizes"):
         for row, entry in entries.items():
             here = f"{where}: {row} at {corner}"
             if not isinstance(entry, dict):
+                continue
+            if row == "input_range":
+                ours = entry.get("ours")
+                for name, current in RANGE_ROWS.items():
+                    if not isinstance(ours, dict) or current not in ours:
+                        raise PredictError(f"{here}: no gain of our circuit at {current} A")
+                    found[Key(name, corner)] = _figure({"figure": ours[current]}, f"{here} {current}")
                 continue
             if "figure" in entry:
                 figure = _figure(entry, here)
@@ -161,16 +170,10 @@ def report_area(path):
 
 
 def pending_keys(path):
-    """The key of every row of a pending file."""
-    path = Path(path)
-    if not path.is_file():
-        raise PredictError(f"{path} is missing")
-    keys = set()
-    for text in path.read_text().splitlines():
-        text = text.strip()
-        if text and not text.startswith("#"):
-            keys.add(text.split()[0])
-    return keys
+    try:
+        return runs.pending_keys(path)
+    except runs.RunError as error:
+        raise PredictError(str(error)) from None
 
 
 # holding each figure

@@ -81,6 +81,19 @@ def read_printed(path):
     return found
 
 
+def pending_keys(path):
+    """The key of every row of a pending list; comments and blank lines are not rows."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunError(f"{path} is missing")
+    keys = set()
+    for text in path.read_text().splitlines():
+        text = text.strip()
+        if text and not text.startswith("#"):
+            keys.add(text.split()[0])
+    return keys
+
+
 def by_corner(path, row, netlist=None):
     """One row's positive figure at each corner of a values.csv, from the given netlist if one is named."""
     found = {}

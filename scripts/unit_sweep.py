@@ -7,7 +7,6 @@ build/unit-sweep/, whose views are made with make benches, and the two benches r
 """
 
 import argparse
-import csv
 import json
 import shutil
 import subprocess
@@ -17,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ginpix import engine, sizes  # noqa: E402
+from ginpix import engine, runs, sizes  # noqa: E402
 
 
 def unit(text):
@@ -26,12 +25,7 @@ def unit(text):
 
 
 def sized(kit_name, width, length):
-    data = sizes.load(kit_name, ROOT)
-    cache = {}
-    regulator = data["devices"]["N3"]["l_um"]
-    trial = engine.with_unit(data, width, length)
-    trial = engine.with_regulator(trial, regulator, cache, str(ROOT))
-    return engine.with_standing_current(trial, str(ROOT), cache)
+    return engine.unit_candidate(sizes.load(kit_name, ROOT), width, length, str(ROOT), {})
 
 
 def tree_copy(folder):
@@ -46,12 +40,12 @@ def tree_copy(folder):
 
 
 def figure(values, row, corner):
-    with open(values, newline="") as handle:
-        found = [float(line["value"]) for line in csv.DictReader(handle)
-                 if line["row"] == row and line["where"].split(",")[0].split()[0] == corner]
+    """The larger magnitude of a row's figures at one corner: both edges of gain_mc, or the one bw."""
+    found = [abs(value.value) for value in runs.read_values(values)
+             if value.row == row and value.where.split(",")[0].split()[0] == corner]
     if not found:
         raise SystemExit(f"{values}: no {row} at {corner}")
-    return max(abs(value) for value in found)
+    return max(found)
 
 
 def main():

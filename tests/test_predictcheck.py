@@ -22,6 +22,8 @@ FIGURES = {
     "slow_hot": {"gain": 10.1, "gain_mc": 3.5, "bw": 5.5, "rout": 7000.0, "thd": {"5e-08": -41.0, "5e-06": -71.0}},
 }
 AREA = 1300.0
+# gain_1u and gain_10u of our circuit at each corner
+RANGE = {"typical": (10.2, 10.02), "slow_hot": (10.25, 10.03)}
 CURRENTS = {"5e-08": "50n", "5e-06": "5u"}
 
 
@@ -36,7 +38,8 @@ def predictions(figures=FIGURES, area=AREA):
                 entries[row] = {"figure": figure, "from": {"mean_pct": 0.5, "sigma_pct": (figure - 0.5) / 3}}
             else:
                 entries[row] = {"figure": figure, "from": {}}
-        entries["input_range"] = {"ours": {"5e-06": rows["gain"]}}
+        entries["input_range"] = {"ours": {"1e-06": RANGE[corner][0], "5e-06": rows["gain"],
+                                           "1e-05": RANGE[corner][1]}, "paper": {"1e-06": 9.9}}
         entries["threshold_ua"] = 0.11
         if area is not None:
             entries["area"] = {"figure": area, "from": {"area_um2": area}}
@@ -57,7 +60,9 @@ def bench_rows(figures=FIGURES, area=AREA, netlist="layout"):
                 rows += [[row, f"{corner}, 3sigma of 30 samples", value, unit, netlist] for value in (-2.0, figure)]
             else:
                 rows.append([row, corner, figure, unit, netlist])
-        rows.append(["gain_1u", corner, 10.2, "", netlist])
+        rows.append(["gain_1u", corner, RANGE[corner][0], "", netlist])
+        rows.append(["gain_10u", corner, RANGE[corner][1], "", netlist])
+        rows.append(["startup", corner, 10.0, "", netlist])
     if area is not None:
         rows.append(["area", "the bounding box of rccm", area, "um2", netlist])
     return rows
@@ -103,8 +108,9 @@ def test_exact_figures_pass(tmp_path):
     lines, failed = held(tmp_path, bench_rows())
     assert not failed
     assert lines[0].startswith("predictions of sky130 against the layout netlist (the R/C extraction)")
-    assert lines[-1].startswith("PASS predict sky130: 13 of 13 figures held, 0 missed")
-    assert "not held, because the engine predicts no figure for them: gain_1u" in lines
+    assert lines[-1].startswith("PASS predict sky130: 17 of 17 figures held, 0 missed")
+    assert "not held, because the engine predicts no figure for them: startup" in lines
+    assert line_of(lines, "gain_10u slow_hot").startswith("PASS gain_10u slow_hot: predicted 10.03, measured 10.03")
     assert line_of(lines, "thd slow_hot iin=50n").startswith("PASS")
     assert line_of(lines, "area") == "PASS area: predicted 1300 um2, measured 1300 um2 (+0.00 %, bound 25 %)"
 
@@ -129,6 +135,25 @@ def test_either_side_of_the_bound(tmp_path, row, bound, sign, offset, missed):
     assert line.startswith("FAIL" if missed else "PASS")
     assert f"({error:+.2f} %, bound {bound:g} %)" in line
     assert lines[-1].startswith("FAIL predict sky130" if missed else "PASS predict sky130")
+
+
+@pytest.mark.parametrize("row", ["gain_1u", "gain_10u"])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset, missed", [(-0.01, False), (0.01, True)])
+def test_range_gain_either_side_of_its_bound(tmp_path, row, sign, offset, missed):
+    # the engine's gain over the input range is held as the gain is, to 2 %
+    error = sign * (2.0 + offset)
+    predicted = RANGE["typical"][0 if row == "gain_1u" else 1]
+    lines, failed = held(tmp_path, changed(bench_rows(), row, "typical", predicted / (1 + error / 100)))
+    assert failed is missed
+    assert f"({error:+.2f} %, bound 2 %)" in line_of(lines, f"{row} typical")
+
+
+def test_sizes_without_the_range_gain_fail(tmp_path):
+    found = predictions()
+    del found["typical"]["input_range"]["ours"]["1e-05"]
+    with pytest.raises(PredictError, match="no gain of our circuit at 1e-05 A"):
+        predictcheck.check("sky130", found, write_values(tmp_path, bench_rows()), None, write_pending(tmp_path))
 
 
 def test_thd_is_held_at_each_current(tmp_path):
@@ -181,7 +206,7 @@ def test_missing_corner_fails(tmp_path):
     rows = [line for line in bench_rows() if not line[1].startswith("slow_hot")]
     lines, failed = held(tmp_path, rows)
     assert failed
-    assert "6 not measured" in lines[-1]
+    assert "8 not measured" in lines[-1]
 
 
 def test_unpredicted_corner_is_named(tmp_path):
@@ -305,7 +330,7 @@ def test_listed_miss_passes(tmp_path):
     assert not failed
     assert line_of(lines, "rout slow_hot").startswith("MISS (listed) rout slow_hot")
     assert line_of(lines, "rout typical").startswith("PASS")
-    assert lines[-1].startswith("PASS predict sky130: 12 of 13 figures held, 1 missed in 1 rows (0 of them not")
+    assert lines[-1].startswith("PASS predict sky130: 16 of 17 figures held, 1 missed in 1 rows (0 of them not")
 
 
 def test_listed_row_without_a_miss_fails(tmp_path):
@@ -344,14 +369,15 @@ def test_real_run_with_the_rows_it_needs(tmp_path, capsys):
     assert predict(real_root(tmp_path), REAL_PENDING) == 0
     lines = capsys.readouterr().out.splitlines()
     assert lines[0].startswith("predictions of sky130 against the layout netlist (the R/C extraction)")
-    assert lines[1] == ("not held, because the engine predicts no figure for them: "
-                        "gain_1u, gain_10u, peaking, overshoot, startup")
+    assert lines[1] == "not held, because the engine predicts no figure for them: peaking, overshoot, startup"
+    assert line_of(lines, "gain_10u fast_cold") == ("PASS gain_10u fast_cold: predicted 10.023, measured 10.017 "
+                                                    "(+0.06 %, bound 2 %)")
     assert line_of(lines, "rout slow_hot") == ("MISS (listed) rout slow_hot: predicted 9391 MOhm, "
                                                "measured 6226.5 MOhm (+50.82 %, bound 25 %)")
     assert line_of(lines, "gain typical") == "PASS gain typical: predicted 10.047, measured 10.043 (+0.04 %, bound 2 %)"
     assert "measured 3.9134 % as the larger of -3.6625 and +3.9134" in line_of(lines, "gain_mc typical")
     assert line_of(lines, "area").startswith("PASS area: predicted 1337.7 um2, measured 1334.7 um2")
-    assert lines[-1] == ("PASS predict sky130: 33 of 37 figures held, 4 missed in 2 rows (0 of them not listed), "
+    assert lines[-1] == ("PASS predict sky130: 39 of 43 figures held, 4 missed in 2 rows (0 of them not listed), "
                          "0 not measured (0 of them listed), 0 listed rows with no miss")
 
 
