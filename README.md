@@ -70,7 +70,7 @@ The benches are drawn once in xschem/benches/ and netlisted for the kit by `make
 
 The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists (later work), that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The SG13G2 schematic meets every row but gain_mc at fast_cold, 6.94 % against 6 % (signoff run of 2026-12-23), which stands on the list with the reason given in the note "Sizing engine".
 
-`ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain within 2 %, every other row within 25 %. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
+`ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain, and gain_1u and gain_10u from the engine's gain over the input range, within 2 %, every other row within 25 %. The engine predicts no peaking, overshoot or start-up, and the check says so on its second line. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
 
 `signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
 
