@@ -179,7 +179,7 @@ The SG13G2 nfet reaches 0.1 uA at a low V_GS, so the V(Y) that puts the regulati
 
 By the engine's figures no unit holds gain_mc and bw together. The engine keeps the one that misses least against our targets, which misses gain_mc.
 
-The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 10 % low on SG13G2 (6.56 against 7.25 MHz at slow_hot). Its input conductance is gm1, within 3 % of ngspice (59.3 against 60.8 uS at slow_hot and 5 uA), so the difference lies in C_in, which the engine puts at 1.436 pF where the bench's bandwidth and ngspice's gm1 give 1.334 pF. Two parts account for most of it. The table gives the unit's gate capacitance 4 % high (84.6 fF against 81.1 fF from an AC run of one 6 x 2 um device at the same bias, overlaps included), which is 0.04 pF over the eleven units. And the engine's small-signal model has no capacitance but C_in, so the output regulation holds X still at every frequency and N2's gate-drain capacitance counts whole (about 125 fF over ten units, which run near triode). An AC run of the block at slow_hot shows X following IIN by 0.41 at 7 MHz, against 0.02 at 10 kHz, which takes about 0.05 pF off. On SKY130 the engine's bw lands within 1 % of the bench, with N2 at a V_DS of about 0.5 V.
+The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-12-23 (layout = "", so every row is held on the schematic). Every row holds there except gain_mc at fast_cold, 6.94 % against 6 %, and `ginpix predict` holds every prediction against it within its bound except compliance_low, where the engine reports the 0.2 V floor of its sweep. The engine reads bw 6 to 11 % low on SG13G2 on every design but one of those run below (6.56 against 7.25 MHz at slow_hot here). Its input conductance is gm1, within 3 % of ngspice (59.3 against 60.8 uS at slow_hot and 5 uA), so the difference lies in C_in, which the engine puts at 1.436 pF where the bench's bandwidth and ngspice's gm1 give 1.334 pF. Two parts account for most of it. The table gives the unit's gate capacitance 4 % high (84.6 fF against 81.1 fF from an AC run of one 6 x 2 um device at the same bias, overlaps included), which is 0.04 pF over the eleven units. And the engine's small-signal model has no capacitance but C_in, so the output regulation holds X still at every frequency and N2's gate-drain capacitance counts whole (about 125 fF over ten units, which run near triode). An AC run of the block at slow_hot shows X following IIN by 0.41 at 7 MHz, against 0.02 at 10 kHz, which takes about 0.05 pF off. On SKY130 the engine's bw lands within 1 % of the bench, with N2 at a V_DS of about 0.5 V.
 
 The same unit sweep on the schematic, with N3, N6 and P5 set afresh by the engine's rules for each unit, was run with `.venv/bin/python scripts/unit_sweep.py --kit sg13g2 6x2 4x2.5 5x2.5 6x2.5 8x2.5 4x3 6x3` on 2026-12-23. It runs the dc bench with 30 seeds at fast_cold and the ac bench at slow_hot through `signoff sim` in a copy of the tree for each unit:
 
@@ -201,7 +201,7 @@ The 30 seeds of the sign-off are a draw, so the dc bench was run with 300 seeds 
 
 | Design | engine gain_mc (%) | 300 seeds (%) | 30 seeds (%) | bw at slow_hot, engine / schematic (MHz) |
 |---|---|---|---|---|
-| committed, unit 6 x 2 um | 7.29 | 7.30 | 6.94 | 6.58 / 7.25 |
+| committed, unit 6 x 2 um | 7.29 | 7.30 | 6.94 | 6.56 / 7.25 |
 | unit 6 x 2.5 um (unit sweep above) | 6.15 | 6.15 | 5.88 | 5.02 / 5.63 |
 | A: unit 4 x 2.75 um, N3 = N6 4.27 um, P5 12 x (0.5 / 8) | 5.80 | 5.77 | 5.53 | 4.84 / 5.34 |
 | B: as A with P5 11 x (0.5 / 6) | 5.93 | 5.91 | 5.67 | 4.84 / 5.34 |
@@ -210,9 +210,9 @@ The 30 seeds of the sign-off are a draw, so the dc bench was run with 300 seeds 
 
 A and B keep every other device of the committed sizes; C and D are what two of the engine variants below chose. The engine's figures in the table are the committed engine's, read on each sizes file. So the committed design misses gain_mc as a population, not by an unlucky draw, and the 30 seeds read 4 to 5 % under the 300 on every design, as the same 30 seeds are drawn on each. Design A holds gain_mc (by 0.23 point on the population, 0.47 on the 30 seeds) and bw (by 0.34 MHz) on the schematic. `signoff run signoff/rccm_sg13g2.toml` in a copy of the tree with A's sizes (2026-12-23) met every ROW/schematic item: gain 10.005 to 10.026, THD at worst -45.1 dB (50 nA, slow_hot), rout 132 MOhm, compliance 0.043 %, compliance_low 0.180 V, gain_1u 10.13 to 10.14, gain_10u 9.95 to 10.01, no peaking, overshoot 0.014 %, and startup as the gain. Its only failure there was the pending row of gain_mc/schematic, which had nothing under it.
 
-What stops the engine from finding such a design is its f-3dB on SG13G2, which reads 6 to 11 % under the schematic on every design above but C, where it reads 8 % over. C reads 2 % under at typical (6.43 against 6.56 MHz) and 4 % under at fast_cold (8.39 against 8.78 MHz), so the error turns over at slow_hot alone, where the engine's DC loop puts N1 in triode (V(Y) at 0.164 V). On the schematic figures above the two rows trade at gain_mc^2 / bw of 6.2 to 6.6 %^2/MHz (A, 6 x 2.5 um, D), and the engine's own figures over its whole unit grid at 7.2 to 7.6, whatever the unit's shape. So a unit that holds gain_mc by 0.2 to 0.3 point on the population leaves 5.0 to 5.4 MHz, and the engine must read bw within those 0 to 7 % to choose it. Four variants of the engine were tried on 2026-12-23 and none was kept:
+What stops the engine from finding such a design is its f-3dB on SG13G2, which reads 6 to 11 % under the schematic on every design above but C, where it reads 8 % over. C reads 2 % under at typical (6.43 against 6.56 MHz) and 4 % under at fast_cold (8.39 against 8.78 MHz), so the error turns over at slow_hot alone, where the engine's DC loop puts N1 in triode (V(Y) at 0.164 V). On the schematic figures above the two rows trade at gain_mc^2 / bw of 6.2 to 6.6 %^2/MHz (A, 6 x 2.5 um, D), and the engine's own figures at 7.2 to 7.7 for every unit whose predicted bw lies between 4.4 and 5.6 MHz, whatever its shape (units of 2 to 10 um by 1.5 to 3.5 um, each with N3, N6 and P5 set by the engine's rules, read with the committed engine on 2026-12-23). So a unit that holds gain_mc by 0.2 to 0.3 point on the population leaves 5.0 to 5.4 MHz, and the engine must read bw within those 0 to 7 % to choose it. Four variants of the engine were tried on 2026-12-23 and none was kept:
 
-1. A small-signal model with every device's cgs, cgd, the gate-to-body rest of cgg and the drain and source junctions on their own nodes, in place of one C_in at IIN. It raises the SG13G2 bw by 1.7 to 2.7 % (6.70 against 6.58 MHz at slow_hot on the committed sizes) and the SKY130 bw by 1 % (6.22 against 6.15 MHz), and moves a gate-drain capacitance of N1 out of the input, since the input regulation returns its current through N5. `ginpix size` with it alone left SKY130's sizes as they are and on SG13G2 picked design D, which misses gain_mc as before.
+1. A small-signal model with every device's cgs, cgd, the gate-to-body rest of cgg and the drain and source junctions on their own nodes, in place of one C_in at IIN. It raises the SG13G2 bw by 1.7 to 2.7 % (6.70 against 6.56 MHz at slow_hot on the committed sizes) and the SKY130 bw by 1 % (6.22 against 6.15 MHz), and moves a gate-drain capacitance of N1 out of the input, since the input regulation returns its current through N5. `ginpix size` with it alone left SKY130's sizes as they are and on SG13G2 picked design D, which misses gain_mc as before.
 2. P5 options at 0.5 um wide on SG13G2, with each unit candidate also tried at about 0.7 and 0.5 times the W / L of the P5 that keeps the rout bench's window. Halving P5's 26 nA takes 0.2 to 0.3 point off gain_mc (its mean is I_P5 / I_IN) and costs 2.5 to 7.6 dB of THD at 50 nA at slow_hot (4 x 2.75 and 6 x 2.5 um units). Run with 1 through `ginpix size` on both kits, and again on SG13G2 with a 2.75 um unit length added to its grid, where design A is among the candidates, the search keeps a 4 x 2.5 um unit with the leaner P5, predicted at 6.4 %, because no candidate holds every limit by the engine's figures and the rule then puts our 5.5 MHz bw target before the gain_mc limit. On SKY130 the same options move the search to a 4 x 3 um unit with P5 20 um long and a smaller bias stack (predicted gain_mc 4.66 % and THD at 50 nA -41.1 dB at slow_hot, against 4.75 % and -41.7 dB), which would need a new layout.
 3. A rule that keeps, where no candidate holds every limit, the one that comes nearest to holding them. With 1, 2 and the 2.75 um length (and the SKY130 leaner options left out, which kept SKY130's sizes), `ginpix size` on both kits settles on design C, whose bw the model of 1 reads at 5.00 MHz against 4.54 MHz on the schematic, so C misses bw.
 4. A cgg ratio of each width against the table's, read from the width sweep in weak, moderate and strong inversion like the gds ratio (`ginpix tables` on both kits rebuilt every other file unchanged; `ginpix size` was not run with it). It took the SG13G2 unit's cgg from 87.1 to 85.9 fF against 83.5 fF in an ngspice operating point at slow_hot (design A), and the design's bw under the model of 1 from 4.95 to 5.00 MHz; the rest of the gap, N1's gm 3.2 % under ngspice (44.6 against 46.1 uS) and cgg 2.9 % over, stands. On SKY130 the ratio is 1.02 to 1.04 for the 5 x 3 um nfet unit, which would move every SKY130 prediction of THD and bw.
