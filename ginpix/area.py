@@ -77,18 +77,18 @@ RULES = {"sky130": SKY130, "sg13g2": SG13G2}
 
 # counts above one that the script draws, by device
 DRAWN_COUNTS = {
-    "N1": (), "N2": ("units",), "N3": ("fingers",), "N4": ("fingers",), "N5": ("fingers",), "N6": ("fingers",),
-    "P1": ("fingers",), "P3": ("fingers",), "P2": ("fingers",), "P4": ("fingers",), "P6": ("fingers",),
-    "P7": ("fingers",), "P5": ("series",),
+    "N1": (), "N2": ("units",), "N3": ("fingers",), "N4": ("fingers",), "N8": ("fingers",),
+    "P1": ("fingers",), "P3": ("fingers",), "P2": ("fingers",), "P4": ("fingers",), "P10": ("fingers",),
+    "P11": ("fingers",), "P5": ("series",),
 }
 
 # channel tracks, lowest first
-NETS = ("X", "VSS", "Y", "IIN", "G4", "G5", "IOUT", "IBIAS", "A", "B", "C")
+NETS = ("X", "VSS", "IIN", "G4", "E", "IOUT", "IBIAS", "A", "B")
 
-# the ring of N4, N3, N6 and N5 from the left, with the nets of each gate pad and of the
+# the ring of N4, N3 and N8 from the left, with the nets of each gate pad and of the
 # even and odd columns (None where a column goes to the ring)
-NMOS = (("N4", "G4", "X", "IOUT"), ("N3", "X", None, "G4"), ("N6", "Y", None, "G5"), ("N5", "G5", "Y", "IIN"))
-PMOS = ("P1", "P3", "P2", "P4", "P6", "P7")
+NMOS = (("N4", "G4", "X", "IOUT"), ("N3", "X", None, "G4"), ("N8", "IIN", None, "E"))
+PMOS = ("P10", "P11", "P1", "P3", "P2", "P4")
 
 
 def rules(kit):
@@ -168,8 +168,8 @@ def predict(kit_name, data):
     upper_edge = upper_y1 + rule.ring_width + rule.ring_gap_channel + channel_reach
 
     # stubs of N1 and the N2 drains, each with the top of its reach
-    # The N1 gate contact sits over the middle of its gate, and its source column feeds the bus.
-    # Positions are summed slot by slot as the script sums them, so that a gate centre half way
+    # N1's gate contact sits under its drain column, and its source column feeds the bus.
+    # Positions are summed slot by slot as the script sums them, so that a column half way
     # between grid points rounds the same way in both.
     n1_slot = dummies // 2 + devices["N2"]["units"] // 2
     placed = []
@@ -177,14 +177,12 @@ def predict(kit_name, data):
     for slot in range(slots):
         source, drain = columns(rule, x0, unit)
         if slot == n1_slot:
-            gate = snap(x0 + rule.source_drain + snap(unit["l_um"]) / 2)
-            placed += [("Y", drain, track["Y"] + 0.2), ("IIN", gate, track["IIN"] + 0.2),
-                       ("VSS", source, track["VSS"] + 0.2)]
+            placed += [("IIN", drain, track["IIN"] + 0.2), ("VSS", source, track["VSS"] + 0.2)]
         elif dummies // 2 <= slot < slots - dummies // 2:
             placed.append(("X", drain, track["X"] + 0.2))
         x0 = x0 + unit_length + rule.unit_gap
 
-    # N4, N3, N6 and N5 in their ring
+    # N4, N3 and N8 in their ring
     # The script moves the group right in steps until no stub of it runs into a mirror stub of
     # another net, and we take the same steps since they move everything to the right of it.
     offsets, offset = [], 0.0
@@ -207,7 +205,7 @@ def predict(kit_name, data):
     nmos_top = upper_edge + finger_width(devices, [wiring[0] for wiring in NMOS])
     nmos_y2 = nmos_top + rule.ring_gap_supply + rule.ring_width
 
-    # PMOS row and the P5 stack in the n-well
+    # P10, P11, P1 to P4 and the P5 stack in the n-well
     well_x1 = nmos_x2 + rule.well_gap
     tap_x1 = well_x1 + rule.well_enclosure
     x = tap_x1 + rule.ring_width + rule.ring_gap_supply

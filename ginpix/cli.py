@@ -58,9 +58,9 @@ def size_block(args):
     started = time.monotonic()
     data, visited = engine.search(kit.name, rows, args.root)
     searched = time.monotonic() - started
-    figures, windows, box = engine.predict.predict(kit.name, data, args.root)
+    figures, box = engine.predict.predict(kit.name, data, args.root)
     seconds = time.monotonic() - started
-    written = engine.write(kit.name, data, figures, windows, box, rows, out, f"ginpix size --kit {kit.name}")
+    written = engine.write(kit.name, data, figures, box, rows, out, f"ginpix size --kit {kit.name}")
     print(engine.report(written, rows))
     print(f"sized {kit.name} in {seconds:.1f} s ({searched:.1f} s of search over {len(visited)} candidates); wrote {out}")
     return 0

@@ -21,11 +21,9 @@ class Solution:
     iin: float
     vout: float
     v_iin: float
-    v_y: float
-    v_g5: float
-    v_c: float
     v_x: float
     v_g4: float
+    v_e: float
     v_b: float
     v_a: float
     v_ibias: float
@@ -33,8 +31,10 @@ class Solution:
     i_n1: float
     i_out: float
     i_n3: float
-    i_n6: float
+    i_n8: float
+    i_p11: float
     bias: dict = field(default_factory=dict)
+    tracking: bool = True
 
     @property
     def gain(self):
@@ -53,20 +53,8 @@ class Solution:
         return self.v_b - self.v_g4
 
     @property
-    def vsd_p6(self):
-        return self.bias["vdd"] - self.v_c
-
-    @property
-    def vsd_p7(self):
-        return self.v_c - self.v_g5
-
-
-@dataclass
-class InputBranch:
-    v_iin: float
-    v_y: float
-    v_g5: float
-    i_s: float
+    def vsd_p11(self):
+        return self.bias["vdd"] - self.v_g4
 
 
 class Block:
@@ -149,7 +137,7 @@ class Block:
         return self._pull_up
 
     def diode_input(self, iin):
-        """V(IIN) of the paper's input, N1 diode-connected with P5 feeding the node."""
+        """V(IIN): N1 diode-connected carries I_IN and P5's standing current."""
         n1 = self["N1"]
 
         def offset(v_iin):
@@ -157,109 +145,81 @@ class Block:
 
         return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A")
 
-    def g_for(self, amplifier, v_gate):
-        """The drain of a regulating amplifier (N3 or N6) with its gate at v_gate, where the pull-up
-        stack's current equals what the amplifier sinks."""
-        gates, currents, _ = self.pull_up()
-        device = self[amplifier]
+    def tracking(self, v_iin):
+        """V(E) where P10 carries N8's current, with N8's gate on IIN."""
+        n8, p10, vdd = self["N8"], self["P10"], self.vdd
 
-        def offset(v_drain):
-            return np.interp(v_drain, gates, currents) - device.current(v_gate, v_drain)
+        def offset(v_e):
+            return p10.current(vdd - v_e, vdd - v_e) - n8.current(v_iin, v_e)
+
+        return _solve(offset, 1e-4, vdd - 1e-4, f"the tracking mirror (N8, P10) at V(IIN) = {v_iin:.4g} V")
+
+    def g4_for(self, v_x, v_e=None):
+        """V(G4) where N3, its gate at v_x, sinks what the P2/P4 stack and P11 (its gate at v_e) feed in.
+
+        With v_e None the tracking mirror is left out, which is the paper's fixed bias (k = 0)."""
+        gates, currents, _ = self.pull_up()
+        n3, p11, vdd = self["N3"], self["P11"], self.vdd
+
+        def offset(v_g4):
+            fed = float(np.interp(v_g4, gates, currents))
+            if v_e is not None:
+                fed += p11.current(vdd - v_e, vdd - v_g4)
+            return fed - n3.current(v_x, v_g4)
         if offset(0.0) <= 0:
             return 0.0
-        if offset(self.vdd) >= 0:
-            return self.vdd
-        return brentq(offset, 0.0, self.vdd, xtol=1e-7)
-
-    def input_branch(self, iin):
-        """V(IIN), V(Y) and V(G5): N1 carries I_IN and P5's current, N5 passes it, and N6 holds Y."""
-        n1 = self["N1"]
-
-        def gate_for(v_y):
-            def offset(v_iin):
-                return n1.current(v_iin, v_y) - iin - self.standing_current(v_iin)
-            # with Y far up, N1's leakage alone can pass more than the input and P5 feed in, so IIN sits at VSS
-            if offset(1e-3) > 0:
-                return 1e-3
-            return _solve(offset, 1e-3, self.vdd - 1e-3, f"N1 at I_IN = {iin:g} A and V(Y) = {v_y:.4g} V")
-
-        def balance(v_y):
-            return self._branch_excess(gate_for(v_y), v_y)
-
-        # N1 can't carry the current with too little V_DS, so the search starts where it can
-        low = None
-        for v_y in (1e-3, 3e-3, 0.01, 0.02, 0.04, 0.07, 0.1, 0.15, 0.2):
-            try:
-                gate_for(v_y)
-            except LoopError:
-                continue
-            low = v_y
-            break
-        if low is None:
-            raise LoopError(f"N1 can't carry I_IN = {iin:g} A at any V(Y)")
-        v_y = _solve(balance, low, self.vdd - 1e-3, f"the input regulation at I_IN = {iin:g} A")
-        v_iin = gate_for(v_y)
-        return InputBranch(v_iin=v_iin, v_y=v_y, v_g5=self.g_for("N6", v_y), i_s=self.standing_current(v_iin))
-
-    def _branch_excess(self, v_iin, v_y):
-        """What N5 passes beyond N1's current, with G5 where N6 puts it for this V(Y)."""
-        return self["N5"].current(self.g_for("N6", v_y) - v_y, v_iin - v_y, v_y) - self["N1"].current(v_iin, v_y)
-
-    def y_at(self, v_iin):
-        """V(Y) in DC with IIN held at v_iin, where N5 passes exactly N1's current."""
-        return _solve(lambda v_y: self._branch_excess(v_iin, v_y), 1e-4, v_iin,
-                      f"the input regulation at V(IIN) = {v_iin:.4g} V")
+        if offset(vdd) >= 0:
+            return vdd
+        return float(brentq(offset, 0.0, vdd, xtol=1e-7))
 
     def solve(self, iin, vout, paper=False):
         """Node voltages and currents at one input current and output voltage.
 
-        With paper=True the input is the paper's, N1 diode-connected, and the input branch is left out."""
-        n2, n3, n4 = self["N2"], self["N3"], self["N4"]
-        gates, currents, middles = self.pull_up()
+        With paper=True N3 runs on I_B0 alone, the paper's fixed bias (k = 0)."""
+        n2, n3, n4, n8, p11 = self["N2"], self["N3"], self["N4"], self["N8"], self["P11"]
+        gates, _, middles = self.pull_up()
         bias = self.bias()
-        if paper:
-            v_iin = self.diode_input(iin)
-            branch = InputBranch(v_iin=v_iin, v_y=v_iin, v_g5=float("nan"), i_s=self.standing_current(v_iin))
-        else:
-            branch = self.input_branch(iin)
-        v_iin = branch.v_iin
+        v_iin = self.diode_input(iin)
+        v_e = None if paper else self.tracking(v_iin)
 
         def balance(v_x):
-            v_g4 = self.g_for("N3", v_x)
+            v_g4 = self.g4_for(v_x, v_e)
             return n4.current(v_g4 - v_x, vout - v_x, v_x) - n2.current(v_iin, v_x)
 
         upper = min(vout, self.vdd, float(n4.vsb_axis[-1]) + VSB_REACH) - 1e-6
         if upper <= 2e-3:
             raise LoopError(f"V_OUT = {vout:g} V leaves no room for N4")
         v_x = _solve(balance, 1e-3, upper, f"the regulation loop at V_OUT = {vout:g} V")
-        v_g4 = self.g_for("N3", v_x)
+        v_g4 = self.g4_for(v_x, v_e)
         v_b = float(np.interp(v_g4, gates, middles))
         if paper:
-            v_c, i_n6 = float("nan"), 0.0
+            i_n8 = i_p11 = 0.0
         else:
-            v_c = float(np.interp(branch.v_g5, gates, middles))
-            i_n6 = self["N6"].current(branch.v_y, branch.v_g5)
-        return Solution(iin=iin, vout=vout, v_iin=v_iin, v_y=branch.v_y, v_g5=branch.v_g5, v_c=v_c, v_x=v_x,
-                        v_g4=v_g4, v_b=v_b, v_a=bias["v_a"], v_ibias=bias["v_ibias"], i_s=branch.i_s,
-                        i_n1=iin + branch.i_s, i_out=n2.current(v_iin, v_x), i_n3=n3.current(v_x, v_g4),
-                        i_n6=i_n6, bias=bias)
+            i_n8 = n8.current(v_iin, v_e)
+            i_p11 = p11.current(self.vdd - v_e, self.vdd - v_g4)
+        i_s = self.standing_current(v_iin)
+        return Solution(iin=iin, vout=vout, v_iin=v_iin, v_x=v_x, v_g4=v_g4,
+                        v_e=float("nan") if paper else v_e, v_b=v_b, v_a=bias["v_a"],
+                        v_ibias=bias["v_ibias"], i_s=i_s, i_n1=iin + i_s, i_out=n2.current(v_iin, v_x),
+                        i_n3=n3.current(v_x, v_g4), i_n8=i_n8, i_p11=i_p11, bias=bias, tracking=not paper)
 
     def bias_points(self, solution):
-        """Each device's V_GS, V_DS and V_SB (magnitudes) at a solution."""
+        """Each device's V_GS, V_DS and V_SB (magnitudes) at a solution of the tracking loop."""
         s, vdd = solution, self.vdd
+        if not s.tracking:
+            raise LoopError("the paper's fixed bias leaves N8, P10 and P11 out, so it has no small-signal model")
         return {
-            "N1": (s.v_iin, s.v_y, 0.0),
+            "N1": (s.v_iin, s.v_iin, 0.0),
             "N2": (s.v_iin, s.v_x, 0.0),
             "N3": (s.v_x, s.v_g4, 0.0),
             "N4": (s.v_g4 - s.v_x, s.vout - s.v_x, s.v_x),
-            "N5": (s.v_g5 - s.v_y, s.v_iin - s.v_y, s.v_y),
-            "N6": (s.v_y, s.v_g5, 0.0),
+            "N8": (s.v_iin, s.v_e, 0.0),
             "P1": (vdd - s.v_ibias, vdd - s.v_a, 0.0),
             "P3": (s.v_a - s.v_ibias, s.v_a - s.v_ibias, vdd - s.v_a),
             "P2": (vdd - s.v_ibias, vdd - s.v_b, 0.0),
             "P4": (s.v_b - s.v_ibias, s.v_b - s.v_g4, vdd - s.v_b),
-            "P6": (vdd - s.v_ibias, vdd - s.v_c, 0.0),
-            "P7": (s.v_c - s.v_ibias, s.v_c - s.v_g5, vdd - s.v_c),
+            "P10": (vdd - s.v_e, vdd - s.v_e, 0.0),
+            "P11": (vdd - s.v_e, vdd - s.v_g4, 0.0),
             "P5": (vdd - s.v_ibias, vdd - s.v_iin, 0.0),
         }
 

@@ -115,7 +115,8 @@ class Device:
             values["gds"] = current / max(vds, 1e-6)
             values["gm"] *= vds / vds_table
             values["gmb"] *= vds / vds_table
-        values["cgg"] = self._raw("cgg", vgs, vds_table, vsb) * self.capacitance_scale
+        for name in ("cgg", "cgs", "cgd"):
+            values[name] = self._raw(name, vgs, vds_table, vsb) * self.capacitance_scale
         values["cdb"] = self._raw("cdb", vgs, vds_table, vsb) * self.width_um
         return values
 

@@ -85,8 +85,12 @@ def integrate_spectrum(frequencies, density):
 
 
 # small-signal model from Kirchhoff's current law
-NODES = ("IIN", "Y", "G5", "X", "G4", "IOUT", "A", "B", "C", "IBIAS")
-PARAMETERS = tuple(f"{kind}_{device.name}" for device in DEVICES for kind in ("gm", "gmb", "gds")) + ("c_in",)
+# Every device brings its gate-source, gate-drain, gate-bulk and drain-bulk capacitances, and the detector
+# loads IIN, so both loops (X to G4, and IIN through E to G4) carry their own poles.
+NODES = ("IIN", "X", "G4", "E", "IOUT", "A", "B", "IBIAS")
+CAPACITANCES = ("cgs", "cgd", "cgb", "cdb")
+PARAMETERS = (tuple(f"{kind}_{device.name}" for device in DEVICES for kind in ("gm", "gmb", "gds") + CAPACITANCES)
+              + ("c_det",))
 
 
 def _channel(device, volts, values):
@@ -114,7 +118,15 @@ def _build_admittance():
             if net in leaving:
                 leaving[net] += sign * channel
                 sources[NODES.index(net), column] = -sign
-    leaving["IIN"] += s * values["c_in"] * volts["IIN"]
+        pairs = {"cgs": (device.gate, device.source), "cgd": (device.gate, device.drain),
+                 "cgb": (device.gate, device.body), "cdb": (device.drain, device.body)}
+        for kind, (one, other) in pairs.items():
+            current = s * values[f"{kind}_{device.name}"] * (volts[one] - volts[other])
+            if one in leaving:
+                leaving[one] += current
+            if other in leaving:
+                leaving[other] -= current
+    leaving["IIN"] += s * values["c_det"] * volts["IIN"]
 
     matrix = sp.Matrix([leaving[node] for node in NODES]).jacobian([volts[node] for node in NODES])
     arguments = [values[name] for name in PARAMETERS]
@@ -178,3 +190,44 @@ def noise_gains(params=None, frequency=0.0, **values):
     """Power gain from each device's channel noise current to I_OUT, IOUT at AC ground."""
     gains = np.abs(_output_current(_values(params, values), frequency, _NOISE_SOURCES)) ** 2
     return {device.name: gains[..., column] for column, device in enumerate(DEVICES)}
+
+
+PEAKING_SPAN_HZ = (1e3, 1e10)
+PEAKING_POINTS = 400
+
+
+def peaking_db(params=None, **values):
+    """The largest rise of |I_OUT / I_IN| above its DC value, in dB (0 where it never rises)."""
+    frequencies = np.logspace(*np.log10(PEAKING_SPAN_HZ), PEAKING_POINTS)
+    gains = np.abs(current_gain(params, frequencies, **values))
+    dc = abs(current_gain(params, 0.0, **values))
+    return max(0.0, float(20 * np.log10(np.max(gains) / dc)))
+
+
+STEP_SPAN_S = (1e-11, 1e-3)
+STEP_POINTS = 3000
+
+
+def step_overshoot_pct(params=None, **values):
+    """Overshoot of I_OUT in % of its final value for a small step of I_IN, from the linear model.
+
+    The node voltages follow C dv/dt + G v = b, solved through the eigenvalues of C^-1 G, and the output
+    current is read from the conductance row at IOUT."""
+    numbers = _values(params, values)
+    conductance = np.asarray(_CONDUCTANCE(*numbers), dtype=float)
+    capacitance = np.asarray(_CAPACITANCE(*numbers), dtype=float)
+    held = np.ix_(_HELD, _HELD)
+    g, c = conductance[held], capacitance[held]
+    drive = np.zeros(len(_HELD))
+    drive[_HELD.index(NODES.index("IIN"))] = 1.0
+    final = np.linalg.solve(g, drive)
+    rates, vectors = np.linalg.eig(-np.linalg.solve(c, g))
+    if np.any(rates.real >= 0):
+        raise RelationError("the linear model has a pole in the right half-plane")
+    weights = np.linalg.solve(vectors, -final)
+    times = np.logspace(*np.log10(STEP_SPAN_S), STEP_POINTS)
+    volts = final[:, None] + (vectors @ (weights[:, None] * np.exp(rates[:, None] * times[None, :]))).real
+    row = conductance[_OUT, _HELD]
+    output = row @ volts
+    settled = row @ final
+    return max(0.0, float(100 * (np.max(output / settled) - 1)))

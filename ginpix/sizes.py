@@ -69,12 +69,16 @@ def check(data, kit_name, where="sizes"):
         raise SizesError(f"{where}: expected a JSON object at the top")
     if data.get("kit") != kit_name:
         raise SizesError(f"{where}: kit is {data.get('kit')!r}, expected {kit_name!r}")
-    for key in ("i_ref_ua", "i_b_ua"):
+    for key in ("i_ref_ua", "i_b_ua", "k"):
         _number(f"{where}: {key}", data.get(key))
 
     devices = data.get("devices")
     if not isinstance(devices, dict):
         raise SizesError(f"{where}: 'devices' must map device names to sizes")
+    old = [name for name in topology.REMOVED if name in devices]
+    if old:
+        raise SizesError(f"{where}: holds {', '.join(old)} of the regulated input branch, which the block no "
+                         f"longer has; size it again with ginpix size")
     missing = [name for name in topology.BY_NAME if name not in devices]
     unknown = [name for name in devices if name not in topology.BY_NAME]
     if missing or unknown:
@@ -104,6 +108,13 @@ def check(data, kit_name, where="sizes"):
         if any(devices[twin].get(key, 1) != devices[original].get(key, 1)
                for key in ("w_um", "l_um", "fingers", "units", "series")):
             raise SizesError(f"{where}: {twin} must be drawn exactly as {original}")
+
+    tracking, unit = devices["N8"], devices["N1"]
+    if tracking["l_um"] != unit["l_um"] or devices["N3"]["l_um"] != unit["l_um"]:
+        raise SizesError(f"{where}: N3 and N8 must be drawn at N1's length, so that their V_GS follows N1's")
+    ratio = tracking["w_um"] * tracking["units"] / (unit["w_um"] * unit["units"])
+    if abs(ratio - data["k"]) > 0.005 * data["k"]:
+        raise SizesError(f"{where}: N8 is {ratio:.4g} times as wide as N1, but k is {data['k']:g}")
 
     layout = data.get("layout")
     if not isinstance(layout, dict):

@@ -1,4 +1,4 @@
-"""The RCCM of the paper's Figure 4 with the regulated input branch, one row a device: role, type and D G S B nets."""
+"""The RCCM of the paper's Figure 4 with a tracking bias for N3, one row a device: role, type and D G S B nets."""
 
 from dataclasses import dataclass
 
@@ -18,22 +18,24 @@ class Device:
 
 
 DEVICES = (
-    Device("N1", "n", "Y", "IIN", "VSS", "VSS", "input mirror device"),
+    Device("N1", "n", "IIN", "IIN", "VSS", "VSS", "input mirror device, diode-connected"),
     Device("N2", "n", "X", "IIN", "VSS", "VSS", "output mirror device"),
     Device("N3", "n", "G4", "X", "VSS", "VSS", "output regulating amplifier"),
     Device("N4", "n", "IOUT", "G4", "X", "VSS", "output cascode"),
-    Device("N5", "n", "IIN", "G5", "Y", "VSS", "input cascode"),
-    Device("N6", "n", "G5", "Y", "VSS", "VSS", "input regulating amplifier"),
+    Device("N8", "n", "E", "IIN", "VSS", "VSS", "tracking copy of N1"),
     Device("P1", "p", "A", "IBIAS", "VDD", "VDD", "bias mirror, reference side"),
     Device("P3", "p", "IBIAS", "IBIAS", "A", "VDD", "bias cascode, reference side"),
     Device("P2", "p", "B", "IBIAS", "VDD", "VDD", "bias mirror, output side"),
     Device("P4", "p", "G4", "IBIAS", "B", "VDD", "bias cascode, output side"),
-    Device("P6", "p", "C", "IBIAS", "VDD", "VDD", "bias mirror, input side"),
-    Device("P7", "p", "G5", "IBIAS", "C", "VDD", "bias cascode, input side"),
+    Device("P10", "p", "E", "E", "VDD", "VDD", "tracking mirror, diode side"),
+    Device("P11", "p", "G4", "E", "VDD", "VDD", "tracking mirror, output side"),
     Device("P5", "p", "IIN", "IBIAS", "VDD", "VDD", "standing input current source"),
 )
 
 BY_NAME = {device.name: device for device in DEVICES}
 
-# devices of the input branch drawn exactly as their partners on the output side, so that Y sits at V(X)
-MATCHED = {"N6": "N3", "P6": "P2", "P7": "P4"}
+# devices of the old regulated input branch, which a sizes file of the new topology must not hold
+REMOVED = ("N5", "N6", "P6", "P7")
+
+# P11 is drawn exactly as P10, so that it feeds N8's current into G4
+MATCHED = {"P11": "P10"}

@@ -4,6 +4,7 @@
 import argparse
 import statistics
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -288,26 +289,32 @@ def check(db, extraction, unit):
     fets = extraction.fets("NMOS")
     if not fets:
         raise CheckError("no nfet found (an nfet gate is poly over diff 65/20 under nsdm 93/44, outside nwell 64/20)")
-    mirror = [fet for fet in fets if fet.gate in iin]
-    if not mirror:
+    on_iin = [fet for fet in fets if fet.gate in iin]
+    if not on_iin:
         raise CheckError(f"{len(fets)} nfets found, none with its gate on IIN")
 
-    # N1's drain is IIN in the paper's diode input, or Y, which the input cascode joins to IIN
-    input_side = set(iin)
-    for fet in fets:
-        if fet.gate in iin:
-            continue
-        for near, far in ((fet.source, fet.drain), (fet.drain, fet.source)):
-            if near in iin and far not in vss:
-                input_side.add(far)
-    n1 = [fet for fet in mirror if fet.source in input_side or fet.drain in input_side]
-    n2 = [fet for fet in mirror if fet not in n1]
+    # N1 is diode-connected, so a channel end of it sits on IIN
+    n1 = [fet for fet in on_iin if fet.source in iin or fet.drain in iin]
+
+    # N2 units and tracking copies
+    # The N2 units are the other nfets on IIN that drain into the net most of them share. A tracking
+    # copy such as N8 drains into a net of its own and stays out of the mirror.
+    def output(fet):
+        return fet.drain if fet.source in vss else fet.source
+
+    others = [fet for fet in on_iin if fet not in n1]
+    shared = Counter(output(fet) for fet in others).most_common(1)
+    n2 = [fet for fet in others if shared and output(fet) == shared[0][0]]
+    copies = [fet for fet in others if fet not in n2]
+    mirror = n1 + n2
 
     def describe(fet):
         if fet in n1:
             return "N1"
         if fet in n2:
             return "an N2 unit"
+        if fet in copies:
+            return "a tracking copy on IIN"
         return f"an nfet with its gate on {names.get(fet.gate, 'an unlabelled net')}"
 
     # mirror devices, W and L
@@ -328,11 +335,16 @@ def check(db, extraction, unit):
         where = ", ".join(f"{fet.x:.3f}" for fet in sorted(group, key=lambda fet: fet.x))
         problems.append(f"{len(group)} {role} gates are W {width:g} L {length:g} um, not the unit "
                         f"W {unit.width:g} L {unit.length:g} um (x {where} um)")
+    apart = ""
+    if copies:
+        where = ", ".join(f"({fet.x:.3f}, {fet.gate_box.center().y:.3f}) um" for fet in copies)
+        apart = f"; {plural(len(copies), 'tracking copy', 'tracking copies')} on IIN left out at {where}"
     if problems:
-        results.append(Result("ratio", False, "; ".join(problems)))
+        results.append(Result("ratio", False, "; ".join(problems) + apart))
     else:
         results.append(Result("ratio", True, f"{len(n2)} N2 gates, {unit.gain} times the {len(n1)} of N1, "
-                                             f"all W {unit.width:g} L {unit.length:g} um as in {unit.sizes_path.name}"))
+                                             f"all W {unit.width:g} L {unit.length:g} um as in "
+                                             f"{unit.sizes_path.name}{apart}"))
 
     # the row is every nfet in N1's band, mirror devices of any size and other devices of unit size
     anchor = n1 or n2
@@ -426,8 +438,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         description="Checks the RCCM mirror row in a GDS: the N2 to N1 ratio, a dummy at each end, "
                     "N1 at the N2 centroid and a closed p-tap guard ring.",
-        epilog="N1 is the mirror device whose drain is IIN or reaches IIN through the channel of the input "
-               "cascode, and every other nfet with its gate on IIN is an N2 unit. "
+        epilog="N1 is the nfet with its gate and its drain on IIN. The N2 units are the other nfets with "
+               "their gate on IIN that share the drain net most of them reach, and one with its gate on IIN "
+               "and its drain elsewhere, as the tracking copy N8, is no part of the mirror. "
                f"N1 passes the centroid check when its x centroid lies within {CENTROID_TOLERANCE:g} of the "
                "unit pitch (the median spacing of neighbouring gates in the row) of the N2 centroid, and "
                "as many N2 units lie on its left as on its right. Exit status 0 on a pass, 1 when a check "

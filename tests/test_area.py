@@ -55,8 +55,8 @@ def test_prediction_within_tolerance_of_gds_box(name):
 def test_committed_box_to_the_grid():
     # these sizes land on the grid, so the prediction is the box itself
     predicted = area.predict("sky130", sizes())
-    assert predicted["width_um"] == pytest.approx(61.1, abs=1e-9)
-    assert predicted["height_um"] == pytest.approx(17.84, abs=1e-9)
+    assert predicted["width_um"] == pytest.approx(58.41, abs=1e-9)
+    assert predicted["height_um"] == pytest.approx(22.14, abs=1e-9)
     assert predicted["area_um2"] == pytest.approx(predicted["width_um"] * predicted["height_um"])
 
 
@@ -86,19 +86,19 @@ def test_nwell_sets_width_and_height():
 
 
 def test_nmos_ring_steps_clear_of_n1_stubs():
-    # the shifted case puts N4's X stubs over N1's columns until the ring has moved two steps
+    # the shifted case puts N3's gate pad, on X, beside N1's source column until the ring has moved two steps
     assert area.predict("sky130", sizes("shifted"))["parts"]["nmos_shift_um"] == pytest.approx(1.0)
-    assert area.predict("sky130", sizes("large"))["parts"]["nmos_shift_um"] == pytest.approx(0.5)
+    assert area.predict("sky130", sizes("compact"))["parts"]["nmos_shift_um"] == pytest.approx(0.5)
     assert area.predict("sky130", sizes("committed"))["parts"]["nmos_shift_um"] == 0.0
 
 
 def test_shift_widens_the_box_by_its_steps():
     data = sizes("shifted")
     unshifted = area.predict("sky130", data)
-    data["devices"]["N4"].update(w_um=12.0, fingers=3)
+    data["devices"]["N4"].update(w_um=64.0, fingers=16)
     fewer = area.predict("sky130", data)
     assert fewer["parts"]["nmos_shift_um"] == 0.0
-    finger = 0.29 + 0.5
+    finger = 0.29 + 0.25
     assert unshifted["width_um"] - fewer["width_um"] == pytest.approx(1.0 + finger)
 
 
@@ -141,6 +141,13 @@ def test_garbled_width_fails():
         area.predict("sky130", data)
 
 
+def test_sizes_with_the_input_branch_fail():
+    data = sizes()
+    data["devices"]["N5"] = dict(data["devices"]["N4"])
+    with pytest.raises(SizesError, match="N5 of the regulated input branch"):
+        area.predict("sky130", data)
+
+
 def test_missing_layout_fails():
     data = sizes()
     del data["layout"]
@@ -148,7 +155,7 @@ def test_missing_layout_fails():
         area.predict("sky130", data)
 
 
-@pytest.mark.parametrize("device, key", [("N4", "units"), ("N5", "units"), ("P1", "series"), ("P5", "units")])
+@pytest.mark.parametrize("device, key", [("N4", "units"), ("N3", "units"), ("P1", "series"), ("P5", "units")])
 def test_count_the_script_does_not_draw_fails(device, key):
     data = sizes()
     data["devices"][device][key] = 2

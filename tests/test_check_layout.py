@@ -50,7 +50,7 @@ def failed_checks(output):
     return {name for name in CHECKS if re.search(rf"^FAIL {name}:", output, re.MULTILINE)}
 
 
-@pytest.mark.parametrize("case", ["good", "good_neighbour", "good_cells", "good_diode", "n1_inside_left",
+@pytest.mark.parametrize("case", ["good", "good_neighbour", "good_cells", "good_no_copy", "n1_inside_left",
                                   "n1_inside_right"])
 def test_good_rows_pass(cases, case):
     result = check(cases[case])
@@ -77,8 +77,8 @@ FAILING = [
     ("n1_past_right", {"centroid"}, ["N1 is +0.710 um off the N2 centroid, more than the 0.700 um limit"]),
     ("n2_nine", {"ratio", "centroid"}, ["N2 has 9 gates, not 10 times the 1 of N1"]),
     ("n2_narrow", {"ratio"}, ["10 N2 gates are W 1.5 L 3 um, not the unit W 3 L 3 um"]),
-    ("no_cascode", {"ratio", "centroid"}, ["N1 has 0 gates, the sizes ask for 1", "N2 has 11 gates",
-                                           "needs both N1 and N2 in the layout"]),
+    ("n1_drain_on_e", {"ratio", "centroid"}, ["N1 has 0 gates, the sizes ask for 1", "2 tracking copies on IIN",
+                                              "needs both N1 and N2 in the layout"]),
 ]
 
 
@@ -97,6 +97,13 @@ def test_one_missing_dummy_names_only_its_own_end(cases):
     for case, other in (("no_left_dummy", "right"), ("no_right_dummy", "left")):
         output = check(cases[case]).stdout
         assert f"the {other} end device" not in output
+
+
+def test_tracking_copy_stays_out_of_the_mirror(cases):
+    output = check(cases["good"]).stdout
+    assert "PASS ratio: 10 N2 gates" in output
+    assert "1 tracking copy on IIN left out at (42.000, -9.700) um" in output
+    assert "tracking cop" not in check(cases["good_no_copy"]).stdout
 
 
 UNUSABLE = [
@@ -139,6 +146,7 @@ def test_unit_count_comes_from_the_sizes(cases, tmp_path):
     def double(data):
         data["devices"]["N1"]["units"] = 2
         data["devices"]["N2"]["units"] = 20
+        data["k"] /= 2
 
     result = check(cases["good"], sizes_copy(tmp_path, double))
     assert result.returncode == 1

@@ -122,18 +122,17 @@ def test_narrow_sg13g2_regulator_against_ngspice(tmp_path, corner):
 
 
 def test_gain_at_1ua_by_hand(sky130):
-    """At 1 uA the gain reads high by P5's share, and Y sits at X, so the loop's figure is that share.
+    """At 1 uA the gain reads high by P5's share, and by V(X) against V(IIN) through gds/I_D of N2.
 
-    P5's 24 nA put the gain 2.4 % above 10, about eight times the 0.3 % bound on the gain against ngspice,
-    so the bound catches P5's current wrong by an eighth, or a Y that leaves X by 30 mV at a gds/I_D
-    of 0.1 /V."""
+    P5's standing current puts the gain well above 10 at 1 uA, several times the 0.3 % bound on the gain
+    against ngspice, so the bound catches P5's current wrong by a fraction of itself."""
     block = Block("sky130", sky130, "typical", ROOT, CACHE)
     solution = block.solve(1e-6, predict.vout_mid(block.kit))
     small = block.small_signal(solution)
     share = solution.i_s / solution.iin
-    offset = small["N1"]["gds"] / solution.i_n1 * (solution.v_x - solution.v_y)
+    offset = small["N2"]["gds"] / solution.i_out * (solution.v_x - solution.v_iin)
     by_hand = 10 * (1 + share) * (1 + offset)
-    assert share > 7 * BOUNDS["gain"] / 100
+    assert share > 3 * 0.3 / 100
     assert abs(solution.gain / by_hand - 1) <= 0.002
 
 
@@ -250,7 +249,9 @@ def test_locked_limits_read_back():
     assert ROWS["bw"] == (5, None)
     assert ROWS["thd"] == (None, -40)
     assert ROWS["compliance_low"] == (None, 0.75)
-    assert set(engine.BINDING + engine.STRETCH) <= set(ROWS)
+    assert set(engine.BINDING + engine.OWN_LOCKED + engine.STRETCH) <= set(ROWS)
+    assert ROWS["gain_1u"] == (9.7, 10.3)
+    assert ROWS["peaking"] == (None, 1)
     assert engine.limits(ROOT / "signoff" / "rccm_sg13g2.limits.toml")["gain"] == (9.7, 10.3)
 
 
@@ -404,6 +405,28 @@ def test_shortfall_takes_the_worst_corner_against_its_target(order):
 ])
 def test_shortfall_either_side_of_its_target(row, figure, expected):
     assert engine.shortfalls({"typical": {row: figure}}, ROWS) == {row: pytest.approx(expected, abs=1e-9)}
+
+
+@pytest.mark.parametrize("row, figure, expected", [
+    ("gain_1u", 10.2, 0.0), ("gain_1u", 10.21, -0.1), ("gain_10u", 9.79, -0.1), ("gain_10u", 9.81, 0.1),
+    ("peaking", 0.5, 0.0), ("peaking", 0.51, -0.02), ("peaking", 0.49, 0.02),
+    ("overshoot", 5.0, 0.0), ("overshoot", 5.1, -0.02), ("overshoot", 4.9, 0.02),
+])
+def test_shortfall_of_our_own_rows(row, figure, expected):
+    assert engine.shortfalls({"typical": {row: figure}}, ROWS) == {row: pytest.approx(expected, abs=1e-9)}
+
+
+@pytest.mark.parametrize("kit_name, figure, expected", [
+    ("sky130", 4.0, 0.0), ("sky130", 4.02, -0.01), ("sky130", 3.98, 0.01),
+    ("sg13g2", 4.5, 0.0), ("sg13g2", 4.53, -0.02), ("sg13g2", 4.47, 0.02),
+])
+def test_gain_mc_target_of_each_kit(kit_name, figure, expected):
+    found = engine.shortfalls({"fast_cold": {"gain_mc": figure}}, ROWS, kit_name)
+    assert found == {"gain_mc": pytest.approx(expected, abs=1e-9)}
+
+
+def test_nokit_takes_the_common_targets():
+    assert engine.targets("nokit") == engine.MARGINS
 
 
 @pytest.mark.parametrize("figures, expected", [

@@ -184,19 +184,6 @@ proc gate_contact_under {name column} {
     rect pc [expr {$xc - $cut / 2}] [expr {$yc - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$yc + $cut / 2}]
 }
 
-# gate contact in the bar over the middle of a device's first gate, taken to the gate's track
-proc gate_contact_over {name net} {
-    global cut
-    set d $::dev($name)
-    set xc [snap [expr {[lindex [dict get $d gates] 0] + [dict get $d l] / 2}]]
-    lassign [bar_span $name] y1 y2
-    set yc [expr {($y1 + $y2) / 2}]
-    rect pc [expr {$xc - $cut / 2}] [expr {$yc - $cut / 2}] [expr {$xc + $cut / 2}] [expr {$yc + $cut / 2}]
-    set ym [mcon_y $name]
-    rect locali [expr {$xc - $cut / 2}] [expr {min($yc, $ym) - $cut / 2 - 0.08}] [expr {$xc + $cut / 2}] [expr {max($yc, $ym) + $cut / 2 + 0.08}]
-    stub $net $xc $ym
-}
-
 # gate contact on a poly pad beside the device, taken to the gate's track
 proc gate_contact_beside {name net} {
     global cut
@@ -328,8 +315,8 @@ set r1_y2 [expr {[mcon_y N1] + $cut / 2 + $ring_gap_channel + $ring_width}]
 
 # channel tracks
 # X goes lowest and the other mirror nets next, so a stub from the upper row can only run
-# into the three stubs of N1, never into the N2 drains.
-set nets {X VSS Y IIN G4 G5 IOUT IBIAS A B C}
+# into the two stubs of N1, never into the N2 drains.
+set nets {X VSS IIN G4 E IOUT IBIAS A B}
 set first_track [expr {$r1_y2 + 0.55}]
 set i 0
 foreach net $nets {
@@ -348,9 +335,9 @@ foreach name $row {
 }
 gate_bar $actives
 foreach name $actives {
-    column_to_channel $name 1 [expr {$name eq "N1" ? "Y" : "X"}]
+    column_to_channel $name 1 [expr {$name eq "N1" ? "IIN" : "X"}]
 }
-gate_contact_over N1 IIN
+gate_contact_under N1 1
 ring p $r1_x1 $r1_y1 $r1_x2 $r1_y2
 
 # mirror source bus
@@ -369,7 +356,7 @@ foreach name $actives {
 }
 stub VSS [lindex [dict get $dev(N1) columns] 0] $tap_y
 
-# upper row: N4, N3, N6 and N5 in their own ring, P1 to P7 and P5 in the n-well
+# upper row: N4, N3 and N8 in their own ring, P10, P11, P1 to P4 and P5 in the n-well
 set r2_x1 0.0
 set r2_y1 [expr {$top_track + $track_width / 2 + 0.4}]
 set upper_edge [expr {$r2_y1 + $ring_width + $ring_gap_channel + $cut + $via_gap + $bar_height + $bar_gap}]
@@ -381,17 +368,16 @@ set upper_mcon [expr {$upper_edge - ($bar_gap + $bar_height + $via_gap + $cut / 
 set wiring [dict create \
     N4 {pad G4 even X odd IOUT} \
     N3 {pad X even ring odd G4} \
-    N6 {pad Y even ring odd G5} \
-    N5 {pad G5 even Y odd IIN} \
+    N8 {pad IIN even ring odd E} \
+    P10 {even ring odd E} \
+    P11 {even ring odd G4} \
     P1 {even ring odd A} \
     P3 {even A odd IBIAS} \
     P2 {even ring odd B} \
-    P4 {even B odd G4} \
-    P6 {even ring odd C} \
-    P7 {even C odd G5}]
+    P4 {even B odd G4}]
 
-# N3 and N6 are a matched pair, so each has its gate pad on its left and a device on either side
-set nmos {N4 N3 N6 N5}
+# N3 and N8 side by side, each with its gate pad on its left
+set nmos {N4 N3 N8}
 set offset 0.0
 foreach name $nmos {
     set place($name) $offset
@@ -435,7 +421,10 @@ ring p $r2_x1 $r2_y1 $r2_x2 $r2_y2
 set well_x1 [expr {$r2_x2 + 0.6}]
 set n_x1 [expr {$well_x1 + 0.18}]
 set x [expr {$n_x1 + $ring_width + $ring_gap_supply}]
-set pmos {P1 P3 P2 P4 P6 P7}
+
+# P10 and P11 go first, so that their bar on E stays apart from the IBIAS bar of P1 to P4,
+# which runs on into P5.
+set pmos {P10 P11 P1 P3 P2 P4}
 foreach name $pmos {
     mos $name p $x $upper_edge [size $name w_um] [size $name l_um] [size $name fingers] -1
     set x [expr {$x + [dict get $dev($name) length] + $device_gap}]
@@ -480,7 +469,9 @@ set n_x2 [expr {$x - $device_gap + $ring_gap_supply + $ring_width}]
 set n_top [expr {$n_top + $ring_gap_supply}]
 set n_y2 [expr {$n_top + $ring_width}]
 
-gate_bar $pmos
+gate_bar {P10 P11}
+gate_contact_under P10 1
+gate_bar {P1 P3 P2 P4}
 gate_contact_under P3 1
 foreach name $pmos { wire $name $n_top }
 if {[dict exists $sizes devices P5]} {

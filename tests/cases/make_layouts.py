@@ -22,11 +22,11 @@ STRAP = 0.5
 RAIL = 0.4
 RING = 0.6
 IMPLANT = 0.125
-RAILS = {"VSS": -2.8, "IIN": -4.2, "X": -5.6, "Y": -7.0, "G5": -8.4}
+RAILS = {"VSS": -2.8, "IIN": -4.2, "X": -5.6, "E": -7.0}
 
-# input cascode under N1, below the rails, narrower than the unit
-CASCODE_W = 2.0
-CASCODE_Y = -11.4
+# tracking copy of N1 under the rails, narrower than the unit
+COPY_W = 0.6
+COPY_Y = -10.0
 
 # centroid tolerance of the check
 LIMIT = 0.1 * PITCH
@@ -95,7 +95,7 @@ def ring(cell, x1, y1, x2, y2, gap=None, implant_gap=None):
 
 
 def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=False, dummy_drain="VSS",
-           narrow=None, cells=False, diode=False, cascode=True):
+           narrow=None, cells=False, n1_drain="IIN", copy=True):
     offsets = offsets or {}
     positions = [slot * PITCH for slot in range(len(roles))]
     for slot, role in enumerate(roles):
@@ -103,7 +103,7 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
             continue
         x = positions[slot] + offsets.get(slot, 0.0)
         if role == "N1":
-            nets = dict(source="VSS", gate="IIN", drain="IIN" if diode else "Y")
+            nets = dict(source="VSS", gate="IIN", drain=n1_drain)
         elif role == "N2":
             nets = dict(source="VSS", gate="IIN", drain="X")
         else:
@@ -116,11 +116,11 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
         else:
             nfet(cell, x, nets, width=width)
 
-    # input cascode from Y to IIN, left out with the paper's diode input
-    # Its IIN column sits on the left, under N1's source strap, which stops at the VSS rail.
-    if cascode and not diode:
-        nfet(cell, positions[len(roles) // 2], dict(source="IIN", gate="G5", drain="Y"), width=CASCODE_W,
-             y=CASCODE_Y, gate_above=True)
+    # tracking copy from E to VSS with its gate on IIN, as N8
+    # Its VSS column sits under N1's source strap, and the two straps meet on the VSS rail.
+    if copy:
+        nfet(cell, positions[len(roles) // 2], dict(source="VSS", gate="IIN", drain="E"), width=COPY_W,
+             y=COPY_Y, gate_above=True)
 
     # met1 rails with their port labels at the left end
     left = positions[0] - 4.0
@@ -133,7 +133,7 @@ def mirror(cell, roles, offsets=None, drop_labels=(), guard="closed", neighbour=
             box(cell, MET1_PIN, left + 0.3, y - RAIL / 2, left + 0.7, y + RAIL / 2)
 
     # guard ring, tied to the VSS rail on its left side
-    inner = (left - 0.5, CASCODE_Y - 2.0, right + 0.5, UNIT_W + 1.5)
+    inner = (left - 0.5, COPY_Y - 2.0, right + 0.5, UNIT_W + 1.5)
     if guard != "none":
         gap = (0.5, 1.5) if guard == "gap" else None
         implant_gap = (0.5, 1.5) if guard == "implant gap" else None
@@ -175,7 +175,7 @@ CASES = {
     "good": dict(roles=GOOD_ROW),
     "good_neighbour": dict(roles=GOOD_ROW, neighbour=True),
     "good_cells": dict(roles=GOOD_ROW, cells=True),
-    "good_diode": dict(roles=GOOD_ROW, diode=True),
+    "good_no_copy": dict(roles=GOOD_ROW, copy=False),
     "n1_inside_right": dict(roles=GOOD_ROW, offsets={CENTRE: LIMIT - 0.01}),
     "n1_inside_left": dict(roles=GOOD_ROW, offsets={CENTRE: -(LIMIT - 0.01)}),
     "no_dummies": dict(roles=GOOD_ROW[1:-1]),
@@ -191,7 +191,7 @@ CASES = {
     "n1_past_left": dict(roles=GOOD_ROW, offsets={CENTRE: -(LIMIT + 0.01)}),
     "n2_nine": dict(roles=with_role(GOOD_ROW, len(GOOD_ROW) - 2, None)),
     "n2_narrow": dict(roles=GOOD_ROW, narrow=1.5),
-    "no_cascode": dict(roles=GOOD_ROW, cascode=False),
+    "n1_drain_on_e": dict(roles=GOOD_ROW, n1_drain="E"),
     "no_iin_label": dict(roles=GOOD_ROW, drop_labels=("IIN",)),
     "no_vss_label": dict(roles=GOOD_ROW, drop_labels=("VSS",)),
 }
