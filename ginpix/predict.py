@@ -127,11 +127,14 @@ def thd(block, i_dc, vout):
     voltages = np.linspace(v_low, v_high, 401)
     net = np.array([n1.current(v, v) - block.standing_current(v) for v in voltages])
     coarse = voltages[::16]
-    outputs = []
+    drains = []
     for v in coarse:
         point = block.solve(max(n1.current(v, v) - block.standing_current(v), 1e-15), vout)
-        outputs.append(point.i_out)
-    output = np.interp(voltages, coarse, outputs)
+        drains.append(point.v_x)
+    # V(X) follows V(IIN) smoothly, but the loop reads the pull-up from a table on a 5 mV grid of V(G4), whose
+    # kinks would add harmonics of their own, so a cubic fit of V(X) feeds N2
+    fit = np.polynomial.Polynomial.fit(coarse, drains, 3)
+    output = np.array([n2.current(v, float(fit(v))) for v in voltages])
     fixed = DETECTOR_F + small["N1"]["cdb"] + small["P5"]["cdb"]
     gates = np.array([n1.small_signal(v, v)["cgg"] + n2.small_signal(v, solution.v_x)["cgg"]
                       + n8.small_signal(v, solution.v_e)["cgg"] for v in voltages[::20]])

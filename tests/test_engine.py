@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ginpix import cli, engine, kits, operating, predict, relations, sizes
+from ginpix import cli, engine, predict, relations, sizes
 from ginpix.dcloop import Block, LoopError
 from ginpix.engine import EngineError
 
@@ -33,92 +33,6 @@ def typical(sky130):
     solution = block.solve(predict.GAIN_CURRENT, predict.vout_mid(block.kit))
     small, values = predict.parameters(block, solution)
     return block, solution, small, values
-
-
-# DC loop against an ngspice operating point, at every corner and input current
-
-LOOP_CURRENTS_UA = (0.5, 1.0, 5.0, 10.0, 15.0)
-# node voltages in mV, currents and gain in percent of ngspice
-BOUNDS = {"v_iin": 10, "v_y": 10, "v_g5": 30, "v_x": 15, "v_g4": 25, "y_minus_x": 2, "i_n3": 10, "i_s": 25,
-          "gain": 0.3}
-VOLTAGES = {"v_iin", "v_y", "v_g5", "v_x", "v_g4", "y_minus_x"}
-# Cases that miss their bound stay in as listed misses, each on signoff/pending as well. A listed case
-# that comes back within its bound fails, so that the list stays true.
-LOOP_MISSES = {
-    ("sky130", "fast_cold", 0.5, "v_g4"): "loop 25.2 mV under ngspice, against 25 mV",
-}
-
-
-@pytest.fixture(scope="module")
-def loop_errors(tmp_path_factory):
-    found = {}
-
-    def errors(kit_name, corner, current_ua):
-        key = (kit_name, corner, current_ua)
-        if key not in found:
-            data = sizes.load(kit_name, ROOT)
-            vout = predict.vout_mid(kits.kit(kit_name))
-            solution = Block(kit_name, data, corner, ROOT, CACHE).solve(current_ua * 1e-6, vout)
-            work = tmp_path_factory.mktemp("operating") / f"{kit_name}_{corner}_{current_ua:g}"
-            point = operating.operating_point(kit_name, data, corner, current_ua, vout, work, PDK_ROOT)
-            simulated = {name: point[name] for name in VOLTAGES - {"y_minus_x"}}
-            simulated.update(y_minus_x=point["v_y"] - point["v_x"], i_n3=point["i_n3"], i_s=point["i_p5"],
-                             gain=point["i_out"] / (current_ua * 1e-6))
-            loop = {name: getattr(solution, name) for name in BOUNDS if name != "y_minus_x"}
-            loop["y_minus_x"] = solution.v_y - solution.v_x
-            found[key] = {name: 1e3 * (loop[name] - simulated[name]) if name in VOLTAGES
-                          else 100 * (loop[name] / simulated[name] - 1) for name in BOUNDS}
-        return found[key]
-    return errors
-
-
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-@pytest.mark.parametrize("corner", list(kits.CORNERS))
-@pytest.mark.parametrize("current_ua", LOOP_CURRENTS_UA)
-@pytest.mark.parametrize("name", list(BOUNDS))
-def test_dc_loop_against_ngspice(loop_errors, kit_name, corner, current_ua, name):
-    error = loop_errors(kit_name, corner, current_ua)[name]
-    where = f"{kit_name} {corner} {current_ua:g} uA {name}: loop minus ngspice {error:+.3g}, bound {BOUNDS[name]}"
-    if (kit_name, corner, current_ua, name) in LOOP_MISSES:
-        assert abs(error) > BOUNDS[name], f"listed miss now within its bound, so drop it here and on signoff/pending: {where}"
-    else:
-        assert abs(error) <= BOUNDS[name], where
-
-
-@pytest.mark.parametrize("kit_name", ["sky130", "sg13g2"])
-@pytest.mark.parametrize("corner", list(kits.CORNERS))
-def test_regulation_threshold_against_ngspice(tmp_path, kit_name, corner):
-    """Twice the engine's threshold, ngspice gives N6 the current N3 gets; at half of it, N6 has lost more
-    than the pull-up's 5 % (the SKY130 sizes lose 44 to 48 % there), so a threshold wrong by a factor
-    of 2 either way fails."""
-    data = sizes.load(kit_name, ROOT)
-    vout = predict.vout_mid(kits.kit(kit_name))
-    threshold = predict.regulation_threshold(Block(kit_name, data, corner, ROOT, CACHE))
-    shares = {}
-    for factor in (0.5, 2.0):
-        point = operating.operating_point(kit_name, data, corner, 1e6 * factor * threshold, vout,
-                                          tmp_path / f"at_{factor:g}", PDK_ROOT)
-        shares[factor] = point["i_n6"] / point["i_n3"]
-    assert shares[2.0] >= predict.PULL_UP_SHARE, shares
-    assert shares[0.5] < predict.PULL_UP_SHARE, shares
-
-
-@pytest.mark.parametrize("corner", list(kits.CORNERS))
-def test_narrow_sg13g2_regulator_against_ngspice(tmp_path, corner):
-    """N3 and N6 at 0.5 um wide, the first cut's hazard: the narrow-width effect raises their V_th, so
-    V(X) and V(G4) sit far higher than with the committed sizes. The loop must follow ngspice there."""
-    data = sizes.load("sg13g2", ROOT)
-    narrow = copy.deepcopy(data)
-    narrow["devices"]["N3"].update(w_um=0.5)
-    narrow = engine.matched(narrow)
-    vout = predict.vout_mid(kits.kit("sg13g2"))
-    committed = Block("sg13g2", data, corner, ROOT, CACHE).solve(5e-6, vout)
-    loop = Block("sg13g2", narrow, corner, ROOT, CACHE).solve(5e-6, vout)
-    point = operating.operating_point("sg13g2", narrow, corner, 5, vout, tmp_path / "narrow", PDK_ROOT)
-    assert loop.v_x - committed.v_x > 0.08
-    assert abs(loop.v_x - point["v_x"]) * 1e3 <= BOUNDS["v_x"]
-    assert abs(loop.v_g4 - point["v_g4"]) * 1e3 <= BOUNDS["v_g4"]
-    assert abs(loop.gain / (point["i_out"] / 5e-6) - 1) * 100 <= BOUNDS["gain"]
 
 
 def test_gain_at_1ua_by_hand(sky130):

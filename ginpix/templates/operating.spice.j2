@@ -1,4 +1,4 @@
-* {{ kit.name }} RCCM{{ ' with the paper\'s diode input' if paper else '' }} at {{ corner }}, I_IN = {{ iin }} uA, V_OUT = {{ vout }} V, made by ginpix operating
+* {{ kit.name }} RCCM{{ ' with the paper\'s fixed bias' if paper else '' }} at {{ corner }}, I_IN = {{ iin }} uA, V_OUT = {{ vout }} V, made by ginpix operating
 {% for line in models %}
 {{ line }}
 {% endfor %}
@@ -6,8 +6,8 @@
 
 * supply, detector, bias sink and output
 vdd VDD 0 dc {{ vdd }}
-iin 0 IIN dc {{ iin }}u
-cin IIN 0 0.5p
+iin 0 IIN dc {{ iin }}u{{ ' ac 1' if ac else '' }}
+cin IIN 0 {{ detector }}
 iref IBIAS 0 dc {{ iref }}u
 vout IOUT 0 dc {{ vout }}
 
@@ -29,9 +29,16 @@ set ng_nomodcheck
 set wr_singlescale
 op
 wrdata op.txt {{ saves | join(" ") }}
+{% for chunk in device_saves | batch(chunk) %}
+wrdata devices{{ loop.index }}.txt {{ chunk | join(" ") }}
+{% endfor %}
 {% if sweep %}
 dc vout {{ sweep.start }} {{ sweep.stop }} {{ sweep.step }}
 wrdata sweep.txt i(vout) v(x) v(g4)
+{% endif %}
+{% if ac %}
+ac dec {{ ac.per_decade }} {{ ac.start }} {{ ac.stop }}
+wrdata ac.txt i(vout)
 {% endif %}
 echo operating done > done.txt
 .endc

@@ -2,108 +2,88 @@
 
 # Figures of the input-range study
 
-ngspice operating points of the sized block, V_OUT midway between the compliance floor and VDD; the note "The gain over the input range" reads them.
+ngspice operating points of the committed sizes, V_OUT midway between the compliance floor and VDD, with the tracking bias and with the paper's fixed bias (k = 0, N8, P10 and P11 left out). The note "The gain over the input range" reads them.
 
 ## sky130
 
 ### I_OUT / I_IN
 
-| corner | input | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | regulated | 14.7536 | 10.4679 | 10.2339 | 10.1169 | 10.0467 | 10.0233 | 10.0156 |
-| typical | paper's diode | 14.7539 | 10.4124 | 10.1592 | 10.0286 | 9.9433 | 9.9043 | 9.8819 |
-| slow_hot | regulated | 14.8328 | 10.4752 | 10.2375 | 10.1187 | 10.0474 | 10.0237 | 10.0158 |
-| slow_hot | paper's diode | 14.8345 | 10.4200 | 10.1617 | 10.0273 | 9.9364 | 9.8887 | 9.8559 |
-| fast_cold | regulated | 14.6307 | 10.4564 | 10.2281 | 10.1140 | 10.0456 | 10.0228 | 10.0152 |
-| fast_cold | paper's diode | 14.6310 | 10.3981 | 10.1515 | 10.0251 | 9.9451 | 9.9124 | 9.8964 |
+| typical | tracking | 13.6253 | 10.3465 | 10.1577 | 10.0618 | 10.0004 | 9.9701 | 9.9479 |
+| typical | paper's fixed | 13.6179 | 10.3255 | 10.1296 | 10.0256 | 9.9511 | 9.9084 | 9.8784 |
+| slow_hot | tracking | 13.6807 | 10.3494 | 10.1578 | 10.0604 | 9.9973 | 9.9634 | 9.9356 |
+| slow_hot | paper's fixed | 13.6737 | 10.3289 | 10.1296 | 10.0228 | 9.9422 | 9.8863 | 9.8356 |
+| fast_cold | tracking | 13.5439 | 10.3414 | 10.1560 | 10.0617 | 10.0022 | 9.9746 | 9.9563 |
+| fast_cold | paper's fixed | 13.5359 | 10.3197 | 10.1277 | 10.0263 | 9.9566 | 9.9225 | 9.9030 |
 
-### V(Y) and V(X) of the regulated input, in mV
+### V(X) - V(IIN), in mV
 
-| corner | node | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | V(Y) | 478.0 | 511.5 | 511.4 | 511.2 | 510.9 | 510.6 | 510.5 |
-| typical | V(X) | 512.0 | 511.5 | 511.3 | 511.1 | 510.8 | 510.6 | 510.4 |
-| slow_hot | V(Y) | 438.3 | 480.0 | 479.8 | 479.6 | 479.2 | 479.0 | 478.8 |
-| slow_hot | V(X) | 480.7 | 480.0 | 479.8 | 479.5 | 479.2 | 478.9 | 478.7 |
-| fast_cold | V(Y) | 527.7 | 552.6 | 552.5 | 552.3 | 552.1 | 551.9 | 551.7 |
-| fast_cold | V(X) | 553.0 | 552.6 | 552.4 | 552.3 | 552.0 | 551.8 | 551.7 |
+| typical | tracking | 68.4 | -5.3 | -26.8 | -48.9 | -86.6 | -142.5 | -207.1 |
+| typical | paper's fixed | 63.9 | -30.8 | -68.7 | -114.9 | -199.0 | -293.9 | -368.9 |
+| slow_hot | tracking | 76.8 | -9.8 | -34.5 | -59.6 | -102.2 | -168.0 | -244.8 |
+| slow_hot | paper's fixed | 72.0 | -37.8 | -81.1 | -133.4 | -228.4 | -336.8 | -423.8 |
+| fast_cold | tracking | 60.4 | -0.6 | -19.0 | -38.1 | -70.1 | -115.8 | -167.3 |
+| fast_cold | paper's fixed | 56.4 | -22.4 | -54.6 | -93.9 | -165.0 | -243.4 | -304.1 |
 
-### Paper's diode input: V(IIN) = V(Y) and V(X), in mV
+### N3's current, in uA
 
-| corner | node | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | V(Y) | 478.0 | 563.9 | 596.8 | 634.5 | 697.6 | 763.6 | 814.3 |
-| typical | V(X) | 512.0 | 511.5 | 511.3 | 511.1 | 510.8 | 510.6 | 510.5 |
-| slow_hot | V(Y) | 438.4 | 538.7 | 576.5 | 619.6 | 690.9 | 765.3 | 822.9 |
-| slow_hot | V(X) | 480.7 | 480.0 | 479.8 | 479.5 | 479.2 | 478.9 | 478.7 |
-| fast_cold | V(Y) | 527.7 | 598.4 | 626.0 | 657.9 | 711.7 | 767.5 | 809.8 |
-| fast_cold | V(X) | 553.0 | 552.6 | 552.4 | 552.3 | 552.0 | 551.8 | 551.7 |
-
-### Current below which the input branch stops regulating
-
-N6 at 95 % of N3's current, by 12 log bisections of ngspice operating points between 0.005 and 2 uA, beside the engine's figure.
-
-| corner | ngspice, nA | engine, nA |
-|---|---:|---:|
-| typical | 118.9 | 112.8 |
-| slow_hot | 126.1 | 128.4 |
-| fast_cold | 108.6 | 94.7 |
+| typical | tracking | 0.156 | 0.237 | 0.322 | 0.490 | 0.980 | 1.573 | 1.758 |
+| typical | paper's fixed | 0.142 | 0.142 | 0.142 | 0.142 | 0.142 | 0.142 | 0.142 |
+| slow_hot | tracking | 0.141 | 0.212 | 0.290 | 0.443 | 0.902 | 1.451 | 1.604 |
+| slow_hot | paper's fixed | 0.130 | 0.129 | 0.129 | 0.129 | 0.129 | 0.129 | 0.129 |
+| fast_cold | tracking | 0.182 | 0.273 | 0.367 | 0.547 | 1.059 | 1.663 | 1.861 |
+| fast_cold | paper's fixed | 0.165 | 0.165 | 0.165 | 0.165 | 0.165 | 0.164 | 0.164 |
 
 ### Held figures
 
-- PASS sky130 gain at typical and 10 uA against the engine: 10.023 against 10.024, -0.002 % (bound 0.3 %)
-- PASS sky130 gain at typical and 1 uA against 10 (1 + I_P5 / I_IN): 10.234 against 10.234, -0.001 % (bound 0.3 %)
-- PASS sky130 gain at slow_hot and 1 uA against 10 (1 + I_P5 / I_IN): 10.237 against 10.238, -0.000 % (bound 0.3 %)
-- PASS sky130 gain at fast_cold and 1 uA against 10 (1 + I_P5 / I_IN): 10.228 against 10.228, -0.001 % (bound 0.3 %)
+- PASS sky130 gain at typical and 10 uA against the engine's DC loop: 9.9701 against 9.9664, +0.037 % (bound 0.3 %)
+- PASS sky130 gain at typical and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.158 against 10.158, +0.000 % (bound 0.3 %)
+- PASS sky130 gain at slow_hot and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.158 against 10.158, +0.000 % (bound 0.3 %)
+- PASS sky130 gain at fast_cold and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.156 against 10.156, +0.000 % (bound 0.3 %)
 
 ## sg13g2
 
 ### I_OUT / I_IN
 
-| corner | input | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | regulated | 15.7165 | 10.5135 | 10.2543 | 10.1244 | 10.0443 | 10.0098 | 9.9874 |
-| typical | paper's diode | 15.5928 | 10.1403 | 9.7007 | 9.4252 | 9.2049 | 9.0417 | 8.8582 |
-| slow_hot | regulated | 15.9902 | 10.5211 | 10.2558 | 10.1209 | 10.0270 | 9.9668 | 9.9242 |
-| slow_hot | paper's diode | 15.9461 | 10.0361 | 9.5595 | 9.2425 | 8.8779 | 8.4096 | 7.9612 |
-| fast_cold | regulated | 15.6353 | 10.4988 | 10.2479 | 10.1223 | 10.0463 | 10.0203 | 10.0108 |
-| fast_cold | paper's diode | 15.3641 | 10.2126 | 9.8044 | 9.5445 | 9.3401 | 9.2517 | 9.2108 |
+| typical | tracking | 11.6516 | 10.2748 | 10.1388 | 10.0556 | 9.9949 | 9.9701 | 9.9592 |
+| typical | paper's fixed | 11.5885 | 9.9945 | 9.7657 | 9.6003 | 9.4517 | 9.3177 | 9.1151 |
+| slow_hot | tracking | 11.8661 | 10.2863 | 10.1338 | 10.0446 | 9.9845 | 9.9615 | 9.9451 |
+| slow_hot | paper's fixed | 11.8007 | 9.9930 | 9.7409 | 9.5611 | 9.3608 | 8.9972 | 8.5393 |
+| fast_cold | tracking | 11.5642 | 10.2766 | 10.1532 | 10.0734 | 10.0097 | 9.9814 | 9.9696 |
+| fast_cold | paper's fixed | 11.5026 | 10.0154 | 9.8076 | 9.6514 | 9.5100 | 9.4351 | 9.3876 |
 
-### V(Y) and V(X) of the regulated input, in mV
+### V(X) - V(IIN), in mV
 
-| corner | node | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | V(Y) | 126.8 | 152.5 | 152.1 | 151.5 | 150.7 | 150.0 | 149.6 |
-| typical | V(X) | 154.2 | 152.4 | 151.8 | 151.0 | 149.9 | 148.8 | 148.1 |
-| slow_hot | V(Y) | 106.8 | 135.0 | 134.4 | 133.7 | 132.6 | 131.7 | 131.1 |
-| slow_hot | V(X) | 137.3 | 134.9 | 134.0 | 133.0 | 131.4 | 129.9 | 128.9 |
-| fast_cold | V(Y) | 153.2 | 175.4 | 175.1 | 174.8 | 174.3 | 173.8 | 173.5 |
-| fast_cold | V(X) | 176.5 | 175.4 | 175.0 | 174.5 | 173.8 | 173.0 | 172.6 |
+| typical | tracking | 73.7 | 25.0 | 15.2 | 6.8 | -4.1 | -13.7 | -21.3 |
+| typical | paper's fixed | 67.6 | -12.7 | -44.1 | -82.1 | -147.8 | -215.0 | -264.1 |
+| slow_hot | tracking | 88.9 | 28.1 | 15.6 | 5.1 | -8.1 | -20.0 | -33.1 |
+| slow_hot | paper's fixed | 82.7 | -13.1 | -50.8 | -96.5 | -175.8 | -257.0 | -316.4 |
+| fast_cold | tracking | 59.0 | 23.1 | 15.7 | 9.0 | 0.1 | -7.7 | -13.4 |
+| fast_cold | paper's fixed | 53.1 | -10.0 | -34.9 | -65.0 | -117.1 | -170.4 | -209.4 |
 
-### Paper's diode input: V(IIN) = V(Y) and V(X), in mV
+### N3's current, in uA
 
-| corner | node | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
+| corner | bias | 0.05 uA | 0.5 uA | 1 uA | 2 uA | 5 uA | 10 uA | 15 uA |
 |---|---|---:|---:|---:|---:|---:|---:|---:|
-| typical | V(Y) | 126.5 | 190.7 | 216.3 | 246.0 | 295.3 | 343.9 | 378.7 |
-| typical | V(X) | 154.2 | 152.5 | 151.8 | 151.1 | 150.0 | 149.0 | 148.3 |
-| slow_hot | V(Y) | 106.7 | 182.1 | 212.5 | 248.1 | 307.1 | 365.6 | 407.6 |
-| slow_hot | V(X) | 137.3 | 134.9 | 134.1 | 133.1 | 131.6 | 130.3 | 129.4 |
-| fast_cold | V(Y) | 152.8 | 203.7 | 224.0 | 247.6 | 286.9 | 325.7 | 353.4 |
-| fast_cold | V(X) | 176.5 | 175.4 | 175.0 | 174.6 | 173.8 | 173.1 | 172.7 |
-
-### Current below which the input branch stops regulating
-
-N6 at 95 % of N3's current, by 12 log bisections of ngspice operating points between 0.005 and 2 uA, beside the engine's figure.
-
-| corner | ngspice, nA | engine, nA |
-|---|---:|---:|
-| typical | 86.8 | 101.9 |
-| slow_hot | 79.9 | 92.0 |
-| fast_cold | 97.9 | 119.8 |
+| typical | tracking | 0.044 | 0.093 | 0.143 | 0.241 | 0.520 | 0.969 | 1.401 |
+| typical | paper's fixed | 0.038 | 0.038 | 0.038 | 0.038 | 0.038 | 0.038 | 0.038 |
+| slow_hot | tracking | 0.037 | 0.075 | 0.118 | 0.202 | 0.458 | 0.879 | 1.257 |
+| slow_hot | paper's fixed | 0.032 | 0.032 | 0.032 | 0.032 | 0.032 | 0.032 | 0.032 |
+| fast_cold | tracking | 0.062 | 0.129 | 0.193 | 0.308 | 0.620 | 1.103 | 1.564 |
+| fast_cold | paper's fixed | 0.052 | 0.052 | 0.052 | 0.052 | 0.052 | 0.052 | 0.052 |
 
 ### Held figures
 
-- PASS sg13g2 gain at typical and 10 uA against the engine: 10.01 against 10.004, +0.055 % (bound 0.3 %)
-- PASS sg13g2 gain at typical and 1 uA against 10 (1 + I_P5 / I_IN): 10.254 against 10.257, -0.027 % (bound 0.3 %)
-- PASS sg13g2 gain at slow_hot and 1 uA against 10 (1 + I_P5 / I_IN): 10.256 against 10.261, -0.055 % (bound 0.3 %)
-- PASS sg13g2 gain at fast_cold and 1 uA against 10 (1 + I_P5 / I_IN): 10.248 against 10.249, -0.015 % (bound 0.3 %)
+- PASS sg13g2 gain at typical and 10 uA against the engine's DC loop: 9.9701 against 9.9689, +0.012 % (bound 0.3 %)
+- PASS sg13g2 gain at typical and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.139 against 10.139, -0.001 % (bound 0.3 %)
+- PASS sg13g2 gain at slow_hot and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.134 against 10.134, -0.001 % (bound 0.3 %)
+- PASS sg13g2 gain at fast_cold and 1 uA against 10 (1 + I_P5 / I_IN) exp(lambda (V(X) - V(IIN))): 10.153 against 10.154, -0.003 % (bound 0.3 %)
