@@ -11,7 +11,7 @@ from . import dcloop, engine, kits, predictcheck, render, runs, sizes, sweeps, t
 def size_table(kit_name, root="."):
     data = sizes.load(kit_name, root)
     lines = [f"RCCM sizes for {kit_name} ({data.get('made_by', 'no origin given')})",
-             f"I_REF = {data['i_ref_ua']:g} uA, I_B = {data['i_b_ua']:g} uA",
+             f"I_REF = {data['i_ref_ua']:g} uA, I_B0 = {data['i_b_ua']:g} uA by P2's width, k = {data['k']:g}",
              f"{'device':<8}{'W (um)':>9}{'L (um)':>9}{'fingers':>9}{'units':>7}{'series':>8}{'gate area (um2)':>17}"]
     total = 0.0
     for name, size in data["devices"].items():

@@ -17,12 +17,12 @@ THD_AMPLITUDE_NA = 25.0
 NOISE_LOW_HZ = 1.0
 
 # Tolerances are in percent of the hand figure, and in dB for THD. The hand pole
-# leaves out gds of N1 and the poles at X and G4, which cost 0.3 to 0.4 % on the
-# first cut. The THD rule takes N1 as exponential and C_in as constant, while N1
-# runs in moderate inversion near 65 nA, which costs 0.6 to 0.7 dB. The DC
-# difference spans 100 mV of V_OUT, over which rout bends by about 0.1 %. The
-# noise sum integrates the same spectrum as the bench, only by trapezoids. A
-# factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
+# leaves out gds of N1 and P5 and the poles at X, G4 and E, which cost 0.2 to
+# 0.4 % on the tracking-bias sizes. The THD rule takes N1 as exponential and C_in
+# as constant, while N1 runs in moderate inversion near 68 nA, which costs 0.6 to
+# 0.9 dB. The DC difference spans 100 mV of V_OUT, over which rout bends by about
+# 0.15 %. The noise sum integrates the same spectrum as the bench, only by
+# trapezoids. A factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
 TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0}
 
 # row of values.csv, suffix of its place, unit
@@ -102,7 +102,7 @@ def thd_rule_db(gm_us, cin_pf, id_na, frequency_hz=THD_FREQUENCY_HZ, amplitude_n
 
     The review's THD = 0.30 f/f_p holds at 50 % depth, where the coefficient is
     0.298. P5's standing current flows through N1 as well, so the 25 nA sine
-    modulates about 65 nA and the coefficient falls to about 0.21.
+    modulates 65 to 70 nA and the coefficient falls to about 0.2.
     """
     if id_na <= 0:
         raise HandcheckError(f"N1 carries {id_na:g} nA at the THD point")

@@ -10,14 +10,21 @@ from . import kits, runs, sizes
 
 BOUND_PCT = {"gain": 2.0, "gain_1u": 2.0, "gain_10u": 2.0}
 DEFAULT_BOUND_PCT = 25.0
-UNITS = {"gain": "", "gain_1u": "", "gain_10u": "", "gain_mc": "%", "bw": "MHz", "thd": "dB", "rout": "MOhm", "compliance": "%",
-         "compliance_low": "V", "iq": "uA", "noise": "nA RMS", "area": "um2"}
+# Peaking sits at or near 0 dB, where a share of the figure means nothing, so it is held in dB.
+BOUND_DB = {"peaking": 0.5}
+# rows given in dB but held as the ratio 10^(dB/20)
+RATIO_ROWS = ("thd",)
+UNITS = {"gain": "", "gain_1u": "", "gain_10u": "", "gain_mc": "%", "bw": "MHz", "thd": "dB", "peaking": "dB",
+         "rout": "MOhm", "compliance": "%", "compliance_low": "V", "iq": "uA", "noise": "nA RMS", "area": "um2"}
 # rows measured once for the whole block, whose bench line names no corner
 WHOLE_BLOCK = ("area",)
 # rows the bench gives as the two edges of mean +- 3 sigma, while the engine gives |mean| + 3 sigma
 EDGES = ("gain_mc",)
-# the range bench's rows, from the engine's gain of our circuit over the input range
-RANGE_ROWS = {"gain_1u": "1e-06", "gain_10u": "1e-05"}
+# entries of a corner that carry quantities but no figure of a row
+NOT_ROWS = ("input_range",)
+# The engine's overshoot comes from the linear model alone, while the step bench swings the input from
+# 50 nA to 10 uA, so the two are not held against each other.
+LINEAR_ONLY = ("overshoot",)
 NETLISTS = {"layout": "the R/C extraction", "schematic": "the schematic"}
 AREA_FIGURE = "rccm.area_um2"
 INPUT_CURRENT = re.compile(r"\biin=(\d+(?:\.\d*)?(?:e[+-]?\d+)?)([pnum]?)(?=\s|,|$)")
@@ -69,10 +76,34 @@ def _figure(entry, where):
     return float(value)
 
 
-def predicted_figures(predictions, where="sizes"):
-    """{Key: figure} of every predicted row, row by row.
+def _amperes(current, where):
+    try:
+        amperes = float(current)
+    except ValueError:
+        raise PredictError(f"{where}: '{current}' is not an input current") from None
+    if not math.isfinite(amperes) or amperes <= 0:
+        raise PredictError(f"{where}: '{current}' is not an input current")
+    return current_key(amperes)
 
-    input_range gives gain_1u and gain_10u; other entries without a figure (threshold_ua) are not rows."""
+
+def _peaking_points(entry, where):
+    """{current key: dB} of the peaking entry, whose figure must be the worst of its points."""
+    origin = entry.get("from")
+    points = origin.get("points_db") if isinstance(origin, dict) else None
+    if not isinstance(points, dict) or not points:
+        raise PredictError(f"{where}: no points_db under 'from'")
+    found = {_amperes(current, where): _figure({"figure": value}, f"{where} {current}")
+             for current, value in points.items()}
+    worst = _figure(entry, where)
+    if not math.isclose(worst, max(found.values()), rel_tol=1e-4, abs_tol=1e-6):
+        raise PredictError(f"{where}: figure {worst:g} dB is not the worst of its points ({max(found.values()):g} dB)")
+    return found
+
+
+def predicted_figures(predictions, where="sizes"):
+    """{Key: figure} of every predicted row that the check holds, row by row.
+
+    thd is given at each input current, and peaking at each point of its from.points_db."""
     if not isinstance(predictions, dict) or not predictions:
         raise PredictError(f"{where}: no predictions")
     found, whole = {}, {}
@@ -81,28 +112,35 @@ def predicted_figures(predictions, where="sizes"):
             raise PredictError(f"{where}: predictions at {corner} must be an object")
         for row, entry in entries.items():
             here = f"{where}: {row} at {corner}"
-            if not isinstance(entry, dict):
+            if row in NOT_ROWS or row in LINEAR_ONLY:
                 continue
-            if row == "input_range":
-                ours = entry.get("ours")
-                for name, current in RANGE_ROWS.items():
-                    if not isinstance(ours, dict) or current not in ours:
-                        raise PredictError(f"{here}: no gain of our circuit at {current} A")
-                    found[Key(name, corner)] = _figure({"figure": ours[current]}, f"{here} {current}")
-                continue
-            if "figure" in entry:
+            if not isinstance(entry, dict) or not entry:
+                raise PredictError(f"{here}: expected an object holding a figure, found {entry!r}")
+            if row in BOUND_DB:
+                for current, figure in _peaking_points(entry, here).items():
+                    found[Key(row, corner, current)] = figure
+            elif "figure" in entry:
                 figure = _figure(entry, here)
                 if row in WHOLE_BLOCK:
                     whole.setdefault(row, {})[corner] = figure
                 else:
                     found[Key(row, corner)] = figure
-            elif entry and all(isinstance(part, dict) and "figure" in part for part in entry.values()):
+            elif all(isinstance(part, dict) and "figure" in part for part in entry.values()):
                 for current, part in entry.items():
-                    try:
-                        amperes = float(current)
-                    except ValueError:
-                        raise PredictError(f"{here}: '{current}' is not an input current") from None
-                    found[Key(row, corner, current_key(amperes))] = _figure(part, f"{here} {current}")
+                    found[Key(row, corner, _amperes(current, here))] = _figure(part, f"{here} {current}")
+            else:
+                raise PredictError(f"{here}: holds neither a figure nor a figure at each input current")
+
+    # every corner predicts the same rows at the same currents
+    corners = list(predictions)
+    shared = [Key(row) for row in whole] + list(dict.fromkeys(Key(key.row, None, key.current) for key in found))
+    for key in shared:
+        lacking = [corner for corner in corners
+                   if corner not in whole.get(key.row, {}) and Key(key.row, corner, key.current) not in found]
+        if lacking:
+            raise PredictError(f"{where}: {key.label()} is predicted at "
+                               f"{', '.join(corner for corner in corners if corner not in lacking)} but not at "
+                               f"{', '.join(lacking)}")
 
     for row, figures in whole.items():
         if len(set(figures.values())) > 1:
@@ -188,11 +226,22 @@ class Held:
     layout_only: bool = False
 
     @property
+    def in_db(self):
+        return self.key.row in BOUND_DB
+
+    @property
     def bound(self):
+        if self.in_db:
+            return BOUND_DB[self.key.row]
         return BOUND_PCT.get(self.key.row, DEFAULT_BOUND_PCT)
 
     @property
     def error(self):
+        """dB apart for a row held in dB, otherwise predicted over measured less one in percent."""
+        if self.in_db:
+            return self.predicted - self.measured
+        if self.key.row in RATIO_ROWS:
+            return relative_error(10 ** (self.predicted / 20), 10 ** (self.measured / 20))
         return relative_error(self.predicted, self.measured)
 
     @property
@@ -210,8 +259,14 @@ class Held:
             verdict = "NOT MEASURED (listed)" if self.layout_only and listed else "FAIL"
             return f"{verdict} {self.key.label()}: predicted {self.predicted:.5g}{unit}, {self.note}"
         verdict = ("MISS (listed)" if listed else "FAIL") if self.missed else "PASS"
+        if self.in_db:
+            held = f"{self.error:+.2f} dB, bound {self.bound:g} dB"
+        elif self.key.row in RATIO_ROWS:
+            held = f"{self.error:+.2f} % as a ratio, bound {self.bound:g} %"
+        else:
+            held = f"{self.error:+.2f} %, bound {self.bound:g} %"
         return (f"{verdict} {self.key.label()}: predicted {self.predicted:.5g}{unit}, measured {self.measured:.5g}"
-                f"{unit}{self.note} ({self.error:+.2f} %, bound {self.bound:g} %)")
+                f"{unit}{self.note} ({held})")
 
 
 def measured_figure(key, lines, path):
@@ -278,7 +333,14 @@ def check(kit_name, predictions, values_path, report_path=None, pending_path="si
 
     lines = [f"predictions of {kit_name} against the {netlist} netlist ({NETLISTS[netlist]}) in {values_path}"]
     if skipped:
-        lines.append(f"not held, because the engine predicts no figure for them: {', '.join(skipped)}")
+        linear = [row for row in skipped if row in LINEAR_ONLY]
+        unpredicted_rows = [row for row in skipped if row not in LINEAR_ONLY]
+        reasons = []
+        if linear:
+            reasons.append(f"only from a linear model ({', '.join(linear)})")
+        if unpredicted_rows:
+            reasons.append(f"not at all ({', '.join(unpredicted_rows)})")
+        lines.append(f"not held, because the engine predicts them {' or '.join(reasons)}")
     if unpredicted:
         lines.append(f"not held, because the engine predicts no figure there: "
                      f"{', '.join(key.label() for key in unpredicted)}")

@@ -220,8 +220,11 @@ def step_overshoot_pct(params=None, **values):
     g, c = conductance[held], capacitance[held]
     drive = np.zeros(len(_HELD))
     drive[_HELD.index(NODES.index("IIN"))] = 1.0
-    final = np.linalg.solve(g, drive)
-    rates, vectors = np.linalg.eig(-np.linalg.solve(c, g))
+    try:
+        final = np.linalg.solve(g, drive)
+        rates, vectors = np.linalg.eig(-np.linalg.solve(c, g))
+    except np.linalg.LinAlgError as error:
+        raise RelationError(f"the linear model can't be stepped: {error}") from None
     if np.any(rates.real >= 0):
         raise RelationError("the linear model has a pole in the right half-plane")
     weights = np.linalg.solve(vectors, -final)

@@ -9,64 +9,106 @@ from ginpix import relations
 from ginpix.relations import RelationError
 
 
+# Cases that fail stay in as listed misses, each on signoff/pending as tests:relations:NAME as well. A listed
+# case that comes right fails, so that the list stays true.
+MISSES = {}
+
+
 def typical():
-    values = {"c_in": 0.5e-12}
+    """A small-signal model with the detector as the only capacitance."""
+    values = {name: 0.0 for name in relations.PARAMETERS}
+    values["c_det"] = 0.5e-12
     for name, gm, gmb, gds in (
         ("N1", 50e-6, 10e-6, 0.5e-6),
         ("N2", 500e-6, 100e-6, 2e-6),
         ("N3", 10e-6, 2e-6, 0.5e-6),
         ("N4", 1e-3, 0.2e-3, 1e-6),
-        ("N5", 40e-6, 8e-6, 1e-6),
-        ("N6", 10e-6, 2e-6, 0.5e-6),
+        ("N8", 5e-6, 1e-6, 0.05e-6),
         ("P1", 10e-6, 2e-6, 1e-6),
         ("P2", 10e-6, 2e-6, 1e-6),
         ("P3", 10e-6, 2e-6, 1e-6),
         ("P4", 10e-6, 2e-6, 1e-6),
-        ("P6", 10e-6, 2e-6, 1e-6),
-        ("P7", 10e-6, 2e-6, 1e-6),
+        ("P10", 5e-6, 1e-6, 0.05e-6),
+        ("P11", 5e-6, 1e-6, 0.05e-6),
         ("P5", 0.5e-6, 0.1e-6, 0.01e-6),
     ):
         values.update({f"gm_{name}": gm, f"gmb_{name}": gmb, f"gds_{name}": gds})
     return values
 
 
-# input branch by hand
-def g5_conductance(values):
-    """N6's gds beside the P6/P7 cascode at G5."""
-    return values["gds_N6"] + 1 / relations.cascode_resistance(
-        values["gm_P7"], values["gmb_P7"], values["gds_P7"], values["gds_P6"])
+# the gates of N1, N2 and N8 and the drain junctions of N1 and P5, all at IIN
+INPUT_CAPACITANCES = {"cgs_N1": 0.1e-12, "cgb_N1": 0.02e-12, "cdb_N1": 0.03e-12, "cgs_N2": 1.0e-12,
+                      "cgb_N2": 0.2e-12, "cgs_N8": 0.01e-12, "cgb_N8": 0.002e-12, "cdb_P5": 0.005e-12}
+# one capacitance to ground on every other node, so that the step response has a state at each
+SMALL_CAPACITANCES = {"cgs_N3": 1e-17, "cdb_N3": 1e-17, "cdb_N8": 1e-17, "cdb_P1": 1e-17, "cdb_P2": 1e-17,
+                      "cgs_P1": 1e-17}
 
 
-def loop_conductance(values):
-    """Y's conductance through the regulation. A move v_Y sets v_G5 = -gm6 v_Y / g_G5, and N5 then takes
-    gm5 v_G5 - (gm5 + gmb5 + gds5) v_Y from Y. With N1's gds added, Y follows IIN as
-    v_Y = -(gm1 - gds5) v_IIN / loop."""
-    return (values["gm_N5"] * values["gm_N6"] / g5_conductance(values)
-            + values["gm_N5"] + values["gmb_N5"] + values["gds_N5"] + values["gds_N1"])
+# the mirror and both loops by hand
+def input_conductance(values):
+    return values["gm_N1"] + values["gds_N1"] + values["gds_P5"]
 
 
-def input_admittance(values, frequency):
-    """The signal's admittance at IIN. N1 carries gm1 v_IIN + gds1 v_Y and Y moves against IIN, so the
-    diode's gds1 gives way to a small negative term."""
-    loop = loop_conductance(values)
-    return (values["gm_N1"] + values["gds_P5"] - values["gds_N1"] * (values["gm_N1"] - values["gds_N5"]) / loop
-            + 2j * math.pi * frequency * values["c_in"])
+def input_capacitance(values):
+    return values["c_det"] + sum(values[name] for name in INPUT_CAPACITANCES)
 
 
-def n1_noise_admittance(values, frequency):
-    """IIN's admittance to a current that N1 draws from Y. N5 must feed it from IIN, and Y moves by
-    (gds5 + gds_P5 + s C_in) v_IIN / (loop - gds1), which adds that share of gds1 to the input."""
-    node = values["gds_P5"] + 2j * math.pi * frequency * values["c_in"]
-    loop = loop_conductance(values)
-    return values["gm_N1"] + node + values["gds_N1"] * (values["gds_N5"] + node) / (loop - values["gds_N1"])
+def up_resistance(values):
+    """The P2/P4 cascode seen from G4."""
+    return relations.cascode_resistance(values["gm_P4"], values["gmb_P4"], values["gds_P4"], values["gds_P2"])
 
 
-def n5_noise_gain(values, frequency):
-    """Power gain of a current from IIN to Y inside N5. It reaches IIN only through gds1 over the loop."""
-    node = values["gds_P5"] + 2j * math.pi * frequency * values["c_in"]
-    loop = loop_conductance(values)
-    return np.abs(values["gm_N2"] * values["gds_N1"] / (
-        (loop - values["gds_N1"]) * (values["gm_N1"] + node) + values["gds_N1"] * (values["gds_N5"] + node))) ** 2
+def g4_conductance(values):
+    return values["gds_N3"] + values["gds_P11"] + 1 / up_resistance(values)
+
+
+def e_conductance(values):
+    return values["gm_P10"] + values["gds_P10"] + values["gds_N8"]
+
+
+def dc_gain(values):
+    """I_OUT / I_IN at DC. P11 feeds gm11 gm8 / g_E of v_IIN into G4, which moves X against N2's drain."""
+    tracking = values["gm_P11"] * values["gm_N8"] / e_conductance(values)
+    cascode = values["gm_N4"] + values["gmb_N4"] + values["gds_N4"] + values["gds_N2"]
+    g4 = g4_conductance(values)
+    x_over_iin = (values["gm_N4"] * tracking - values["gm_N2"] * g4) / (cascode * g4 + values["gm_N4"] * values["gm_N3"])
+    return (values["gm_N2"] + values["gds_N2"] * x_over_iin) / input_conductance(values)
+
+
+def resonant():
+    """The regulation loop as a pole pair: C_X at X, C_G at G4, and no other path to the output.
+
+    With gds2, gmb4 and gds4 at 0 and no tracking current, I_OUT / I_N2 is
+    gm4 (g + gm3 + s C_G) / (s^2 C_X C_G + s (C_X g + gm4 C_G) + gm4 (g + gm3)), whose zero lies at
+    1 / b of the natural frequency, and b = 0.02 puts it 50 times above."""
+    values = {**typical(), **SMALL_CAPACITANCES, "gds_N2": 0.0, "gmb_N4": 0.0, "gds_N4": 0.0, "gm_N8": 0.0,
+              "gm_N4": 100e-6, "c_det": 1e-16, "cdb_N3": 10e-15}
+    omega = 5e7
+    b = 0.02
+    values["cgs_N3"] = values["gm_N4"] / (b * omega)
+    # g + gm3 from the natural frequency, and g from the damping
+    total = omega ** 2 * values["cgs_N3"] * values["cdb_N3"] / values["gm_N4"]
+    return values, total
+
+
+def pole_pair(values):
+    """Natural frequency, damping and zero of the regulation loop of resonant()."""
+    c_x, c_g, gm4 = values["cgs_N3"], values["cdb_N3"], values["gm_N4"]
+    g = g4_conductance(values)
+    omega = math.sqrt(gm4 * (g + values["gm_N3"]) / (c_x * c_g))
+    zeta = (c_x * g + gm4 * c_g) / (c_x * c_g) / (2 * omega)
+    return omega, zeta, (g + values["gm_N3"]) / c_g
+
+
+def damped(zeta):
+    """resonant() with gm3 and gds3 set so that the pole pair has this damping."""
+    values, total = resonant()
+    omega = math.sqrt(values["gm_N4"] * total / (values["cgs_N3"] * values["cdb_N3"]))
+    b = values["gm_N4"] / (values["cgs_N3"] * omega)
+    g = (2 * zeta - b) * values["cdb_N3"] * omega
+    values["gds_N3"] = g - values["gds_P11"] - 1 / up_resistance(values)
+    values["gm_N3"] = total - g
+    return values
 
 
 # paper's relations
@@ -124,11 +166,16 @@ def test_pole():
 
 
 # small-signal model
+def test_parameters_of_every_device():
+    assert set(typical()) == set(relations.PARAMETERS)
+    assert relations.NODES == ("IIN", "X", "G4", "E", "IOUT", "A", "B", "IBIAS")
+
+
 def test_mna_rout_matches_the_closed_form():
-    # IOUT reaches neither IIN nor the input branch, so the input side stays still and the closed form
-    # holds as before
+    # IOUT reaches neither IIN nor E, so the tracking current stays still, and P11's gds sits beside the
+    # P2/P4 cascode at G4
     values = typical()
-    r_up = relations.cascode_resistance(values["gm_P4"], values["gmb_P4"], values["gds_P4"], values["gds_P2"])
+    r_up = 1 / (1 / up_resistance(values) + values["gds_P11"])
     closed = relations.rout_regulated(
         1 / values["gds_N2"], 1 / values["gds_N3"], 1 / values["gds_N4"], values["gm_N3"], values["gm_N4"], r_up)
     assert relations.rout(values) == pytest.approx(closed, rel=0.02)
@@ -142,20 +189,36 @@ def test_rout_falls_without_the_loop():
 
 def test_current_gain_at_dc():
     values = typical()
-    hand = values["gm_N2"] / input_admittance(values, 0.0)
     gain = relations.current_gain(values, 0.0)
-    assert gain.real == pytest.approx(hand, rel=1e-3)
-    assert abs(gain.imag) < 1e-6
+    assert gain.real == pytest.approx(dc_gain(values), rel=1e-9)
+    assert abs(gain.imag) < 1e-9
+
+
+def test_tracking_current_moves_the_gain():
+    # P11's copy of N8's current lifts G4 and with it X, which N2's gds turns into output current
+    values = typical()
+    without = {**values, "gm_N8": 0.0}
+    assert relations.current_gain(values, 0.0).real == pytest.approx(dc_gain(values), rel=1e-9)
+    assert relations.current_gain(without, 0.0).real == pytest.approx(dc_gain(without), rel=1e-9)
+    assert relations.current_gain(values, 0.0).real > relations.current_gain(without, 0.0).real
 
 
 def test_current_gain_at_the_pole_lags_45_degrees():
-    # Y and G5 carry no capacitance, so the input stays one pole at its real admittance over 2 pi C_in
-    values = typical()
-    conductance = input_admittance(values, 0.0).real
-    pole = relations.pole_hz(values["gm_N1"], conductance - values["gm_N1"], values["c_in"])
+    # only IIN carries capacitance, so the gain has the one pole of N1's diode over C_in
+    values = {**typical(), **INPUT_CAPACITANCES}
+    pole = relations.pole_hz(values["gm_N1"], values["gds_N1"] + values["gds_P5"], input_capacitance(values))
     gain = relations.current_gain(values, pole)
-    assert abs(gain) == pytest.approx(abs(relations.current_gain(values, 0.0)) / math.sqrt(2), rel=1e-3)
-    assert math.degrees(np.angle(gain)) == pytest.approx(-45, abs=0.1)
+    assert abs(gain) == pytest.approx(abs(relations.current_gain(values, 0.0)) / math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(gain)) == pytest.approx(-45, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", sorted(INPUT_CAPACITANCES) + ["c_det"])
+def test_each_input_capacitance_loads_iin(name):
+    values = {**typical(), **INPUT_CAPACITANCES}
+    larger = {**values, name: values[name] + 1e-12}
+    pole = relations.pole_hz(values["gm_N1"], values["gds_N1"] + values["gds_P5"], input_capacitance(larger))
+    assert abs(relations.current_gain(larger, pole)) == pytest.approx(
+        abs(relations.current_gain(larger, 0.0)) / math.sqrt(2), rel=1e-9)
 
 
 def test_keyword_arguments_match_the_dict():
@@ -164,28 +227,99 @@ def test_keyword_arguments_match_the_dict():
     assert relations.current_gain(frequency=1e6, **values) == relations.current_gain(values, 1e6)
 
 
+# peaking
+
+def test_a_damped_model_does_not_peak():
+    assert relations.peaking_db({**typical(), **INPUT_CAPACITANCES}) == 0.0
+
+
+@pytest.mark.parametrize("zeta", [0.15, 0.3, 0.5])
+def test_peaking_of_the_pole_pair(zeta):
+    # a second-order response peaks by 1 / (2 zeta sqrt(1 - zeta^2)), and the zero 50 times above adds 0.002 dB
+    values = damped(zeta)
+    omega, found, zero = pole_pair(values)
+    assert found == pytest.approx(zeta, rel=1e-9)
+    assert zero == pytest.approx(50 * omega, rel=1e-6)
+    hand = -20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2))
+    assert relations.peaking_db(values) == pytest.approx(hand, abs=0.1)
+
+
+def test_peaking_of_the_pole_pair_at_its_frequency():
+    values = damped(0.15)
+    omega, zeta, _ = pole_pair(values)
+    peak = omega * math.sqrt(1 - 2 * zeta ** 2) / (2 * math.pi)
+    gain = abs(relations.current_gain(values, peak)) / abs(relations.current_gain(values, 0.0))
+    assert 20 * math.log10(gain) == pytest.approx(-20 * math.log10(2 * zeta * math.sqrt(1 - zeta ** 2)), abs=0.01)
+
+
+def test_a_pole_pair_at_critical_damping_does_not_peak():
+    assert relations.peaking_db(damped(0.75)) == pytest.approx(0.0, abs=1e-3)
+
+
+# step overshoot
+
+def test_single_pole_step_does_not_overshoot():
+    values = {**typical(), **INPUT_CAPACITANCES, **SMALL_CAPACITANCES}
+    assert relations.step_overshoot_pct(values) == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("zeta", [0.15, 0.3, 0.5])
+def test_step_overshoot_of_the_pole_pair(zeta):
+    values = damped(zeta)
+    hand = 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2))
+    assert relations.step_overshoot_pct(values) == pytest.approx(hand, rel=0.03)
+
+
+def test_step_of_a_model_with_a_right_half_plane_pole_is_refused():
+    # N3 turned round makes the regulation loop positive
+    values = {**damped(0.3), "gm_N3": -damped(0.3)["gm_N3"]}
+    with pytest.raises(RelationError, match="right half-plane"):
+        relations.step_overshoot_pct(values)
+
+
+def test_step_needs_a_capacitance_on_every_node():
+    # X, G4, E and the bias nodes hold no capacitance here, so the step has no state there
+    values = {**typical(), **INPUT_CAPACITANCES}
+    if "step_without_capacitance" in MISSES:
+        with pytest.raises(np.linalg.LinAlgError):
+            relations.step_overshoot_pct(values)
+        return
+    with pytest.raises(RelationError):
+        relations.step_overshoot_pct(values)
+
+
+# noise gains
+
 def test_noise_gains_of_the_mirror():
-    values = typical()
-    # the pole of N1's own noise path, where its power gain halves
-    conductance = n1_noise_admittance(values, 0.0).real
-    capacitance = n1_noise_admittance(values, 1.0).imag / (2 * math.pi)
-    pole = relations.pole_hz(values["gm_N1"], conductance - values["gm_N1"], capacitance)
+    # N1's and P5's channels both sit at IIN, so their noise reaches the output as the signal does
+    values = {**typical(), **INPUT_CAPACITANCES}
+    pole = relations.pole_hz(values["gm_N1"], values["gds_N1"] + values["gds_P5"], input_capacitance(values))
     frequencies = np.array([1.0, pole])
     gains = relations.noise_gains(values, frequencies)
-    hand = np.abs(values["gm_N2"] / n1_noise_admittance(values, frequencies)) ** 2
+    signal = np.abs(relations.current_gain(values, frequencies)) ** 2
     assert gains["N1"].shape == (2,)
-    assert gains["N1"] == pytest.approx(hand, rel=0.01)
-    assert gains["N1"][1] == pytest.approx(gains["N1"][0] / 2, rel=0.01)
+    assert gains["N1"] == pytest.approx(signal, rel=1e-9)
+    assert gains["P5"] == pytest.approx(signal, rel=1e-9)
+    assert gains["N1"][1] == pytest.approx(gains["N1"][0] / 2, rel=1e-6)
     assert gains["N2"] == pytest.approx(1.0, rel=0.01)
 
 
 def test_noise_gain_of_n3_follows_the_loop():
     # A current into G4 is taken up by N3, so V_X = i / (gm3 + g_G4 k) and I_OUT = gds2 V_X.
     values = typical()
-    r_up = relations.cascode_resistance(values["gm_P4"], values["gmb_P4"], values["gds_P4"], values["gds_P2"])
     k = (values["gm_N4"] + values["gmb_N4"] + values["gds_N4"] + values["gds_N2"]) / values["gm_N4"]
-    hand = (values["gds_N2"] / (values["gm_N3"] + (values["gds_N3"] + 1 / r_up) * k)) ** 2
+    hand = (values["gds_N2"] / (values["gm_N3"] + g4_conductance(values) * k)) ** 2
     assert relations.noise_gains(values, 1.0)["N3"] == pytest.approx(hand, rel=0.01)
+
+
+def test_noise_of_the_tracking_mirror_enters_at_g4():
+    # P11's channel feeds G4 as N3's drains it; N8's and P10's move E, which P11 passes on by gm11 / g_E
+    values = typical()
+    gains = relations.noise_gains(values, np.array([1.0, 1e6]))
+    share = (values["gm_P11"] / e_conductance(values)) ** 2
+    assert gains["P11"] == pytest.approx(gains["N3"], rel=1e-9)
+    assert gains["N8"] == pytest.approx(gains["N3"] * share, rel=1e-6)
+    assert gains["P10"] == pytest.approx(gains["N8"], rel=1e-9)
 
 
 def test_noise_of_n3_and_n4_is_small_with_a_strong_loop():
@@ -194,41 +328,9 @@ def test_noise_of_n3_and_n4_is_small_with_a_strong_loop():
     assert np.all(gains["N4"] < 1e-3)
 
 
-# noise of the input branch
-def test_noise_gain_of_n5_is_held_down_by_the_loop():
-    values = typical()
-    frequencies = np.array([1.0, 1e6])
-    gains = relations.noise_gains(values, frequencies)
-    assert gains["N5"] == pytest.approx(n5_noise_gain(values, frequencies), rel=0.01)
-    assert np.all(gains["N5"] < 1e-3)
+# refused parameters
 
-
-def test_noise_of_n6_reaches_the_output_as_n5_current():
-    # N6's current at G5 moves G5 by i / g_G5, which N5 turns into gm5 / g_G5 times the current
-    values = typical()
-    gains = relations.noise_gains(values, np.array([1.0, 1e6]))
-    ratio = (values["gm_N5"] / g5_conductance(values)) ** 2
-    assert gains["N6"] == pytest.approx(gains["N5"] * ratio, rel=1e-6)
-    assert gains["N6"] == pytest.approx(n5_noise_gain(values, np.array([1.0, 1e6])) * ratio, rel=0.01)
-
-
-def test_noise_of_p6_and_p7_reaches_g5_through_the_cascode():
-    # P7's own current divides between its channel and gds of P6, while P6's passes P7 but for that share
-    values = typical()
-    gains = relations.noise_gains(values, np.array([1.0, 1e6]))
-    source = values["gm_P7"] + values["gmb_P7"] + values["gds_P7"] + values["gds_P6"]
-    assert gains["P7"] == pytest.approx(gains["N6"] * (values["gds_P6"] / source) ** 2, rel=1e-6)
-    assert gains["P6"] == pytest.approx(gains["N6"] * ((source - values["gds_P6"]) / source) ** 2, rel=1e-6)
-
-
-def test_noise_of_p5_enters_as_the_input_current():
-    values = typical()
-    frequencies = np.array([1.0, 1e6])
-    gains = relations.noise_gains(values, frequencies)
-    assert gains["P5"] == pytest.approx(np.abs(relations.current_gain(values, frequencies)) ** 2, rel=1e-9)
-
-
-@pytest.mark.parametrize("name", ["gds_N4", "gm_N5", "gds_N6", "gmb_P7"])
+@pytest.mark.parametrize("name", ["gds_N4", "gm_N8", "cgd_N3", "gmb_P11", "cdb_P10", "c_det"])
 def test_missing_parameter_is_refused(name):
     values = typical()
     del values[name]
@@ -236,16 +338,28 @@ def test_missing_parameter_is_refused(name):
         relations.rout(values)
 
 
-def test_unknown_parameter_is_refused():
-    with pytest.raises(RelationError, match="gm_N9"):
-        relations.current_gain({**typical(), "gm_N9": 1e-6}, 0.0)
+@pytest.mark.parametrize("name", ["gm_N5", "gds_P7", "c_in"])
+def test_unknown_parameter_is_refused(name):
+    # the old input branch and the summary C_in are no parameters of the model
+    with pytest.raises(RelationError, match=name):
+        relations.current_gain({**typical(), name: 1e-6}, 0.0)
+
+
+@pytest.mark.parametrize("function", [relations.peaking_db, relations.step_overshoot_pct])
+def test_missing_parameter_is_refused_by_the_dynamics(function):
+    values = {**typical(), **INPUT_CAPACITANCES, **SMALL_CAPACITANCES}
+    del values["cgs_N8"]
+    with pytest.raises(RelationError, match="cgs_N8"):
+        function(values)
 
 
 def test_garbled_parameter_is_refused():
     with pytest.raises(RelationError, match="gm_N2"):
         relations.noise_gains({**typical(), "gm_N2": "fast"}, 1.0)
-    with pytest.raises(RelationError, match="c_in"):
-        relations.current_gain({**typical(), "c_in": float("nan")}, 1.0)
+    with pytest.raises(RelationError, match="c_det"):
+        relations.current_gain({**typical(), "c_det": float("nan")}, 1.0)
+    with pytest.raises(RelationError, match="cgd_N3"):
+        relations.step_overshoot_pct({**typical(), **SMALL_CAPACITANCES, "cgd_N3": "large"})
 
 
 # noise band

@@ -67,20 +67,90 @@ def test_unknown_device(tmp_path):
     refused(tmp_path, "devices missing []", "unknown ['N7']")
 
 
-# the input branch
+# the old topology
 
-@pytest.mark.parametrize("device", ["N5", "N6", "P6", "P7"])
-def test_missing_input_branch_device(tmp_path, device):
-    path = write_sizes(tmp_path, lambda data: data["devices"].pop(device))
+@pytest.mark.parametrize("device", topology.REMOVED)
+def test_device_of_the_old_input_branch_is_refused(tmp_path, device):
+    path = write_sizes(tmp_path, lambda data: data["devices"].update({device: dict(data["devices"]["N4"])}))
     message = refused(tmp_path)
-    assert message == f"{path}: devices missing ['{device}'], unknown []"
+    assert message == (f"{path}: holds {device} of the regulated input branch, which the block no longer has; "
+                       f"size it again with ginpix size")
 
 
-def test_first_cut_without_the_input_branch_is_refused(tmp_path):
+def test_sizes_of_the_regulated_input_branch_are_refused_with_one_error(tmp_path):
+    path = tmp_path / "sizes" / "sky130.json"
+    path.parent.mkdir(parents=True)
+    data = json.loads((ROOT / "tests" / "cases" / "regulated_sizes_sky130.json").read_text())
+    data["k"] = 0.1
+    path.write_text(json.dumps(data))
+    message = refused(tmp_path, "holds N5, N6, P6, P7 of the regulated input branch")
+    assert message.count("\n") == 0
+    assert "missing" not in message
+
+
+def test_first_cut_without_k_is_refused(tmp_path):
     path = tmp_path / "sizes" / "sky130.json"
     path.parent.mkdir(parents=True)
     path.write_text((ROOT / "tests" / "cases" / "firstcut_sizes_sky130.json").read_text())
-    refused(tmp_path, "devices missing ['N5', 'N6', 'P6', 'P7'], unknown []")
+    refused(tmp_path, "k: expected a number above 0, found None")
+
+
+# the tracking bias
+
+@pytest.mark.parametrize("value", [None, 0, -0.1, "0.1", True])
+def test_k_missing_or_garbled(tmp_path, value):
+    def change(data):
+        if value is None:
+            data.pop("k")
+        else:
+            data["k"] = value
+
+    write_sizes(tmp_path, change)
+    refused(tmp_path, "k: expected a number above 0", f"found {value!r}")
+
+
+def tracking_width(share):
+    """N8 at `share` times the width that k asks of it, on a unit 5 um wide with k = 0.2, so that N8
+    stays above the kit's least width whatever unit the engine chose."""
+    def change(data):
+        for name in ("N1", "N2"):
+            data["devices"][name]["w_um"] = 5.0
+        data["k"] = 0.2
+        data["devices"]["N8"]["w_um"] = 5.0 * data["devices"]["N1"]["units"] * 0.2 * share
+    return change
+
+
+@pytest.mark.parametrize("share", [1.0049, 0.9951, 1.0])
+def test_n8_within_its_width_tolerance_loads(tmp_path, share):
+    write_sizes(tmp_path, tracking_width(share))
+    data = sizes.load("sky130", tmp_path)
+    assert data["devices"]["N8"]["w_um"] == pytest.approx(5.0 * 0.2 * share, rel=1e-12)
+
+
+@pytest.mark.parametrize("share", [1.0051, 0.9949, 2.0, 0.5])
+def test_n8_past_its_width_tolerance_is_refused(tmp_path, share):
+    write_sizes(tmp_path, tracking_width(share))
+    message = refused(tmp_path, "N8 is", "times as wide as N1, but k is")
+    assert message.count("\n") == 0
+
+
+@pytest.mark.parametrize("factor", [1.5, 0.5])
+def test_k_changed_without_n8_is_refused(tmp_path, factor):
+    write_sizes(tmp_path, lambda data: data.update(k=factor * data["k"]))
+    refused(tmp_path, "times as wide as N1, but k is")
+
+
+@pytest.mark.parametrize("device", ["N3", "N8"])
+@pytest.mark.parametrize("step", [0.5, -0.5])
+def test_n3_and_n8_off_n1_length_are_refused(tmp_path, device, step):
+    write_sizes(tmp_path, lambda data: data["devices"][device].update(l_um=data["devices"]["N1"]["l_um"] + step))
+    refused(tmp_path, "N3 and N8 must be drawn at N1's length")
+
+
+def test_n3_of_another_width_loads(tmp_path):
+    # N3's width centres the gain, so only its length is tied to N1
+    write_sizes(tmp_path, lambda data: data["devices"]["N3"].update(w_um=2 * data["devices"]["N3"]["w_um"]))
+    sizes.load("sky130", tmp_path)
 
 
 # One step either way from the partner, on every quantity that draws the device. Both start 4 um wide,
@@ -102,24 +172,16 @@ def test_matched_copy_drawn_otherwise(tmp_path, copy, key, step):
     assert message.count("\n") == 0
 
 
-@pytest.mark.parametrize("wider", ["N6", "N3"])
-def test_n6_and_n3_of_unequal_width_fail_in_either_order(tmp_path, wider):
-    def change(data):
-        data["devices"][wider]["w_um"] = 2 * data["devices"][wider]["w_um"]
-
-    write_sizes(tmp_path, change)
-    refused(tmp_path, "N6", "N3", "N6 must be drawn exactly as N3")
+@pytest.mark.parametrize("wider", ["P11", "P10"])
+def test_p11_and_p10_of_unequal_width_fail_in_either_order(tmp_path, wider):
+    write_sizes(tmp_path, lambda data: data["devices"][wider].update(w_um=2 * data["devices"][wider]["w_um"]))
+    refused(tmp_path, "P11 must be drawn exactly as P10")
 
 
-@pytest.mark.parametrize("longer", ["P7", "P4"])
-def test_p7_and_p4_of_unequal_length_fail_in_either_order(tmp_path, longer):
+@pytest.mark.parametrize("longer", ["P11", "P10"])
+def test_p11_and_p10_of_unequal_length_fail_in_either_order(tmp_path, longer):
     write_sizes(tmp_path, lambda data: data["devices"][longer].update(l_um=data["devices"][longer]["l_um"] + 0.5))
-    refused(tmp_path, "P7 must be drawn exactly as P4")
-
-
-def test_p6_differing_from_p2_fails(tmp_path):
-    write_sizes(tmp_path, lambda data: data["devices"]["P6"].update(w_um=data["devices"]["P2"]["w_um"] + 0.5))
-    refused(tmp_path, "P6 must be drawn exactly as P2")
+    refused(tmp_path, "P11 must be drawn exactly as P10")
 
 
 def test_matched_copies_widened_together_load(tmp_path):
@@ -138,32 +200,32 @@ def test_matched_copies_widened_together_load(tmp_path):
 
 def test_series_of_one_written_out_matches_a_partner_without_it(tmp_path):
     def change(data):
-        data["devices"]["N3"].pop("series", None)
-        data["devices"]["N6"]["series"] = 1
+        data["devices"]["P10"].pop("series", None)
+        data["devices"]["P11"]["series"] = 1
 
     write_sizes(tmp_path, change)
-    assert sizes.load("sky130", tmp_path)["devices"]["N6"]["series"] == 1
+    assert sizes.load("sky130", tmp_path)["devices"]["P11"]["series"] == 1
 
 
 @pytest.mark.parametrize("device, change, words", [
-    ("N6", {"w_um": "0.42um"}, "N6.w_um: expected a number above 0"),
-    ("P7", {"l_um": None}, "P7.l_um: expected a number above 0"),
-    ("N5", {"fingers": 0}, "N5.fingers: expected a whole number of at least 1"),
-    ("N5", {"w_um": 0.8, "fingers": 2}, "N5 finger width 0.4 um is under the kit minimum"),
+    ("P10", {"w_um": "0.42um"}, "P10.w_um: expected a number above 0"),
+    ("P11", {"l_um": None}, "P11.l_um: expected a number above 0"),
+    ("N8", {"fingers": 0}, "N8.fingers: expected a whole number of at least 1"),
+    ("P11", {"w_um": 0.8, "fingers": 2}, "P11 finger width 0.4 um is under the kit minimum"),
 ])
-def test_garbled_input_branch_size(tmp_path, device, change, words):
+def test_garbled_tracking_size(tmp_path, device, change, words):
     write_sizes(tmp_path, lambda data: data["devices"][device].update(change))
     refused(tmp_path, words)
 
 
-def test_input_branch_at_the_least_finger_width_loads(tmp_path):
-    write_sizes(tmp_path, lambda data: data["devices"]["N5"].update(w_um=0.84, fingers=2))
-    assert sizes.load("sky130", tmp_path)["devices"]["N5"]["w_um"] == 0.84
+def test_tracking_mirror_at_the_least_finger_width_loads(tmp_path):
+    write_sizes(tmp_path, lambda data: [data["devices"][name].update(w_um=0.84, fingers=2) for name in ("P10", "P11")])
+    assert sizes.load("sky130", tmp_path)["devices"]["P11"]["w_um"] == 0.84
 
 
-def test_input_branch_device_that_is_not_an_object(tmp_path):
-    write_sizes(tmp_path, lambda data: data["devices"].update(N5=[4.0, 0.5]))
-    refused(tmp_path, "N5 must be an object")
+def test_tracking_device_that_is_not_an_object(tmp_path):
+    write_sizes(tmp_path, lambda data: data["devices"].update(N8=[0.6, 3.5]))
+    refused(tmp_path, "N8 must be an object")
 
 
 @pytest.mark.parametrize("device,key,value", [
@@ -235,17 +297,31 @@ def copy_of_the_tree(root, change):
     shutil.copytree(ROOT / "xschem", root / "xschem")
 
 
-def test_render_without_n5_exits_2_with_one_line(tmp_path):
-    copy_of_the_tree(tmp_path, lambda data: data["devices"].pop("N5"))
-    schematic = (tmp_path / "xschem" / "sky130" / "rccm.sch").read_text()
+def render(root, kit_name="sky130"):
     environment = dict(os.environ, PYTHONPATH=str(ROOT))
-    result = subprocess.run([sys.executable, "-m", "ginpix", "render", "--kit", "sky130", "--root", str(tmp_path)],
-                            cwd=tmp_path, env=environment, capture_output=True, text=True, timeout=60)
+    return subprocess.run([sys.executable, "-m", "ginpix", "render", "--kit", kit_name, "--root", str(root)],
+                          cwd=root, env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_render_without_n8_exits_2_with_one_line(tmp_path):
+    copy_of_the_tree(tmp_path, lambda data: data["devices"].pop("N8"))
+    schematic = (tmp_path / "xschem" / "sky130" / "rccm.sch").read_text()
+    result = render(tmp_path)
     assert result.returncode == 2
     assert result.stdout == ""
     assert result.stderr.splitlines() == [
-        f"ginpix: {tmp_path / 'sizes' / 'sky130.json'}: devices missing ['N5'], unknown []"]
+        f"ginpix: {tmp_path / 'sizes' / 'sky130.json'}: devices missing ['N8'], unknown []"]
     assert (tmp_path / "xschem" / "sky130" / "rccm.sch").read_text() == schematic
+    assert not (tmp_path / "netlist").exists()
+
+
+def test_render_of_the_old_topology_exits_2_with_one_line(tmp_path):
+    copy_of_the_tree(tmp_path, lambda data: data["devices"].update(N5=dict(data["devices"]["N4"])))
+    result = render(tmp_path)
+    assert result.returncode == 2
+    assert result.stderr.splitlines() == [
+        f"ginpix: {tmp_path / 'sizes' / 'sky130.json'}: holds N5 of the regulated input branch, which the block "
+        f"no longer has; size it again with ginpix size"]
     assert not (tmp_path / "netlist").exists()
 
 

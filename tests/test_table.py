@@ -1,4 +1,4 @@
-"""The size table printed by make, against a hand sum of the gate areas of the first cut with the input branch."""
+"""The size table printed by make, against a hand sum of the gate areas of the layout case with the tracking bias."""
 
 import shutil
 from pathlib import Path
@@ -13,17 +13,15 @@ FIRST_CUT = ROOT / "tests" / "cases" / "layout_sizes_sky130.json"
 
 @pytest.fixture
 def first_cut(tmp_path):
-    """A root whose sizes/sky130.json is the first cut with the input branch, so the hand sums hold whatever the
-    engine last wrote."""
+    """A root whose sizes/sky130.json is the layout case, so the hand sums hold whatever the engine last wrote."""
     (tmp_path / "sizes").mkdir()
     shutil.copy(FIRST_CUT, tmp_path / "sizes" / "sky130.json")
     return tmp_path
 
 
 def test_total_gate_area_matches_hand_sum(first_cut):
-    # N1 9 + N2 10 x 9 + N3, N6 2.5 each + N4 10 + N5 2 + P1, P2, P6 4 each + P3, P4, P7 1 each
-    # + P5 4 x 0.42 x 20
-    hand = 9 + 90 + 2.5 + 2.5 + 10 + 2 + 4 + 4 + 4 + 1 + 1 + 1 + 4 * 0.42 * 20
+    # N1 9 + N2 10 x 9 + N3, N8 1.8 each + N4 10 + P1, P2, P10, P11 4 each + P3, P4 1 each + P5 4 x 0.42 x 20
+    hand = 9 + 90 + 1.8 + 1.8 + 10 + 4 + 4 + 4 + 4 + 1 + 1 + 4 * 0.42 * 20
     table = cli.size_table("sky130", first_cut)
     total = float(table.splitlines()[-1].split()[-1])
     assert abs(total - hand) < 0.01
@@ -38,7 +36,7 @@ def test_series_stack_counts_every_device(first_cut):
 def test_committed_sizes_make_a_table():
     table = cli.size_table("sky130", ROOT).splitlines()
     assert table[0].startswith("RCCM sizes for sky130 (ginpix size --kit sky130")
-    assert [line.split()[0] for line in table[3:]] == ["N1", "N2", "N3", "N4", "N5", "N6", "P1", "P3", "P2", "P4",
-                                                       "P6", "P7", "P5", "total"]
+    assert [line.split()[0] for line in table[3:]] == ["N1", "N2", "N3", "N4", "N8", "P1", "P3", "P2", "P4",
+                                                       "P10", "P11", "P5", "total"]
     parts = [float(line.split()[-1]) for line in table[3:-1]]
     assert float(table[-1].split()[-1]) == pytest.approx(sum(parts), abs=0.01)

@@ -7,8 +7,14 @@ Vout iout GND {(0.75+vdd)/2}
 Vdd vdd GND {vdd}
 Hsense nout GND vout 1
 
+* The two operating points of the rout check differ by a few pA in 10 uA, far
+* under what the default reltol of 1e-3 resolves, so every operating point is
+* solved to 1e-6 of its currents.
+.option reltol=1e-6
+
 * gm of N1 comes from its operating point and C_in from the admittance at IIN at
-* 1 kHz, far below the input pole even at 50 nA. The noise spectrum runs past
+* 1 kHz, far below the input pole even at 50 nA. C_in holds the detector, the
+* gates of N1, N2 and N8 and the drain junctions of N1 and P5. The noise spectrum runs past
 * pi/2 times f-3dB, and ginpix.handcheck cuts the band from the ac bench's figure.
 .control
 set wr_singlescale
