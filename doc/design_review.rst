@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, the first sign-off on the R/C extraction added F11, and measurements of the engine's SG13G2 sizes and a review of the regulated input branch added F12 to F15. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
+The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, the first sign-off on the R/C extraction added F11, measurements of the engine's SG13G2 sizes and a review of the regulated input branch added F12 to F15, and the thd row at twelve points and the SG13G2 mismatch runs added F16 and F17. A review of the input stage added F18, and the common-gate input it reviewed was not built. The input branch that F12 to F14 concern has since been removed (F16), so those three rows are superseded. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - At 50 nA on slow_hot, N1 is in weak inversion and the input pole sits at 226 to 265 kHz and moves with the signal. THD comes out near -38 dB, while a static transfer curve predicted it 7 to 20 times too low.
      - high
      - The 0.5 pF detector stays on the thd bench. The mirror alone missed the row at every corner (-36.0 dB at slow_hot on the schematic), so a standing input current from P5 now raises N1's current at low light (second review, case 1). The sizing engine predicts THD from the input node's dynamics, and THD at 50 nA is one of the rows each candidate of its search is held to.
-     - The thd row (thd bench at 50 nA, 500 nA, 5 uA and 10 uA) in the sign-off run, met after extraction on the engine's sizes with -41.1 dB at 50 nA and slow_hot, and with -40.7 dB at worst over 30 seeds there ("Crossing runs of the SKY130 RCCM"). ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. tests/test_engine.py holds the engine's integration of the input node against 0.30 x 2 pi f C_in / gm1 at a weak-inversion point within 5 %. The engine's figures lie within 0.7 dB of the sign-off's at 50 nA ("Sizing engine"), which no check holds yet (predict:sky130:thd on signoff/pending).
+     - The thd row (thd bench at twelve points from 50 nA to 10 uA) in the sign-off run of 2026-12-23, met after extraction on the engine's sizes with -40.95 dB at worst (50 nA, slow_hot). ``make handcheck`` holds the thd bench at 50 nA against the review's rule, taken at N1's real current, within 1.5 dB. tests/test_engine.py holds the engine's integration of the input node against 0.30 x 2 pi f C_in / gm1 at a weak-inversion point within 5 %. ``ginpix predict`` holds the engine's THD at all twelve points within 25 % as a ratio, -41.2 against -41.0 dB at 50 nA and slow_hot ("Sizing engine"), with the misses listed as predict:sky130:thd and predict:sg13g2:thd on signoff/pending.
    * - F2
      - With N4's gate net opened, the rout bench still reads a high resistance (50 to 280 MOhm for a plain cascode, more with N4 off), or ngspice stops on a singular matrix and the run is void. Neither fails the rout row.
      - high
@@ -26,7 +26,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - Eq. 5 puts the lower compliance edge at 0.87 to 0.92 V, above the 0.75 V row, while a first cut holds 1 % down to about 0.60 V. Below N4's saturation edge the loop drives G4 up and N4 into triode, which eq. 5 does not cover.
      - high
      - The engine solves the DC loop from the tables and feeds the solution to the compliance, gain and rout predictions. Eq. 5 is printed only as the paper's relation.
-     - The compliance and compliance_low rows (compliance bench) in the sign-off run. tests/test_engine.py holds the engine's DC loop against an ngspice operating point of the committed sizes of each kit (V(IIN), V(X), V(G4), N3's and P5's currents and the gain). The engine's compliance edge and eq. 5 are both in sizes/<kit>.json.
+     - The compliance and compliance_low rows (compliance bench) in the sign-off run. tests/test_engine_ngspice.py holds the engine's DC loop against ngspice operating points of the committed sizes of each kit at 50 nA to 15 uA (V(IIN), V(X), V(G4), V(E), the currents of N3, N8 and P5, and the gain), with the 12 gain cases that miss listed on signoff/pending. The engine's compliance edge and eq. 5 are both in sizes/<kit>.json.
    * - F4
      - The noise bench integrates the pole-shaped spectrum from 1 Hz to pi/2 f-3dB, but the plan multiplied flat densities by that band and read 22 % high in RMS. A wrong gm in the noise sum could then not be told from an ordinary miss.
      - medium
@@ -36,7 +36,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The unit's gm/I_D is 18 to 26 % higher at fast_cold than at typical, so fast_cold is the worst gain_mc corner. The plan's 4.4 um2 unit gave a true 3 sigma near 5.5 % there, and a 30-seed estimate can land above 6 %.
      - medium
      - Pelgrom coefficients are fitted for each kit and corner, and the unit is sized at fast_cold for a true 3 sigma near 5 %. Bandwidth and THD are rechecked in the same pass.
-     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run, on the unit that the engine sized at fast_cold against a target of 4.5 % for the predicted 3 sigma plus mean (4.75 % on the sizes with the input branch, inside the 6 % limit). The Pelgrom fits of both kits at the three corners of the specification are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). tests/test_engine.py holds the engine's mismatch figure against a hand calculation from the fit. On the sizes with the input branch the prediction reads 6 % above the sign-off's 30-seed figure at fast_cold (predict:sky130:gain_mc on signoff/pending).
+     - The gain_mc row (dc bench, 30 seeds a corner) in the sign-off run, on the unit that the engine sized at fast_cold against a target of 4.0 % on SKY130 and 4.5 % on SG13G2 for the predicted 3 sigma plus mean. The SKY130 sign-off run of 2026-12-23 read edges of -4.15 and +4.18 % at fast_cold after extraction (engine 3.82 %), and the SG13G2 schematic sign-off of the same day -5.01 and +5.04 % (engine 5.36 %). The Pelgrom fits of both kits at the three corners of the specification are in tables/<kit>/pelgrom.csv, and ``make opcheck`` holds them against 30-pair Monte Carlo, which SKY130 misses (listed on signoff/pending). tests/test_engine.py holds the engine's mismatch figure against a hand calculation from the fit.
    * - F6
      - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
      - medium
@@ -51,7 +51,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - Without an SG13G2 layout, every binding row of rccm_sg13g2 fails as having no layout yet. A blanket rccm_sg13g2:spec:* entry on the pending list would also hide a schematic regression.
      - medium
      - The locked pending list names the seven SG13G2 rows one by one, and the ROW/schematic items keep holding the schematic to each row until the layout exists.
-     - ``signoff run signoff/rccm_sg13g2.toml`` in CI, with ``layout = ""``: every ROW/schematic item holds except gain_mc at fast_cold (6.94 % against 6 %), which has a pending row of its own, so a schematic regression of any other row fails CI. The SG13G2 layout is later work, and drc, lvs, pex, lef and the faults have nothing to judge until it exists.
+     - ``signoff run signoff/rccm_sg13g2.toml`` in CI, with ``layout = ""``, so a schematic regression of any row fails CI. The run of 2026-12-23 met every ROW/schematic item, gain_mc at fast_cold included. It ended SIGNOFF FAIL only on the pending row of the earlier gain_mc miss, under which nothing failed any more, and that row has since been removed. The SG13G2 layout is later work, and drc, lvs, pex, lef and the faults have nothing to judge until it exists.
    * - F11
      - The sign-off extracted wiring capacitance only. With wire resistance as well, the gain on the first layout read 10.130, 10.115 and 10.150 instead of about 10.03, gain_mc reached 6.27 % at fast_cold and the rout bench left its window at fast_cold. The sources of N1 and the ten N2 units met VSS through the row's tap ring, strapped at one end, so N2's 50 uA set a drop along the ring between N1's source and theirs.
      - high
@@ -60,23 +60,38 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
    * - F12
      - The paper's diode input holds V_DS1 at V_GS1(I_IN) while N3 holds V_DS2 at V_GS3(I_B), so the gain depends on the input current through N2's output conductance. On SG13G2 with the engine's earlier sizes, I_OUT/I_IN read 10.58 to 10.76 at 1 uA and 9.81 to 9.84 at 10 uA, and the rout bench's window failed at 1 uA.
      - high
-     - The input side is regulated too. N5 sits between IIN and N1's drain (Y), and N6, drawn as N3 and fed through P6 and P7 drawn as P2 and P4, holds Y at V(X).
-     - The gain and rout rows (dc and rout benches) in the sign-off run, met after extraction on the SKY130 sizes with 10.04 at 5 uA and 10.23 to 10.24 at 1 uA. sizes/<kit>.json gives the gain at 0.5 to 10 uA for our circuit and for the paper's input at every corner, and SG13G2 now predicts 10.25 to 10.26 at 1 uA. tests/test_engine.py holds the DC loop, V(Y), V(G5), V(X) and the gain among them, against ngspice operating points at every corner and at 0.5 to 15 uA for both kits. The rows gain_1u and gain_10u of our own gate the sign-off and read 10.226 to 10.244 and 10.017 to 10.020 after extraction. The note "The gain over the input range" sets the paper's input beside ours on both kits from ngspice operating points (``make check-input-study`` in CI): with the paper's input SKY130 would read 9.89 to 9.91 at 10 uA and SG13G2 8.41 to 9.25.
+     - Superseded by F16. The regulated input branch (N5, N6, P6 and P7) that fixed this case is removed. The gain over the range is now held by the tracking bias, N8 and the P10/P11 mirror feeding k (I_IN + I_P5) into G4, so that V_GS3 follows V_GS1.
+     - The rows gain_1u and gain_10u in the sign-off runs of 2026-12-23: 10.154 to 10.163 and 9.960 to 9.970 on the SKY130 R/C extraction, and 10.134 to 10.153 and 9.961 to 9.981 on the SG13G2 schematic. tests/test_engine_ngspice.py holds the DC loop's gain against ngspice at 50 nA to 15 uA at every corner for both kits, with the tracking bias and with the paper's fixed bias. The note "The gain over the input range" sets the two biases side by side on both kits from ngspice operating points (``make check-input-study`` in CI).
    * - F13
      - V(Y) = V(X) must sit above V_DSsat of N1 and N2 at 15 uA and below V_GS1 at 1 uA less N5's drop. With SG13G2's 4 x 3 um unit there was no such window at ss, 85 C and at ff, 85 C at 1.08 V, N1 and N2 ran in triode at 5 uA and the bandwidth fell to 4.91 MHz.
      - high
-     - The engine checks the window at the three corners of the specification and at ss, -40 C and ff, 85 C at 90 % of VDD, from tables at those two crossing corners too, and predicts the bandwidth at N1's solved V_DS. Its unit search on SG13G2 includes wide, short units.
-     - The engine's y_window row in sizes/<kit>.json at the five points. SKY130 holds it with 79 to 100 mV, and its sign-off run meets bw after extraction (6.11 MHz at slow_hot). SG13G2 misses it at three points, by up to 279 mV, which the note "Sizing engine" explains (listed on signoff/pending). tests/test_input_branch.py tests the window's edges, the pull-up's ceiling and the regulation threshold with cases either side of each limit.
+     - Superseded by F16. With N1 diode-connected there is no node Y and no window, and the engine's window check and tests/test_input_branch.py are removed with the branch.
+     - The removal is covered as under F16. The bandwidth is held by the bw row, 5.33 MHz at slow_hot on the SKY130 R/C extraction and 5.81 MHz on the SG13G2 schematic (sign-off runs of 2026-12-23).
    * - F14
      - P6 and P7 do not see the drain voltages of P2 and P4. With a pull-up in triode, N3 and N6 get different currents and Y leaves X, 30 to 46 mV apart in G5 and G4 on SG13G2 at ss, 85 C.
      - low
-     - The engine holds G4 and G5 at 15 uA below the highest drain voltage at which the P2/P4 stack is saturated (P4 at its V_DSsat and the stack within 5 % of its current at mid-supply), at all five window points, and predicts the offset V(Y) - V(X) from 0.5 to 15 uA.
-     - The engine's pull_up row in sizes/<kit>.json. SKY130 holds it with 46 mV at ss, -40 C and 1.62 V and more elsewhere, and its predicted offset V(Y) - V(X) stays within 0.07 mV. tests/test_engine.py holds V(Y) - V(X) of the loop within 2 mV of ngspice at every corner and current for both kits.
+     - Superseded by F16. P6 and P7 are removed. G4 is now fed by the P2/P4 stack and by P11, and the DC loop solves both from the tables with their drains on G4, so a pull-up out of saturation shows in the predicted gain.
+     - The rows gain_1u and gain_10u, tests/test_engine_ngspice.py and the note "The gain over the input range", as under F12. On SKY130 P11 leaves saturation above about 5 uA, and the gain still moves only 2.0 to 2.2 % from 1 to 15 uA in the ngspice operating points of the input-range study (note "Sizing engine").
    * - F15
      - The locked gain_mc row held only the upper edge of mean +- 3 sigma, so a lower edge of -6.5 % would have passed.
      - medium
      - Both locked limits files hold min = -6 beside max = 6.
-     - The gain_mc row in the sign-off run, whose edges on the SKY130 sizes read -4.39 and +4.50 % at fast_cold.
+     - The gain_mc row in the sign-off runs of 2026-12-23, whose edges at fast_cold read -4.15 and +4.18 % on the SKY130 R/C extraction and -5.01 and +5.04 % on the SG13G2 schematic.
+   * - F16
+     - The regulated input branch stopped regulating inside the thd row's range, where V_GS1 fell below V(X) plus N5's drop. G5 then slewed towards VDD, Y followed IIN and the gain stepped by about 3 %. The thd bench between the four points the row then ran read -35.72 dB at 160 nA and slow_hot on the SKY130 R/C extraction (-35.72 to -38.41 dB from 100 to 250 nA), and -34.2 dB at 130 nA and slow_hot on the SG13G2 schematic.
+     - high
+     - The locked thd row holds twelve points from 50 nA to 10 uA. The input branch (N5, N6, P6 and P7) is removed. N1 is diode-connected again, as in the paper, and N3's bias tracks the input through N8, P10 and P11, so V(X) follows V_GS1 without a threshold.
+     - The thd row at twelve points in the SKY130 sign-off run of 2026-12-23 on the R/C extraction, -40.95 dB at worst (50 nA, slow_hot), and in the SG13G2 schematic sign-off of the same day, -42.07 dB at worst (50 nA, slow_hot). tests/test_sizes.py refuses a sizes file that holds N5, N6, P6 or P7.
+   * - F17
+     - With the detector on the mirror's node, gain_mc and bw share a floor on SG13G2. With the input branch the engine's 6 x 2 um unit gave gain_mc of 6.94 % at fast_cold over 30 seeds and 7.30 % over 300 on the schematic, and a 4 x 2.75 um unit 5.77 % over 300 seeds with bw at 5.34 MHz at slow_hot.
+     - high
+     - The input branch is removed (F16), and with it the offset of Y against X and the low V_DS of the mirror that cost mismatch. The engine places the unit against gain_mc and bw together, with a gain_mc target 2 points inside the limit on SKY130 and 1.5 points on SG13G2. The common-gate detector input, which takes the detector off the mirror's node, is not built (F18).
+     - The gain_mc and bw rows in the SG13G2 schematic sign-off of 2026-12-23: -5.01 and +5.04 % at fast_cold over 30 seeds, and 5.81 MHz at slow_hot. On SKY130 ``signoff sim signoff/rccm_sky130.toml dc --schematic --samples 30`` on the engine's first unit (3 x 3 um) read -5.36 and +5.07 % at fast_cold, 1.18 times the engine's sigma, which set the wider SKY130 target. The sign-off run of the chosen 3 x 3.5 um unit on the R/C extraction read -4.15 and +4.18 % over its 30 seeds. No 300-seed run has been made on the present sizes of either kit.
+   * - F18
+     - A review of the plan with a common-gate detector input (P8, P9, N7) beside the tracking bias. On SKY130 the input cannot bias with pfet_01v8 thresholds (G8 sits at 0 V and V(IIN) moves by 102 to 222 mV), and with a level shift the SKY130 step did not settle and the SG13G2 step overshot by 7.7 to 10.5 %. The input stage adds 20.6 to 23.5 nA of noise through the detector's capacitance, and with I_IN = 0 at power-up its loop stays open.
+     - high
+     - The common-gate input is not built. The tracking bias on the paper's diode input is built alone, and P5 keeps N1 biased in the dark.
+     - Not built, so no test covers the common-gate input. The step and start-up rows cover the tracking path in the sign-off runs of 2026-12-23: overshoot of 0.035 % at most on the SKY130 R/C extraction and 0.026 % at most on the SG13G2 schematic, and the gain 50 us after the supply ramp at 9.996 to 9.999 and 9.984 to 10.010. The peaking row reads 0 dB at all nine points on both.
 
 Second review
 -------------

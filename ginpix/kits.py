@@ -11,8 +11,8 @@ class KitError(ValueError):
 # the specification's corners: kit process section and temperature
 CORNERS = {"typical": ("tt", 27), "slow_hot": ("ss", 85), "fast_cold": ("ff", -40)}
 
-# Two crossing corners get tables too, because the input branch's window on V(Y) is checked there,
-# at 90 % of VDD. They carry no mismatch fit.
+# Two crossing corners get tables too, so that the DC loop can be solved there. They carry no
+# mismatch fit.
 CROSSING_CORNERS = {"ss_cold": ("ss", -40), "ff_hot": ("ff", 85)}
 TABLE_CORNERS = {**CORNERS, **CROSSING_CORNERS}
 

@@ -2,11 +2,15 @@
 
 ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS" (Section 3, Figure 4) for InGaAs short-wave infrared arrays that are flip-chip bonded onto a CMOS readout. The photodiode current I_IN flows into IIN, and the pixel sinks I_OUT = 10 I_IN from the column line at IOUT. The same topology is sized for SKY130 and IHP SG13G2, and every view of the block is made from one sizes file, sizes/<kit>.json.
 
-N1 and N2, ten units of the same device, share their gates on IIN, and N2 mirrors N1's current into node X. N4 cascodes N2 up to IOUT, and N3 regulates N4's gate (G4) so that X sits at N3's V_GS. The input side is regulated the same way. N5 sits between IIN and N1's drain (node Y), and N6, drawn as N3, drives N5's gate (G5) so that Y sits at N6's V_GS, which is V(X). N1 and N2 then run at the same V_DS at every input current where the input branch regulates, and the gain no longer leans on the mirror's output conductance. P1 to P4 form a self-biased cascode mirror that copies I_REF into N3 as I_B, and P6 and P7, drawn as P2 and P4, give N6 the same current. P5, a long pfet from VDD with its gate on IBIAS, feeds a standing current into IIN (about 24 nA predicted for the SKY130 sizes). It keeps THD at 50 nA under -40 dB at the price of a dark output offset of ten times that current.
+N1 is diode-connected on IIN, as in the paper, and the ten N2 units share its gate, so N2 mirrors N1's current into node X. N4 cascodes N2 up to IOUT, and N3, with its gate on X and its drain on N4's gate (G4), holds V(X) at its own V_GS. In the paper N3 runs on a fixed bias, so V(X) stays put while V(IIN) = V_GS1 rises with the input current, and the mirror ratio moves with the difference through N2's output conductance.
 
-Below about 0.1 uA the input branch stops regulating. G5 rises to VDD, N5 is fully on and the input behaves as the paper's diode-connected N1. The engine places that threshold between the swings of the thd bench at 50 nA and at 500 nA, because a 10 kHz input that crosses it distorts while G5 slews.
+We make N3's bias track the input instead. N8, drawn at N1's length and k times its width, shares N1's gate and sinks k (I_IN + I_P5) from the diode-connected P10. P11, drawn as P10, copies that current into G4 beside the small standing current I_B0 from P2 and P4. N3's current then grows with the input, and V_GS3 follows V_GS1 over the whole range without a threshold. k is 0.2 on SKY130 and 0.1 on SG13G2.
 
-The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, "First-cut sizes of the SKY130 RCCM" gives the hand sizing that came before it, "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM" hold the pixel at the crossing corners, "The gain over the input range" sets our regulated input beside the paper's diode input on both kits, and "Design review findings" lists the review findings with the test or run that covers each.
+P1 to P4 form a self-biased cascode mirror that takes I_REF from IBIAS. P5, a long pfet (or a chain of them) from VDD to IIN with its gate on IBIAS, feeds a standing current into IIN. It keeps THD at 50 nA under -40 dB and keeps N1 biased in the dark, at the price of a dark output of about ten times its own current, so the engine uses the least P5 that meets the thd row.
+
+An earlier version regulated N1's drain with a second branch (N5, N6, P6 and P7). It was removed because it stopped regulating inside the thd row's range and cost mismatch on SG13G2 (findings F16 and F17 in "Design review findings").
+
+The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, and "The gain over the input range" sets the tracking bias beside the paper's fixed bias on both kits, with its figures on the page "Figures of the input-range study". "Device tables of SKY130 and SG13G2" describes the tables, and "Design review findings" lists the review findings with the test or run that covers each. Three notes describe earlier designs: "First-cut sizes of the SKY130 RCCM" gives the hand sizing of the paper's fixed-bias input that came before the engine, and "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM" hold the design with the regulated input branch at the crossing corners. Those runs have not been repeated with the tracking bias.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -18,15 +22,15 @@ The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/I
 
 | Device | Role | D G S B |
 |---|---|---|
-| N1 | input mirror device, one unit | Y IIN VSS VSS |
+| N1 | input mirror device, one unit, diode-connected | IIN IIN VSS VSS |
 | N2 | output mirror device, ten units | X IIN VSS VSS |
-| N3 | output regulating amplifier | G4 X VSS VSS |
+| N3 | output regulating amplifier, at N1's length | G4 X VSS VSS |
 | N4 | output cascode | IOUT G4 X VSS |
-| N5 | input cascode | IIN G5 Y VSS |
-| N6 | input regulating amplifier, drawn as N3 | G5 Y VSS VSS |
+| N8 | tracking copy of N1, N1's length at k times its width | E IIN VSS VSS |
+| P10 | tracking mirror, diode side | E E VDD VDD |
+| P11 | tracking mirror, feeds N8's current into G4, drawn as P10 | G4 E VDD VDD |
 | P1, P3 | bias mirror and cascode, reference side | A IBIAS VDD VDD, IBIAS IBIAS A VDD |
-| P2, P4 | bias mirror and cascode, output side | B IBIAS VDD VDD, G4 IBIAS B VDD |
-| P6, P7 | bias mirror and cascode, input side, drawn as P2 and P4 | C IBIAS VDD VDD, G5 IBIAS C VDD |
+| P2, P4 | bias mirror and cascode, standing I_B0 into G4 | B IBIAS VDD VDD, G4 IBIAS B VDD |
 | P5 | standing input current, one or more long pfets in series | IIN IBIAS VDD VDD |
 
 ## Set-up and use
@@ -44,11 +48,13 @@ make test       # tests, the whole sign-off of the SKY130 pixel and the schemati
 
 ## Device tables
 
-The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. Besides the three corners of the specification, ss at -40 C and ff at 85 C have tables too, because the engine checks the input branch's window there at 90 % of VDD. widths.csv maps the 1 um table onto other widths at all five, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ginpix/tables.py interpolates in them and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" under doc/ describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 94.6 s at a peak of 1327 MB and the SG13G2 tables in 40.4 s at 600 MB, with 26 model loads for each kit.
+The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. widths.csv maps the 1 um table onto other widths, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ss at -40 C and ff at 85 C have tables too. They were added for the window check of the earlier input branch, and the present engine reads only the three corners of the specification. ginpix/tables.py interpolates in the tables and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 94.6 s at a peak of 1327 MB and the SG13G2 tables in 40.4 s at 600 MB, with 26 model loads for each kit. The tables have not changed since that build.
 
 ## Sizing engine
 
-`ginpix size --kit K` solves the block's DC loop from the tables, predicts every row at every corner from the paper's relations (eqs. 1 to 8, written in sympy in ginpix/relations.py) and searches device group by device group for the smallest design that meets every binding row with margin. It writes sizes/K.json with each device's W, L, fingers and unit count, I_REF and I_B, every predicted figure with the quantities it came from, the gain over the input range for our circuit and for the paper's diode input, V(Y) against its window with the pull-up's headroom and the regulation threshold at five points, the margin of every row at every corner and the limiting row. The note "Sizing engine" under doc/ describes the predictions, the search and the results on both kits. On SKY130 the engine's sizes meet every locked row and every row of our own in the sign-off after extraction. On SG13G2 the rout bench's window at 1 uA holds, but the engine predicts gain_mc at fast_cold and V(Y)'s window missed, and says so in the file. The schematic sign-off misses gain_mc at fast_cold too, and the SG13G2 crossing runs miss bw where V(Y)'s window is shut. `make benchmark-size` on 2026-12-23, on this machine with 8 cores, sized SKY130 in 378.8 s at a peak of 366 MB and SG13G2 in 352.3 s at 271 MB, one process a kit, from the committed tables.
+`ginpix size --kit K` solves the block's DC loop from the tables, with the tracking mirror, at every corner and input current. From the solution it builds a small-signal model that holds both loops (X to G4, and IIN through E to G4) and every device's capacitances, and it predicts every row at every corner: the gain at 5 uA and over the input range, gain_mc from the Pelgrom fits, bw, peaking at the nine points of the peaking row, the overshoot of a linear step, THD at the twelve points of the thd row from the input node's own dynamics, rout, the compliance edges, iq, noise and the layout's bounding box. The search visits the bias stack, P10 and P11, N4 and the mirror unit with k in turn, twice over. For each candidate N3 is drawn at N1's length and then widened until the mean gain of the three corners at 5 uA is 10, and P5 is the option with the least current that keeps THD at 50 nA and slow_hot under -41 dB. The engine keeps the smallest design that meets every binding row with margin and writes sizes/K.json with each device's W, L, fingers and unit count, I_REF, I_B0 and k, every predicted figure with the quantities it came from, the gain over the input range with the tracking bias and with the paper's fixed bias (k = 0), the margin of every row at every corner and the limiting row. The note "Sizing engine" describes the predictions, the search and the results on both kits.
+
+On SKY130 the engine chose a 3 x 3.5 um unit with k = 0.2 and N3 1.56 um wide (`ginpix size`, 2026-12-23). The sign-off run of 2026-12-23 on the R/C extraction of those sizes met every binding row and every row of our own, with the gain at 9.996 to 9.999, gain_mc edges of -4.15 and +4.18 % at fast_cold, bw 5.33 MHz at slow_hot and THD at worst -40.95 dB (50 nA, slow_hot). The engine's tightest row is bw at slow_hot, predicted at 5.45 MHz against our 5.5 MHz target. On SG13G2 it chose a 4 x 3 um unit with k = 0.1 and N3 0.46 um wide. The SG13G2 schematic sign-off of 2026-12-23 met every row there, with gain_mc edges of -5.01 and +5.04 % at fast_cold and bw 5.81 MHz at slow_hot. The engine predicts gain_mc at 5.36 % there, inside the 6 % limit but short of our 4.5 % target, and names it the limiting row. The sizing runs of 2026-12-23 took 208.6 s for SKY130 and 316.6 s for SG13G2 on this machine with 8 cores, one process a kit (the logs of `ginpix size`). `make benchmark-size` has not been run on the present engine, so no peak memory is given.
 
 ## Tools
 
@@ -64,16 +70,29 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
 | Python 3.11, make, patch | the package, the build and the fault patches |
 
+`signoff run` ends with a verdict on its last line, and only a last line of SIGNOFF PASS is signed off.
+
 ## Benches and rows
 
-The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`; each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, and the peaking over the input range at the DC input current iin), thd, rout, compliance and noise serve the locked rows. Five rows of our own stand in signoff/rccm.rows.toml beside them, with the reason for each limit in its `about`, because a camera needs the same gain at every photocurrent and a pixel that rings or fails to start is no pixel: gain_1u and gain_10u (the range bench, I_OUT/I_IN at 1 and 10 uA with the dark current left in, 9.7 to 10.3), peaking (at most 1 dB at 50 nA, 1, 5, 10 and 15 uA), overshoot (the step bench, I_IN from 50 nA to 10 uA and back with 10 ns edges, at most 10 %) and startup (VDD and I_REF ramp from 0 in 10 us with I_IN = 5 uA, the gain 50 us later, 9.7 to 10.3). The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value.
+The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`, and each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, and the peaking at the DC input current iin), thd, rout, compliance and noise serve the specification's rows. The thd row is held at twelve points, 50, 70, 100, 130, 160, 200, 300 and 500 nA and 1, 2, 5 and 10 uA, because the specification asks for every DC input in that range.
 
-The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists (later work), that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The SG13G2 schematic meets every row but gain_mc at fast_cold, 6.94 % against 6 % (signoff run of 2026-12-23), which stands on the list with the reason given in the note "Sizing engine".
+Five rows of our own stand in the locked limits files (signoff/rccm_sky130.limits.toml and signoff/rccm_sg13g2.limits.toml) beside the specification's rows, with the reason for each limit in its `about`. A camera needs the same gain at every photocurrent, and a pixel that rings or fails to start is no pixel. The rows are:
 
-`ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain, and gain_1u and gain_10u from the engine's gain over the input range, within 2 %, every other row within 25 %. The engine predicts no peaking, overshoot or start-up, and the check says so on its second line. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
+| Row | Bench | Limit |
+|---|---|---|
+| gain_1u, gain_10u | range: I_OUT/I_IN at 1 and 10 uA, dark current left in | 9.7 to 10.3 |
+| peaking | ac: rise of I_OUT/I_IN above its 1 kHz value at 50, 100, 200 and 500 nA and 1, 2, 5, 10 and 15 uA | at most 1 dB |
+| overshoot | step: I_IN from 50 nA to 10 uA and back with 10 ns edges, the larger overshoot of the two edges | at most 10 % |
+| startup | startup: VDD and I_REF ramp from 0 in 10 us with I_IN = 5 uA, the gain 50 us later | 9.7 to 10.3 |
 
-`signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. Its last line is the verdict, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list.
+The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value.
+
+`signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list. The run of 2026-12-23 on the engine's sizes ended SIGNOFF PASS rccm_sky130 with faults 9 of 9. Its figures beside the engine's are in the note "Sizing engine". The stretch rows noise (38.6 to 42.3 nA RMS against 10 nA) and area (1214.5 against 300 um2) were missed there, and both stand on signoff/pending.
+
+The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists, that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The run of 2026-12-23 met every ROW/schematic item, gain_mc at fast_cold included (-5.01 and +5.04 %). It still ended SIGNOFF FAIL, because the pending list then held a row for the earlier gain_mc miss on the schematic, under which nothing failed any more. That row has since been removed, and the run has not been repeated.
+
+`ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain, gain_1u and gain_10u within 2 %, peaking within 0.5 dB at each of its nine points, and every other row within 25 % (THD as a ratio). overshoot is predicted only from the linear model and startup not at all, so neither is held, and the check says so on its second line. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
 
 ## Layout
 
-The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N4, N3, N6 and N5 sit in that order in a second p-tap ring, with N6 beside N3 in the same orientation, and P1, P3, P2, P4, P6, P7 and P5 in an n-well with an n-tap ring, where P5's devices are folded into lines under one gate. N1's gate contact sits on the gate bar over N1 itself, because its drain column now carries Y. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it.
+The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N1's gate contact sits under its own drain column, which carries IIN. N4, N3 and N8 sit in that order in a second p-tap ring, with N3 and N8 side by side and each gate pad on the device's left. P10, P11, P1, P3, P2, P4 and P5 sit in that order in an n-well with an n-tap ring. P10 and P11 come first with a gate bar of their own on E, which keeps it apart from the IBIAS bar of P1 to P4 that runs on into P5, and P5's devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it, and it leaves N8, whose drain is on a net of its own, out of the mirror. The bounding box measured 1214.5 um2 in the sign-off run of 2026-12-23, against the stretch row's 300 um2.

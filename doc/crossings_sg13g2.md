@@ -1,5 +1,7 @@
 # Crossing runs of the SG13G2 RCCM
 
+The runs below are of the design with the regulated input branch (N5, N6, P6 and P7), which has since been removed (finding F16 in "Design review findings"). They have not yet been run again with the tracking bias, so their figures belong to the earlier sizes and not to the present sizes/sg13g2.json.
+
 The SG13G2 pixel has no layout yet, so its crossing runs hold the schematic (netlist/sg13g2/rccm.spice). The sign-off corners are typical (tt, 27 C), slow_hot (ss, 85 C) and fast_cold (ff, -40 C), all at 1.2 V. These runs cross process, temperature and supply the other way, and put the passives at the opposite end from the transistors. They are outside CI.
 
 ## Corners

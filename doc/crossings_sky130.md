@@ -1,5 +1,7 @@
 # Crossing runs of the SKY130 RCCM
 
+The runs below are of the design with the regulated input branch (N5, N6, P6 and P7), which has since been removed (finding F16 in "Design review findings"). They have not yet been run again with the tracking bias, so their figures belong to the earlier sizes and not to the present sizes/sky130.json.
+
 The sign-off holds the pixel at three corners, typical (tt, 27 C), slow_hot (ss, 85 C) and fast_cold (ff, -40 C), all at 1.8 V. Those pair slow devices with heat and fast devices with cold. Before the corners count as closed, we also run the pixel once where process, temperature and supply cross the other way, and where the passives sit at the opposite end from the transistors. These runs are outside CI. Every bench runs on the netlist extracted with wire resistance and capacitance, as in the sign-off.
 
 ## Corners

@@ -1,6 +1,6 @@
 # Device tables of SKY130 and SG13G2
 
-The sizing engine reads the transistors of each kit from tables that ginpix builds with its own ngspice runs, never from the square law. `ginpix tables --kit K` (or `make tables` for both kits) sweeps the kit's core devices at the three corners of the specification and at two crossing corners, ss at -40 C (ss_cold) and ff at 85 C (ff_hot), and writes the CSV files under tables/K/: one table for each device and corner, the mismatch files and widths.csv. The engine reads the crossing corners only to check the input branch's window at 90 % of VDD, so they get no mismatch decks. The files are committed, and `make check-tables` rebuilds them in CI and compares every value with the committed one.
+The sizing engine reads the transistors of each kit from tables that ginpix builds with its own ngspice runs, never from the square law. `ginpix tables --kit K` (or `make tables` for both kits) sweeps the kit's core devices at the three corners of the specification and at two crossing corners, ss at -40 C (ss_cold) and ff at 85 C (ff_hot), and writes the CSV files under tables/K/: one table for each device and corner, the mismatch files and widths.csv. The crossing corners were added for the window check of the earlier input branch, and the present engine reads only the three corners of the specification. They get no mismatch decks. The files are committed, and `make check-tables` rebuilds them in CI and compares every value with the committed one.
 
 ## Sweeps
 

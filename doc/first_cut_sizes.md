@@ -1,6 +1,6 @@
 # First-cut sizes of the SKY130 RCCM
 
-The first cut of the regulated cascode current mirror on SKY130 was sized by hand. The sizing engine has since replaced it in `sizes/sky130.json` (see "Sizing engine"), and the first cut is kept as the test fixture tests/cases/firstcut_sizes_sky130.json. The figures below belong to the first cut and its layout. The sizes follow the budgets of the project's architecture document ("ginpix-sizer architecture", Budgets) and findings F1, F3 and F5 of its design review ("Design review of the first plan"). Every device is nfet_01v8 or pfet_01v8.
+The first cut of the regulated cascode current mirror on SKY130 was sized by hand. This note describes that first cut of the older design, the paper's diode input with a fixed bias for N3, which came before the regulated input branch and the present tracking bias (N8, P10 and P11). The sizing engine has since replaced it in `sizes/sky130.json` (see "Sizing engine"), and the first cut is kept as the test fixture tests/cases/firstcut_sizes_sky130.json. The figures below belong to the first cut and its layout. The sizes follow the budgets of the project's architecture document ("ginpix-sizer architecture", Budgets) and findings F1, F3 and F5 of its design review ("Design review of the first plan"). Every device is nfet_01v8 or pfet_01v8.
 
 | Device | Role | W (um) | L (um) | Fingers | Units | Gate area (um2) |
 |---|---|---|---|---|---|---|
