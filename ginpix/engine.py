@@ -27,9 +27,6 @@ class EngineError(ValueError):
 ROUT_WINDOW = (9.7, 10.3)
 OWN_ROWS = {"rout_window": ROUT_WINDOW}
 
-# rows whose limits the bench or the specification holds
-LIMIT_ROWS = set(BINDING) | set(OWN_LOCKED) | {"rout_window"}
-
 # our targets inside the specification's limits
 MARGINS = {
     "gain": 0.1,

@@ -13,8 +13,6 @@ DETECTOR_F = 0.5e-12
 GAIN_CURRENT = 5e-6
 ROUT_CURRENT = 1e-6
 RANGE_CURRENTS = (50e-9, 0.5e-6, 1e-6, 2e-6, 5e-6, 10e-6, 15e-6)
-# the thd bench at 10 uA swings the input to 15 uA
-TOP_CURRENT = 15e-6
 THD_CURRENTS = (50e-9, 70e-9, 100e-9, 130e-9, 160e-9, 200e-9, 300e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6)
 PEAKING_CURRENTS = (50e-9, 100e-9, 200e-9, 500e-9, 1e-6, 2e-6, 5e-6, 10e-6, 15e-6)
 # the step bench's two levels; the linear model is read at each end of the step
