@@ -4,7 +4,7 @@ ginpix sizes the regulated cascode current mirror (RCCM) pixel amplifier of "Cur
 
 N1 is diode-connected on IIN, as in the paper, and the ten N2 units share its gate, so N2 mirrors N1's current into node X. N4 cascodes N2 up to IOUT, and N3, with its gate on X and its drain on N4's gate (G4), holds V(X) at its own V_GS. In the paper N3 runs on a fixed bias, so V(X) stays put while V(IIN) = V_GS1 rises with the input current, and the mirror ratio moves with the difference through N2's output conductance.
 
-We make N3's bias track the input instead. N8, drawn at N1's length and k times its width, shares N1's gate and sinks k (I_IN + I_P5) from the diode-connected P10. P11, drawn as P10, copies that current into G4 beside the small standing current I_B0 from P2 and P4. N3's current then grows with the input, and V_GS3 follows V_GS1 over the whole range without a threshold. k is 0.2 on SKY130 and 0.1 on SG13G2.
+We make N3's bias track the input instead. N8, drawn at N1's length and k times its width, shares N1's gate and sinks k (I_IN + I_P5) from the diode-connected P10. P11, drawn as P10, copies that current into G4 beside the small standing current I_B0 from P2 and P4. N3's current then grows with the input, and V_GS3 follows V_GS1 without a threshold. k is 0.2 on SKY130 and 0.1 on SG13G2. On SKY130 P11 leaves saturation above about 5 uA, so the copy falls short at the top of the range (0.79 to 0.82 of N8's current at 10 uA, a listed miss of tests/test_tracking.py), and the gain still moves only 2.0 to 2.2 % from 1 to 15 uA (note "Sizing engine").
 
 P1 to P4 form a self-biased cascode mirror that takes I_REF from IBIAS. P5, a long pfet (or a chain of them) from VDD to IIN with its gate on IBIAS, feeds a standing current into IIN. It keeps THD at 50 nA under -40 dB and keeps N1 biased in the dark, at the price of a dark output of about ten times its own current, so the engine uses the least P5 that meets the thd row.
 
