@@ -21,7 +21,7 @@ SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings edges input-resistance check-input-resistance extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 pending clean
 
 all: size benches layout
 	for kit in $(KITS); do $(GINPIX) table --kit $$kit || exit 1; done
@@ -105,6 +105,21 @@ check-input-study: venv
 	  { diff doc/input_range_figures.md build/study/input_range_figures.md; \
 	    echo "FAIL input study: doc/input_range_figures.md differs from a fresh run (make input-study)"; exit 1; }
 
+# the note "Input resistance": rin_kohm of the ac bench at every point of the last sign-off runs of both kits,
+# beside the engine's 1/gm1 on the committed sizes
+INPUT_RESISTANCE_RUNS := --run sky130=build/signoff/rccm_sky130 --run sg13g2=build/signoff/rccm_sg13g2
+input-resistance: venv
+	$(GINPIX).inputres $(INPUT_RESISTANCE_RUNS) --out doc/input_resistance.md
+
+# the same page from the sign-off runs just made, beside the committed one: every point within the bound of the
+# engine, and the page unchanged
+check-input-resistance: venv
+	mkdir -p build/inputres
+	$(GINPIX).inputres $(INPUT_RESISTANCE_RUNS) --out build/inputres/input_resistance.md
+	cmp -s build/inputres/input_resistance.md doc/input_resistance.md || \
+	  { diff doc/input_resistance.md build/inputres/input_resistance.md; \
+	    echo "FAIL input resistance: doc/input_resistance.md differs from the sign-off runs (make input-resistance)"; exit 1; }
+
 # sizes/<kit>.json from the tables: the search and every prediction, over the committed file
 size: venv
 	for kit in $(TABLE_KITS); do $(GINPIX) size --kit $$kit || exit 1; done
@@ -125,10 +140,11 @@ check-sizes: venv
 benchmark-size: venv
 	$(BIN)/python scripts/benchmark_size.py $(TABLE_KITS)
 
-# bw, rout, thd at 50 nA and noise of the benches against hand relations and a second simulation, on the schematic
+# bw, rout, thd at 50 nA, noise, the input resistance at 5 uA and the settling of the step's falling edge against
+# hand relations and a second simulation, on the schematic
 handcheck: benches venv
 	mkdir -p build/handcheck
-	signoff sim char/sky130/handcheck.toml ac rout thd noise handcheck --schematic --samples 0 --corner $(SIGNOFF_CORNERS) --out build/handcheck/run > build/handcheck/run.log
+	signoff sim char/sky130/handcheck.toml ac rout thd noise step handcheck --schematic --samples 0 --corner $(SIGNOFF_CORNERS) --out build/handcheck/run > build/handcheck/run.log
 	$(GINPIX).handcheck build/handcheck/run --corner $(SIGNOFF_CORNERS)
 
 # the first-cut note's unit operating points, bare-mirror Monte Carlo and loop operating points, outside CI
@@ -143,6 +159,7 @@ test: benches layout
 	$(GINPIX) predict --kit sky130 --values build/signoff/rccm_sky130/spec/values.csv --report build/signoff/rccm_sky130/report.json
 	signoff run signoff/rccm_sg13g2.toml
 	$(GINPIX) predict --kit sg13g2 --values build/signoff/rccm_sg13g2/spec/values.csv
+	$(MAKE) -s check-input-resistance
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s check-noise-prediction
 	$(MAKE) -s handcheck
@@ -170,9 +187,18 @@ opcheck: venv
 benchmark-tables: venv
 	$(BIN)/python scripts/benchmark_tables.py $(TABLE_KITS)
 
-# 300 mismatch seeds a corner on the dc bench, outside CI
+# 300 mismatch seeds a corner on the dc bench, outside CI: SKY130 on the R/C extraction, SG13G2 on the schematic
 mc-long: benches layout
-	signoff sim signoff/rccm_$(KIT).toml dc --samples 300 --out build/mc-long/run
+	signoff sim signoff/rccm_sky130.toml dc --samples 300 --out build/mc-long/sky130
+	signoff sim signoff/rccm_sg13g2.toml dc --schematic --samples 300 --out build/mc-long/sg13g2
+
+# the step bench from 50 nA to 1 uA and from 1 uA to 15 uA, and the start-up bench at 50 nA, from dark and
+# with I_REF before VDD, at the sign-off corners of both kits, outside CI; both kits run before a miss fails
+edges: benches layout
+	status=0; \
+	signoff sim signoff/studies/rccm_sky130_edges.toml step startup --samples 0 --out build/edges/sky130 || status=1; \
+	signoff sim signoff/studies/rccm_sg13g2_edges.toml step startup --schematic --samples 0 --out build/edges/sg13g2 || status=1; \
+	exit $$status
 
 # every bench once at the crossing corners on the R/C extraction, then the dc and thd benches with 30 seeds
 # The mismatch runs set no input current, so the thd bench runs them at its default of 50 nA.

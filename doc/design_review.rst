@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, the first sign-off on the R/C extraction added F11, measurements of the engine's SG13G2 sizes and a review of the regulated input branch added F12 to F15, and the thd row at twelve points and the SG13G2 mismatch runs added F16 and F17. A review of the input stage added F18, and the common-gate input it reviewed was not built. The input branch that F12 to F14 concern has since been removed (F16), so those three rows are superseded. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
+The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one design review ("Design review of the first plan"), which raised findings F1 to F8. A second reading added the two cases at the end, the first sign-off on the R/C extraction added F11, measurements of the engine's SG13G2 sizes and a review of the regulated input branch added F12 to F15, and the thd row at twelve points and the SG13G2 mismatch runs added F16 and F17. A review of the input stage added F18, and the common-gate input it reviewed was not built. The crossing runs, 300 seeds and the runs at the edges of the input range on the tracking bias now cover F16 to F18 as the table gives. The input branch that F12 to F14 concern has since been removed (F16), so those three rows are superseded. The plan was fixed for every finding. The table gives the case that fails, the fix and the test or run that covers it. The sign-off run is ``signoff run signoff/rccm_sky130.toml``, which holds the benches on the extracted netlist against the locked rows. Where the covering test belongs to a part that is not built yet, the table says so.
 
 .. list-table::
    :header-rows: 1
@@ -81,17 +81,17 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The regulated input branch stopped regulating inside the thd row's range, where V_GS1 fell below V(X) plus N5's drop. G5 then slewed towards VDD, Y followed IIN and the gain stepped by about 3 %. The thd bench between the four points the row then ran read -35.72 dB at 160 nA and slow_hot on the SKY130 R/C extraction (-35.72 to -38.41 dB from 100 to 250 nA), and -34.2 dB at 130 nA and slow_hot on the SG13G2 schematic.
      - high
      - The locked thd row holds twelve points from 50 nA to 10 uA. The input branch (N5, N6, P6 and P7) is removed. N1 is diode-connected again, as in the paper, and N3's bias tracks the input through N8, P10 and P11, so V(X) follows V_GS1 without a threshold.
-     - The thd row at twelve points in the SKY130 sign-off run of 2026-12-23 on the R/C extraction, -40.95 dB at worst (50 nA, slow_hot), and in the SG13G2 schematic sign-off of the same day, -42.07 dB at worst (50 nA, slow_hot). tests/test_sizes.py refuses a sizes file that holds N5, N6, P6 or P7.
+     - The thd row at twelve points in the SKY130 sign-off run of 2026-12-23 on the R/C extraction, -40.95 dB at worst (50 nA, slow_hot), and in the SG13G2 schematic sign-off of the same day, -42.07 dB at worst (50 nA, slow_hot). Between the row's points, ``signoff sim ... thd --at iin=...`` at eleven more currents read -41.6 dB at worst on the SKY130 extraction and -43.2 dB on the SG13G2 schematic (note "Sizing engine"). At the crossing corners ``make crossings`` and ``make crossings-sg13g2`` of 2026-12-23 ran thd at all twelve points: -40.76 dB at worst (50 nA, ff_hot_low_vdd) and -40.42 dB on the worst of 30 seeds there on the SKY130 extraction, and -42.07 dB at worst on the SG13G2 schematic (notes "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM"). tests/test_sizes.py refuses a sizes file that holds N5, N6, P6 or P7.
    * - F17
      - With the detector on the mirror's node, gain_mc and bw share a floor on SG13G2. With the input branch the engine's 6 x 2 um unit gave gain_mc of 6.94 % at fast_cold over 30 seeds and 7.30 % over 300 on the schematic, and a 4 x 2.75 um unit 5.77 % over 300 seeds with bw at 5.34 MHz at slow_hot.
      - high
      - The input branch is removed (F16), and with it the offset of Y against X and the low V_DS of the mirror that cost mismatch. The engine places the unit against gain_mc and bw together, with a gain_mc target 2 points inside the limit on SKY130 and 1.5 points on SG13G2. The common-gate detector input, which takes the detector off the mirror's node, is not built (F18).
-     - The gain_mc and bw rows in the SG13G2 schematic sign-off of 2026-12-23: -5.01 and +5.04 % at fast_cold over 30 seeds, and 5.81 MHz at slow_hot. On SKY130 ``signoff sim signoff/rccm_sky130.toml dc --schematic --samples 30`` on the engine's first unit (3 x 3 um) read -5.36 and +5.07 % at fast_cold, 1.18 times the engine's sigma, which set the wider SKY130 target. The sign-off run of the chosen 3 x 3.5 um unit on the R/C extraction read -4.15 and +4.18 % over its 30 seeds. No 300-seed run has been made on the present sizes of either kit.
+     - The gain_mc and bw rows in the SG13G2 schematic sign-off of 2026-12-23: -5.01 and +5.04 % at fast_cold over 30 seeds, and 5.81 MHz at slow_hot. On SKY130 ``signoff sim signoff/rccm_sky130.toml dc --schematic --samples 30`` on the engine's first unit (3 x 3 um) read -5.36 and +5.07 % at fast_cold, 1.18 times the engine's sigma, which set the wider SKY130 target. The sign-off run of the chosen 3 x 3.5 um unit on the R/C extraction read -4.15 and +4.18 % over its 30 seeds. ``make mc-long`` of 2026-12-23 read -4.85 and +5.23 % at fast_cold over 300 seeds on the SG13G2 schematic and -3.64 and +3.58 % on the SKY130 extraction, with the engine's sigma 4 to 6 % above that of the 300 seeds on both kits (note "Sizing engine", 300 seeds). ``make crossings-sg13g2`` of the same day read gain_mc of -5.23 % at worst (ss_cold_low_vdd) and bw of 5.78 MHz at worst (ff_hot_low_vdd), where the input branch had missed both.
    * - F18
      - A review of the plan with a common-gate detector input (P8, P9, N7) beside the tracking bias. On SKY130 the input cannot bias with pfet_01v8 thresholds (G8 sits at 0 V and V(IIN) moves by 102 to 222 mV), and with a level shift the SKY130 step did not settle and the SG13G2 step overshot by 7.7 to 10.5 %. The input stage adds 20.6 to 23.5 nA of noise through the detector's capacitance, and with I_IN = 0 at power-up its loop stays open.
      - high
      - The common-gate input is not built. The tracking bias on the paper's diode input is built alone, and P5 keeps N1 biased in the dark.
-     - Not built, so no test covers the common-gate input. The step and start-up rows cover the tracking path in the sign-off runs of 2026-12-23: overshoot of 0.035 % at most on the SKY130 R/C extraction and 0.026 % at most on the SG13G2 schematic, and the gain 50 us after the supply ramp at 9.996 to 9.999 and 9.984 to 10.010. The peaking row reads 0 dB at all nine points on both.
+     - Not built, so no test covers the common-gate input. The step and start-up rows cover the tracking path in the sign-off runs of 2026-12-23: overshoot of 0.035 % at most on the SKY130 R/C extraction and 0.026 % at most on the SG13G2 schematic, and the gain 50 us after the supply ramp at 9.996 to 9.999 and 9.984 to 10.010. The peaking row reads 0 dB at all nine points on both. ``make edges`` of 2026-12-23 ran the step from 50 nA to 1 uA and from 1 to 15 uA (0.053 % overshoot at most) and the start-up at 50 nA, from I_IN = 0 and with I_REF before VDD at every sign-off corner of both kits, all within their rows, and the start-up from I_IN = 0 reached 90 % of its final output 2.2 to 4.3 us after the input's step, so the diode input with P5 comes up in the dark where the common-gate input's loop stayed open (note "Sizing engine", Loops at the edges of the range). ``make handcheck`` holds the settling of the step's falling edge against ln(100) C_in / gm1 at 50 nA within 15 %.
 
 Second review
 -------------

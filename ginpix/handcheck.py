@@ -1,4 +1,4 @@
-"""Holds four bench figures of the pixel against hand relations and a second simulation."""
+"""Holds six bench figures of the pixel against hand relations and a second simulation."""
 
 import argparse
 import math
@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import runs
+from .step import BAND as SETTLE_BAND
 
 # stimulus of the thd bench
 THD_FREQUENCY_HZ = 10e3
@@ -22,8 +23,14 @@ NOISE_LOW_HZ = 1.0
 # as constant, while N1 runs in moderate inversion near 68 nA, which costs 0.6 to
 # 0.9 dB. The DC difference spans 100 mV of V_OUT, over which rout bends by about
 # 0.15 %. The noise sum integrates the same spectrum as the bench, only by
-# trapezoids. A factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
-TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0}
+# trapezoids. The input resistance at 1 kHz is 1 / (gm + gds) of N1 beside the hand's 1 / gm, which the
+# SKY130 schematic puts 0.1 to 0.3 % apart. The falling edge of the step bench ends at 50 nA, where the
+# input pole is the slowest one: an exponential diode that discharges C_in from far above its final current
+# comes within 1 % of it after ln(100) C_in / gm1, to 0.3 %, while N1 near 68 nA is in moderate inversion
+# and the poles at X, G4 and E add their own tails, which the SKY130 schematic puts at 3.7 to 4.9 % over the
+# hand. A factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
+TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0, "rin_kohm": 3.0,
+              "settle_fall_us": 15.0}
 
 # row of values.csv, suffix of its place, unit
 BENCH_ROWS = {
@@ -32,6 +39,10 @@ BENCH_ROWS = {
     "thd_db": ("thd", " iin=50n", "dB"),
     "out_na": ("noise", "", "nA RMS"),
 }
+
+# figures that no row holds, read from the logs of the bench at the corner's own point: bench, log; the
+# step bench's figures come from its post script, whose output signoff keeps in post.log
+LOG_FIGURES = {"rin_kohm": ("ac", "run.log"), "settle_fall_us": ("step", "post.log")}
 
 HAND_FIGURES = ("pole_gm1_us", "pole_cin_pf", "thd_gm1_us", "thd_id1_na", "thd_cin_pf",
                 "rout_vlow_v", "rout_ilow_ua", "rout_vhigh_v", "rout_ihigh_ua")
@@ -73,7 +84,7 @@ class Comparison:
     def line(self):
         unit = "dB" if self.in_db else "%"
         verdict = "ok" if self.passed else "FAIL"
-        return (f"{self.corner:<10}{self.figure:<11}{self.bench:>12.5g}{self.hand:>12.5g}"
+        return (f"{self.corner:<10}{self.figure:<15}{self.bench:>12.5g}{self.hand:>12.5g}"
                 f"{self.error:>+10.3f} {unit:<3}{self.tolerance:>6g} {unit:<3}{verdict}")
 
 
@@ -84,6 +95,21 @@ def pole_mhz(gm_us, cin_pf):
     if cin_pf <= 0:
         raise HandcheckError(f"input capacitance of {cin_pf:g} pF is not positive")
     return gm_us / (2 * math.pi * cin_pf)
+
+
+def settle_us(gm_us, cin_pf, band=SETTLE_BAND):
+    """Time for the input pole to bring its current within band of the final value: ln(1/band) C_in / gm1."""
+    if gm_us <= 0:
+        raise HandcheckError(f"gm1 of {gm_us:g} uS is not positive")
+    if cin_pf <= 0:
+        raise HandcheckError(f"input capacitance of {cin_pf:g} pF is not positive")
+    return math.log(1 / band) * cin_pf / gm_us
+
+
+def rin_kohm(gm_us):
+    if gm_us <= 0:
+        raise HandcheckError(f"gm1 of {gm_us:g} uS is not positive")
+    return 1e3 / gm_us
 
 
 def thd_coefficient(modulation):
@@ -143,6 +169,8 @@ def hand_figures(hand, frequency, density, bw_mhz):
                                hand["rout_vhigh_v"], hand["rout_ihigh_ua"]),
         "thd_db": thd_rule_db(hand["thd_gm1_us"], hand["thd_cin_pf"], hand["thd_id1_na"]),
         "out_na": band_rms(frequency, density, NOISE_LOW_HZ, math.pi / 2 * bw_mhz * 1e6) * 1e9,
+        "rin_kohm": rin_kohm(hand["pole_gm1_us"]),
+        "settle_fall_us": settle_us(hand["thd_gm1_us"], hand["thd_cin_pf"]),
     }
 
 
@@ -174,6 +202,17 @@ def read_bench_figures(path, corner):
                if figure not in figures]
     if missing:
         raise HandcheckError(f"{path} has no {', '.join(missing)}")
+    return figures
+
+
+def read_log_figures(benches, corner):
+    """rin_kohm and settle_fall_us at this corner, from the logs of the ac and step benches."""
+    figures = {}
+    for figure, (bench, log) in LOG_FIGURES.items():
+        path = Path(benches) / "spec" / bench / corner / log
+        if not path.is_file():
+            raise HandcheckError(f"{path} is missing: run the {bench} bench first")
+        figures[figure] = read_run_log(path, (figure,))[figure]
     return figures
 
 
@@ -221,6 +260,7 @@ def compare(corner, bench, hand):
 
 def check_corner(runs, benches, corner):
     bench = read_bench_figures(Path(benches) / "spec" / "values.csv", corner)
+    bench.update(read_log_figures(benches, corner))
     folder = Path(runs) / "spec" / "handcheck" / corner
     printed = read_run_log(folder / "run.log")
     frequency, density = read_spectrum(folder / "onoise.txt")
@@ -231,7 +271,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ginpix.handcheck",
                                      description="Compares bench figures with hand figures, one line a figure.")
     parser.add_argument("runs", help="--out folder of signoff sim that ran the handcheck bench")
-    parser.add_argument("--benches", help="--out folder of the ac, rout, thd and noise benches (default: runs)")
+    parser.add_argument("--benches", help="--out folder of the ac, rout, thd, noise and step benches (default: runs)")
     parser.add_argument("--corner", default="typical", help="corners, with commas between them")
     args = parser.parse_args(argv)
 
@@ -243,7 +283,7 @@ def main(argv=None):
         print(f"handcheck: {error}", file=sys.stderr)
         return 2
 
-    print(f"{'corner':<10}{'figure':<11}{'bench':>12}{'hand':>12}{'error':>14}{'tolerance':>10}")
+    print(f"{'corner':<10}{'figure':<15}{'bench':>12}{'hand':>12}{'error':>14}{'tolerance':>10}")
     for comparison in comparisons:
         print(comparison.line())
     failed = [comparison for comparison in comparisons if not comparison.passed]

@@ -35,7 +35,7 @@ def read(path):
     """Columns time, I_IN and I_OUT of a step.txt, as three lists."""
     path = Path(path)
     if not path.is_file():
-        raise StepError(f"{path} is missing: the step bench wrote no data")
+        raise StepError(f"{path} is missing: the bench wrote no data")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
     if not lines:
         raise StepError(f"{path} is empty")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from ginpix import step
+from ginpix import startup, step
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "build" / "benches" / "sky130"
@@ -281,6 +281,15 @@ def test_ac_peaking_of_a_resonance(tmp_path, peak_db):
     assert figures["peaking_db"] == pytest.approx(peak_db, abs=0.01)
 
 
+@pytest.mark.parametrize("rin", [20e3, 640e3])
+def test_ac_reads_the_input_resistance(tmp_path, rin):
+    # the detector's 0.5 pF beside rin takes 1 / (1 + (2 pi 1 kHz rin 0.5 pF)^2) of it, 4e-6 at 640 kOhm
+    figures = bench("ac", "rccm_input.spice", {"gain": 10, "rin": rin}, tmp_path, "rin_kohm", "gain_db")
+    shunt = (2 * math.pi * 1e3 * rin * 0.5e-12) ** 2
+    assert figures["rin_kohm"] == pytest.approx(rin / 1e3 / (1 + shunt), rel=1e-6)
+    assert figures["gain_db"] == pytest.approx(20 - 10 * math.log10(1 + shunt), abs=1e-4)
+
+
 def test_ac_damped_resonance_has_no_peaking(tmp_path):
     figures = bench("ac", "rccm_resonant.spice", {"gain": 10, "f0": 1e6, "q": 0.6}, tmp_path, "peaking_db")
     assert figures["peaking_db"] == pytest.approx(0, abs=1e-6)
@@ -341,6 +350,16 @@ def test_step_settling_of_a_single_pole(tmp_path):
     assert figures["settle_fall_us"] == pytest.approx(1e6 * tau * math.log((high - low) / (0.01 * low)), abs=0.015)
 
 
+@pytest.mark.parametrize("low, high", [(50e-9, 1e-6), (1e-6, 15e-6)])
+def test_step_at_the_edges_of_the_range(tmp_path, low, high):
+    # the levels come from step_low and step_high, and a single pole settles by the same rule at each
+    fpole = 1e6
+    tau = 1 / (2 * math.pi * fpole)
+    figures = step_figures(tmp_path, "rccm_mirror.spice", mirror(fpole=fpole, step_low=low, step_high=high))
+    assert figures["settle_rise_us"] == pytest.approx(1e6 * tau * math.log((high - low) / (0.01 * high)), abs=0.015)
+    assert figures["settle_fall_us"] == pytest.approx(1e6 * tau * math.log((high - low) / (0.01 * low)), abs=0.015)
+
+
 # start-up
 
 
@@ -353,6 +372,34 @@ def test_startup_reads_the_gain_50us_after_the_ramp(tmp_path, tau):
     figures = bench("startup", "rccm_supply.spice", {"gain": 10, "vfull": 1.8, "tau": tau}, tmp_path,
                     "gain_startup")
     assert figures["gain_startup"] == pytest.approx(10 * share, rel=2e-4)
+
+
+@pytest.mark.parametrize("tau", [5e-6, 20e-6])
+def test_startup_error_against_the_operating_point(tmp_path, tau):
+    # op takes the sources' dc values, where the stand-in's gain is 10, so the error is the share left
+    ramp, read_at = 10e-6, 60e-6
+    share = 1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-read_at / tau)
+    figures = bench("startup", "rccm_supply.spice", {"gain": 10, "vfull": 1.8, "tau": tau}, tmp_path,
+                    "startup_err_pct")
+    assert figures["startup_err_pct"] == pytest.approx(100 * (share - 1), rel=2e-3)
+
+
+def test_startup_from_dark_reads_t90(tmp_path):
+    # I_IN goes from 0 to 50 nA at 20 us in 10 ns, and the stand-in's output follows through one pole,
+    # so I_OUT reaches 90 % of its final value tau ln(10) after the ramp's middle
+    fpole = 1e5
+    tau = 1 / (2 * math.pi * fpole)
+    params = mirror(fpole=fpole, iin_start=50e-9, iin_late=1)
+    figures = bench("startup", "rccm_mirror.spice", params, tmp_path, "gain_startup", "startup_err_pct")
+    assert figures["gain_startup"] == pytest.approx(10, rel=1e-4)
+    assert figures["startup_err_pct"] == pytest.approx(0, abs=1e-2)
+    found = startup.t90(*startup.read(tmp_path / "startup.txt"))
+    assert found == pytest.approx(tau * math.log(10), abs=20e-9)
+
+
+def test_startup_without_late_input_has_no_t90(tmp_path):
+    bench("startup", "rccm_mirror.spice", mirror(iin_start=50e-9), tmp_path, "gain_startup")
+    assert startup.t90(*startup.read(tmp_path / "startup.txt")) is None
 
 
 # both kits

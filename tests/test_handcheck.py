@@ -14,6 +14,8 @@ CASE = Path(__file__).resolve().parent / "cases" / "handcheck"
 VALUES = Path("spec") / "values.csv"
 LOG = Path("spec") / "handcheck" / "typical" / "run.log"
 SPECTRUM = Path("spec") / "handcheck" / "typical" / "onoise.txt"
+AC_LOG = Path("spec") / "ac" / "typical" / "run.log"
+STEP_LOG = Path("spec") / "step" / "typical" / "post.log"
 
 
 # The case keeps flat names because git ignores spec/ and *.log, and the fixture
@@ -21,7 +23,8 @@ SPECTRUM = Path("spec") / "handcheck" / "typical" / "onoise.txt"
 @pytest.fixture
 def runs(tmp_path):
     folder = tmp_path / "runs"
-    for name, path in (("values.csv", VALUES), ("run_log.txt", LOG), ("onoise.txt", SPECTRUM)):
+    for name, path in (("values.csv", VALUES), ("run_log.txt", LOG), ("onoise.txt", SPECTRUM),
+                       ("ac_run_log.txt", AC_LOG), ("step_post_log.txt", STEP_LOG)):
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASE / name, folder / path)
     return folder
@@ -115,7 +118,8 @@ def test_band_rms_beyond_spectrum_fails(low, high):
 # tolerances
 
 
-@pytest.mark.parametrize("figure, hand", [("bw_mhz", 7.26), ("rout_mohm", 3724.0), ("out_na", 46.17)])
+@pytest.mark.parametrize("figure, hand", [("bw_mhz", 7.26), ("rout_mohm", 3724.0), ("out_na", 46.17),
+                                          ("rin_kohm", 22.6), ("settle_fall_us", 3.02)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_relative_tolerance_edges(figure, hand, sign):
     tolerance = handcheck.TOLERANCES[figure]
@@ -134,7 +138,9 @@ def test_thd_tolerance_edges(sign):
 
 @pytest.mark.parametrize("figure, bench, hand", [("bw_mhz", 14.5, 7.26), ("bw_mhz", 3.63, 7.26),
                                                  ("rout_mohm", 3724.0, -3724.0), ("out_na", 92.3, 46.17),
-                                                 ("thd_db", -35.8, -41.84), ("thd_db", 41.84, -41.84)])
+                                                 ("thd_db", -35.8, -41.84), ("thd_db", 41.84, -41.84),
+                                                 ("rin_kohm", 45.2, 22.6), ("rin_kohm", 11.3, 22.6),
+                                                 ("settle_fall_us", 6.04, 3.02), ("settle_fall_us", 1.51, 3.02)])
 def test_factor_of_two_or_swapped_sense_fails(figure, bench, hand):
     assert not Comparison("typical", figure, bench, hand).passed
 
@@ -150,8 +156,9 @@ def test_case_passes(runs, capsys):
     code, output = run_main(runs, capsys)
     assert code == 0
     lines = output.out.splitlines()
-    assert [line.split()[1] for line in lines[1:5]] == ["bw_mhz", "rout_mohm", "thd_db", "out_na"]
-    assert "all 4 figures within" in lines[-1]
+    assert [line.split()[1] for line in lines[1:7]] == ["bw_mhz", "rout_mohm", "thd_db", "out_na", "rin_kohm",
+                                                        "settle_fall_us"]
+    assert "all 6 figures within" in lines[-1]
 
 
 def test_case_hand_figures(runs):
@@ -161,17 +168,24 @@ def test_case_hand_figures(runs):
     assert comparisons["thd_db"].hand == pytest.approx(-34.550, abs=1e-3)
     # white 10 pA/rtHz from 1 Hz to pi/2 times 8 MHz
     assert comparisons["out_na"].hand == pytest.approx(1e-2 * math.sqrt(math.pi / 2 * 8e6 - 1), rel=1e-9)
+    # 1 / 50 uS, and ln(100) times 1 pF over 1 uS
+    assert comparisons["rin_kohm"].hand == pytest.approx(20.0, rel=1e-12)
+    assert comparisons["settle_fall_us"].hand == pytest.approx(4.605170, rel=1e-6)
 
 
 # The noise band follows the ac bench's figure, so a bandwidth off by itself would fail two lines.
-@pytest.mark.parametrize("old, new", [("rout,typical,1005.0,", "rout,typical,1025.0,"),
-                                      ("noise,typical,35.5,", "noise,typical,36.0,")])
-def test_one_figure_out_fails_wherever_it_stands(runs, capsys, old, new):
-    edit(runs / VALUES, old, new)
+@pytest.mark.parametrize("where, old, new", [(VALUES, "rout,typical,1005.0,", "rout,typical,1025.0,"),
+                                             (VALUES, "noise,typical,35.5,", "noise,typical,36.0,"),
+                                             (AC_LOG, "rin_kohm = 2.02e+01", "rin_kohm = 2.07e+01"),
+                                             (AC_LOG, "rin_kohm = 2.02e+01", "rin_kohm = 1.93e+01"),
+                                             (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = 5.4"),
+                                             (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = 3.9")])
+def test_one_figure_out_fails_wherever_it_stands(runs, capsys, where, old, new):
+    edit(runs / where, old, new)
     code, output = run_main(runs, capsys)
     assert code == 1
     assert output.out.count("FAIL") == 1
-    assert "1 of 4 figures outside" in output.out
+    assert "1 of 6 figures outside" in output.out
 
 
 def test_doubled_bandwidth_fails_bandwidth_and_noise(runs, capsys):
@@ -185,7 +199,9 @@ def test_doubled_bandwidth_fails_bandwidth_and_noise(runs, capsys):
 def test_bench_run_elsewhere(runs, tmp_path, capsys):
     benches = tmp_path / "benches"
     (benches / "spec").mkdir(parents=True)
-    shutil.move(runs / VALUES, benches / VALUES)
+    for path in (VALUES, AC_LOG, STEP_LOG):
+        (benches / path).parent.mkdir(parents=True, exist_ok=True)
+        shutil.move(runs / path, benches / path)
     assert handcheck.main([str(runs), "--benches", str(benches)]) == 0
     assert handcheck.main([str(runs)]) == 2
 
@@ -198,7 +214,7 @@ def test_unknown_corner_fails(runs, capsys):
 # broken inputs
 
 
-@pytest.mark.parametrize("path", [VALUES, LOG, SPECTRUM])
+@pytest.mark.parametrize("path", [VALUES, LOG, SPECTRUM, AC_LOG, STEP_LOG])
 def test_missing_file_fails(runs, capsys, path):
     (runs / path).unlink()
     code, output = run_main(runs, capsys)
@@ -244,6 +260,10 @@ def test_missing_hand_figure_fails(runs, capsys, name):
     (SPECTRUM, " 1.0000000000e+05 ", " 1.0000000000e+03 ", "must be positive and rise"),
     (SPECTRUM, " 1.0000000000e+06  1.0000000000e-11", " 1.0000000000e+06  0.0000000000e+00", "not positive"),
     (SPECTRUM, "frequency", "time", "expected the header"),
+    (AC_LOG, "rin_kohm = 2.02e+01", "rin_kohm = 2.0x2e+01", "rin_kohm is not a number"),
+    (AC_LOG, "rin_kohm = 2.02e+01", "rin_ohm = 2.02e+04", "has no rin_kohm"),
+    (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = ", "settle_fall_us is not a number"),
+    (STEP_LOG, "settle_fall_us = 4.8", "settle_rise_us = 4.8", "printed twice"),
 ])
 def test_garbled_line_fails(runs, capsys, path, old, new, message):
     edit(runs / path, old, new)
@@ -266,3 +286,14 @@ def test_thd_point_below_sine_amplitude_fails(runs, capsys):
     code, output = run_main(runs, capsys)
     assert code == 2
     assert "modulation 1.25" in output.err
+
+
+@pytest.mark.parametrize("gm_us, cin_pf", [(0.0, 1.0), (-1.0, 1.0), (1.0, 0.0)])
+def test_settling_of_a_dead_pole_fails(gm_us, cin_pf):
+    with pytest.raises(HandcheckError, match="not positive"):
+        handcheck.settle_us(gm_us, cin_pf)
+
+
+def test_input_resistance_of_no_gm_fails():
+    with pytest.raises(HandcheckError, match="not positive"):
+        handcheck.rin_kohm(0.0)

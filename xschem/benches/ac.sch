@@ -40,6 +40,8 @@ meas ac bw_hz when response = $&edge fall = 1
 let bw_mhz = bw_hz / 1e6
 * the largest rise above the 1 kHz gain; 0 where the response never rises
 let peaking_db = vecmax(response) - gain_db
-print gain_db bw_mhz peaking_db
+* the resistance that the detector sees at IIN at 1 kHz: the real part of V(IIN) for 1 A into it
+let rin_kohm = real(v(iin)[0]) / 1e3
+print gain_db bw_mhz peaking_db rin_kohm
 .endc
 "}

@@ -10,7 +10,7 @@ P1 to P4 form a self-biased cascode mirror that takes I_REF from IBIAS. P5, a lo
 
 An earlier version regulated N1's drain with a second branch (N5, N6, P6 and P7). It was removed because it stopped regulating inside the thd row's range and cost mismatch on SG13G2 (findings F16 and F17 in "Design review findings").
 
-The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, and "The gain over the input range" sets the tracking bias beside the paper's fixed bias on both kits, with its figures on the page "Figures of the input-range study". "Device tables of SKY130 and SG13G2" describes the tables, and "Design review findings" lists the review findings with the test or run that covers each. Three notes describe earlier designs: "First-cut sizes of the SKY130 RCCM" gives the hand sizing of the paper's fixed-bias input that came before the engine, and "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM" hold the design with the regulated input branch at the crossing corners. Those runs have not been repeated with the tracking bias.
+The sizing engine, `ginpix size --kit K`, sizes the block for each kit from gm/ID tables of the kit's own devices and predicts every row of the specification at every corner. The first block through layout is the SKY130 pixel, drawn from the engine's sizes. Under doc/, the note "Sizing engine" describes the engine and holds its predictions beside the sign-off figures, and "The gain over the input range" sets the tracking bias beside the paper's fixed bias on both kits, with its figures on the page "Figures of the input-range study". "Device tables of SKY130 and SG13G2" describes the tables, and "Design review findings" lists the review findings with the test or run that covers each. "Crossing runs of the SKY130 RCCM" and "Crossing runs of the SG13G2 RCCM" hold the present sizes at the crossing corners, and "Input resistance" gives the resistance that the detector sees beside the engine's 1/gm1 and the paper's figure. The note "Sizing engine" also holds 300 seeds, the dark output at every corner and the loops at the edges of the input range. "First-cut sizes of the SKY130 RCCM" describes an earlier design, the hand sizing of the paper's fixed-bias input that came before the engine.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -44,11 +44,11 @@ make test       # tests, the whole sign-off of the SKY130 pixel and the schemati
                 # and compared with the committed sizes
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA and noise of the benches against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one) and `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one). Seven targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long`, `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA and the settling of the step's falling edge against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) and `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 
-The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. widths.csv maps the 1 um table onto other widths, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ss at -40 C and ff at 85 C have tables too. They were added for the window check of the earlier input branch, and the present engine reads only the three corners of the specification. ginpix/tables.py interpolates in the tables and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 94.6 s at a peak of 1327 MB and the SG13G2 tables in 40.4 s at 600 MB, with 26 model loads for each kit. The tables have not changed since that build.
+The sizing engine reads each kit's transistors from gm/ID tables under tables/<kit>/, which `ginpix tables --kit K` builds from its own ngspice sweeps. There is one CSV file for each device and corner, over L, V_GS, V_DS and V_SB at W = 1 um, with I_D, gm, gds, gmb, V_th, the gate and drain capacitances and a thermal and flicker fit of the drain noise. widths.csv maps the 1 um table onto other widths, and mismatch.csv and pelgrom.csv hold the Pelgrom coefficients fitted from 100-pair Monte Carlo decks at the three corners of the specification. ss at -40 C and ff at 85 C have tables too. They were added for the window check of the earlier input branch. The engine's search reads only the three corners of the specification, and scripts/dark_output.py reads the other two for the dark output at the crossing corners (note "Sizing engine"). ginpix/tables.py interpolates in the tables and finds V_GS at a given gm/I_D or current. The note "Device tables of SKY130 and SG13G2" describes the sweeps and the check against ngspice, and lists where the tables miss. They miss on the gate capacitance of a wide SKY130 nfet and on the SKY130 Pelgrom fit, and both misses are on signoff/pending. `make benchmark-tables` on 2026-12-23, on this machine with 8 cores and 8 jobs, built the SKY130 tables in 94.6 s at a peak of 1327 MB and the SG13G2 tables in 40.4 s at 600 MB, with 26 model loads for each kit. The tables have not changed since that build.
 
 ## Sizing engine
 
@@ -74,7 +74,7 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 
 ## Benches and rows
 
-The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`, and each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, and the peaking at the DC input current iin), thd, rout, compliance and noise serve the specification's rows. The thd row is held at twelve points, 50, 70, 100, 130, 160, 200, 300 and 500 nA and 1, 2, 5 and 10 uA, because the specification asks for every DC input in that range.
+The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`, and each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, the peaking at the DC input current iin, and rin_kohm, the resistance that the detector sees at IIN at 1 kHz), thd, rout, compliance and noise serve the specification's rows. The thd row is held at twelve points, 50, 70, 100, 130, 160, 200, 300 and 500 nA and 1, 2, 5 and 10 uA, because the specification asks for every DC input in that range.
 
 Five rows of our own stand in the locked limits files (signoff/rccm_sky130.limits.toml and signoff/rccm_sg13g2.limits.toml) beside the specification's rows, with the reason for each limit in its `about`. A camera needs the same gain at every photocurrent, and a pixel that rings or fails to start is no pixel. The rows are:
 
@@ -85,7 +85,7 @@ Five rows of our own stand in the locked limits files (signoff/rccm_sky130.limit
 | overshoot | step: I_IN from 50 nA to 10 uA and back with 10 ns edges, the larger overshoot of the two edges | at most 10 % |
 | startup | startup: VDD and I_REF ramp from 0 in 10 us with I_IN = 5 uA, the gain 50 us later | 9.7 to 10.3 |
 
-The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value.
+The step bench writes its waveform, and ginpix/step.py, run by signoff after each run, prints the overshoot of each edge and the larger of the two, and the settling time of each edge to within 1 % of its final value. Its levels are the parameters step_low and step_high, 50 nA and 10 uA unless a run sets them. The start-up bench also prints startup_err_pct, I_OUT 50 us after the ramp against the operating point of the same sources, and takes iin_start (5 uA unless set), iin_late = 1 (I_IN = 0 until 20 us) and iref_early = 1 (I_REF before VDD); ginpix/startup.py prints t90_us, the time from I_IN's step until I_OUT reaches 90 % of its final value.
 
 `signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list. The run of 2026-12-23 on the engine's sizes ended SIGNOFF PASS rccm_sky130 with faults 9 of 9. Its figures beside the engine's are in the note "Sizing engine". The stretch rows noise (38.6 to 42.3 nA RMS against 10 nA) and area (1214.5 against 300 um2) were missed there, and both stand on signoff/pending.
 

@@ -136,7 +136,7 @@ The sign-off run `signoff run signoff/rccm_sky130.toml` on 2026-12-23 on these s
 | noise (nA RMS) | 40.8 / 39.5 / 43.0 | 40.0 / 38.6 / 42.3 |
 | area (um2) | 1214.5 | 1214.5 |
 
-The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold its edges are -4.15 and +4.18 %, against 3.82 % from the engine. The 30 seeds read 1.09 times the engine's figure here, where they read 1.20 times it (5.36 against 4.45 %) on the first search's unit on the schematic. The worst THD of the twelve points is at 50 nA at every corner, and the row holds by 0.95 dB at slow_hot. Between the row's points, the thd bench at 60, 85, 115, 145, 180, 250, 400 and 700 nA and 1.5, 3 and 7 uA on the R/C extraction read -41.6 dB at worst (60 nA, slow_hot), and the SG13G2 schematic read -43.2 dB at worst at the same points (`signoff sim ... thd --at iin=...` of 2026-12-23). The tracking bias has no threshold, so THD falls steadily with the input current on both kits. `make mc-long` and the crossing runs have not been run on these sizes.
+The sign-off's gain_mc is the larger edge of mean +- 3 sigma over 30 seeds. At fast_cold its edges are -4.15 and +4.18 %, against 3.82 % from the engine. The 30 seeds read 1.09 times the engine's figure here, where they read 1.20 times it (5.36 against 4.45 %) on the first search's unit on the schematic. The worst THD of the twelve points is at 50 nA at every corner, and the row holds by 0.95 dB at slow_hot. Between the row's points, the thd bench at 60, 85, 115, 145, 180, 250, 400 and 700 nA and 1.5, 3 and 7 uA on the R/C extraction read -41.6 dB at worst (60 nA, slow_hot), and the SG13G2 schematic read -43.2 dB at worst at the same points (`signoff sim ... thd --at iin=...` of 2026-12-23). The tracking bias has no threshold, so THD falls steadily with the input current on both kits. The crossing runs of these sizes are in "Crossing runs of the SKY130 RCCM", and 300 seeds, the dark output and the loops at the edges of the range are below.
 
 ### SG13G2
 
@@ -165,6 +165,61 @@ The SG13G2 schematic ran through `signoff run signoff/rccm_sg13g2.toml` on 2026-
 The gain_mc edges at fast_cold are -5.01 and +5.04 % over 30 seeds, against 5.36 % from the engine. The worst THD is at 50 nA and slow_hot, where the row holds by 2.07 dB. The engine reads bw 3.5 % under the schematic at every corner, which is the direction that keeps the search on the safe side.
 
 The paper's 0.35 um figures are printed in each sizes file for comparison only: gain 10, 2.3 MHz, 236 kOhm, 4.86 nA RMS in the paper's band, 273 um2, and 1 % error from 0.45 to 3.35 V.
+
+## Dark output
+
+The dc bench prints dark_na, I_OUT with I_IN = 0, at every corner it runs. The engine gives it as the iq row's dark_output_na in sizes/K.json at the three sign-off corners, and `PYTHONPATH=. .venv/bin/python scripts/dark_output.py` gives it at ss, -40 C and ff, 85 C as well, the crossing corners that the tables hold, all at the nominal VDD. The bench figures come from the sign-off runs (`signoff run signoff/rccm_K.toml`) and the crossing runs ("Crossing runs of the SKY130 RCCM", "Crossing runs of the SG13G2 RCCM"), all of 2026-12-23, each crossing corner beside the engine's corner of the same process and temperature:
+
+| Corner | SKY130 bench | SKY130 engine | SG13G2 bench | SG13G2 engine |
+|---|---|---|---|---|
+| typical | 178.8 | 179.1 | 54.9 | 58.5 |
+| slow_hot | 187.5 | 183.5 | 70.0 | 73.8 |
+| fast_cold | 173.9 | 170.1 | 52.7 | 55.1 |
+| ss_cold | 173.3 | 168.9 (ss_cold) | 50.0 | 52.0 (ss_cold) |
+| ss_cold_low_vdd | 173.0 | 168.9 (ss_cold, at VDD) | 50.0 | 52.0 (ss_cold, at VDD) |
+| ff_hot_low_vdd | 179.6 | 186.9 (ff_hot, at VDD) | 215.2 | 219.9 (ff_hot, at VDD) |
+| ss_rc_low | 187.5 | 183.5 (slow_hot) | 70.0 | 73.8 (slow_hot) |
+| ff_rc_high | 173.9 | 170.1 (fast_cold) | 52.7 | 55.1 (fast_cold) |
+
+All figures are in nA. The engine lands within 4.1 % of the bench on SKY130, and within 6.6 % (4.7 nA) on SG13G2. On SKY130 the dark output is ten times P5's current (167 to 184 nA by the engine's loop) and about 2 % more, from the offset of V(X) over V(IIN) at I_B0. On SG13G2 ten times P5's current is 45 to 50 nA at every corner, and the rest comes from N2: N1 passes P5's 4.5 to 5 nA at a V_GS that falls with temperature and the fast process, to 8 mV at ff, 85 C by the engine's loop, so N1 has only its own V_GS across it while each N2 unit, saturated at V(X), carries more than a tenth of the output at the same gate voltage. That share is 5 to 6 nA at the cold corners, 12 nA at typical, 29 nA at slow_hot and about 170 nA at ff, 85 C, where the dark output is 215.2 nA on the schematic at 90 % of VDD (ff_hot_low_vdd) against 220 nA from the engine at the nominal 1.2 V: N2's leakage with its gate near 0 V, as "ginpix-sizer architecture" (Known limits) foresees. 300 seeds on the dc bench (`make mc-long`, below) spread the dark output with a sigma of 6.6 to 9.2 nA on the SKY130 extraction and 1.6 to 2.6 nA on the SG13G2 schematic.
+
+## 300 seeds
+
+`make mc-long` ran the dc bench with 300 seeds at each sign-off corner on 2026-12-23, on the R/C extraction of SKY130 and on the SG13G2 schematic (`signoff sim signoff/rccm_sky130.toml dc --samples 300` and `signoff sim signoff/rccm_sg13g2.toml dc --schematic --samples 300`). gain_mc, the two edges of mean +- 3 sigma in %, beside the sign-off's 30 seeds and the engine's |mean| + 3 sigma:
+
+| Kit, corner | Engine | 30 seeds (sign-off) | 300 seeds | sigma of 300 seeds | Engine's sigma |
+|---|---|---|---|---|---|
+| SKY130, typical | 3.20 | -3.49 / +3.49 | -3.06 / +2.99 | 1.01 | 1.06 |
+| SKY130, slow_hot | 2.84 | -3.10 / +3.06 | -2.73 / +2.62 | 0.89 | 0.94 |
+| SKY130, fast_cold | 3.82 | -4.15 / +4.18 | -3.64 / +3.58 | 1.20 | 1.27 |
+| SG13G2, typical | 4.22 | -4.16 / +3.90 | -3.99 / +4.03 | 1.34 | 1.40 |
+| SG13G2, slow_hot | 3.64 | -3.61 / +3.14 | -3.43 / +3.23 | 1.11 | 1.16 |
+| SG13G2, fast_cold | 5.36 | -5.01 / +5.04 | -4.85 / +5.23 | 1.68 | 1.75 |
+
+The engine's sigma lies 4 to 6 % above that of 300 seeds at every corner of both kits. The larger edge of the sign-off's 30 seeds reads 1.14 to 1.15 times that of 300 seeds on SKY130 and 0.96 to 1.05 times on SG13G2, within the spread of a 30-seed estimate (F5). The worst edge of 300 seeds, +5.23 % at fast_cold on SG13G2, is 0.77 points inside the row.
+
+## Loops at the edges of the range
+
+`make edges` ran the step bench from 50 nA to 1 uA and from 1 uA to 15 uA and back, and the start-up bench with I_IN = 50 nA, with I_IN = 0 until 20 us and 50 nA after, and with I_REF at its full value before VDD ramps, at the three sign-off corners of both kits on 2026-12-23 (signoff/studies/rccm_K_edges.toml, on the R/C extraction of SKY130 and the SG13G2 schematic). Its rows hold the overshoot row's 10 % on both steps, the start-up bench's I_OUT within 1 % of the operating point of the same sources at 50 nA and from dark, and the startup row's band with I_REF first. Every row is met at every corner on both kits, so none is added to the sign-off or to the pending list.
+
+| Figure | SKY130, typical / slow_hot / fast_cold | SG13G2, typical / slow_hot / fast_cold |
+|---|---|---|
+| overshoot, 50 nA to 1 uA (%) | 0.034 / 0.036 / 0.028 | 0.035 / 0.053 / 0.019 |
+| settling to 1 %, rising / falling, 50 nA to 1 uA (us) | 0.42 / 3.13, 0.48 / 3.57, 0.36 / 2.63 | 0.33 / 2.24, 0.39 / 2.63, 0.27 / 1.78 |
+| overshoot, 1 to 15 uA (%) | 0.003 / 0.0005 / 0.004 | 0.0009 / 0.0015 / 0.0003 |
+| settling to 1 %, rising / falling, 1 to 15 uA (us) | 0.085 / 0.345, 0.10 / 0.39, 0.07 / 0.295 | 0.065 / 0.29, 0.08 / 0.345, 0.055 / 0.24 |
+| start-up at 50 nA, I_OUT against the operating point (%) | 0.000001 / 0.000001 / 0.000006 | 0.000009 / 0.000006 / 0.000000 |
+| start-up from dark, the same (%) | 0.000001 / 0.000001 / -0.0003 | 0.000009 / 0.000006 / 0.000000 |
+| start-up from dark, I_IN's step to 90 % of the final I_OUT (us) | 4.02 / 3.75 / 4.32 | 2.32 / 2.36 / 2.23 |
+| startup with I_REF before VDD | 9.998 / 9.996 / 9.999 | 9.995 / 9.985 / 10.010 |
+
+I_OUT / I_IN at 50 nA after start-up reads 13.54 to 13.80 on SKY130 and 11.56 to 11.86 on SG13G2, because P5's standing current is a large share of N1's there; that is why the start-up bench also prints startup_err_pct, I_OUT against the operating point of its own sources, which the rows at 50 nA hold. The largest overshoot at the edges is 0.053 % of the step, and the start-up from dark comes up within 4.3 us of the input's step.
+
+The slowest pole of the pixel is the input pole at the bottom of the range. For the step that falls to 50 nA, a subthreshold diode that discharges C_in from far above its final current comes within 1 % of that current after ln(100) C_in / gm1, to 0.3 %. `make handcheck` holds the step bench's settle_fall_us against that figure, with gm1 and C_in at 50 nA from the hand-check deck, at every sign-off corner on the SKY130 schematic: 3.14 against 3.02 us at typical, 3.59 against 3.46 us at slow_hot and 2.65 against 2.53 us at fast_cold (+3.7 to +4.9 %, within its 15 % tolerance; the run of 2026-12-23). The edge from 1 uA to 50 nA settles in the same time (3.13 us at typical on the extraction), and the falls to 1 uA take a tenth of it, as the pole at 1 uA is about ten times faster.
+
+## Input resistance
+
+The ac bench's rin_kohm, the resistance that the detector sees at IIN at 1 kHz, stands beside the engine's 1 / (gm + gds) of N1 from 50 nA to 15 uA at the three corners of both kits in the note "Input resistance", made from the sign-off runs and held there within 10 %. It runs from 524 to 741 kOhm at 50 nA down to 11.5 to 16.5 kOhm at 15 uA on SKY130, and from 461 to 688 kOhm down to 6.9 to 10.6 kOhm on SG13G2. `make handcheck` also holds it at 5 uA against 1 / gm1 of the hand-check deck, within 0.3 %.
 
 ## Run time
 
