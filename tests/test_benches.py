@@ -295,6 +295,24 @@ def test_ac_damped_resonance_has_no_peaking(tmp_path):
     assert figures["peaking_db"] == pytest.approx(0, abs=1e-6)
 
 
+# dc
+
+
+@pytest.mark.parametrize("rout", [1e7, 5e7])
+def test_dc_reads_the_dark_output(tmp_path, rout):
+    # with I_IN = 0 only Rout to VSS at V_OUT carries current, as a dark current does
+    figures = bench("dc", "rccm_mirror.spice", mirror(rout=rout), tmp_path, "gain", "dark_na")
+    assert figures["dark_na"] == pytest.approx(1e9 * VMID / rout, rel=1e-6)
+    assert figures["gain"] == pytest.approx(10 + VMID / rout / 5e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("garble", [("let dark_na", "let dark"), ("alter iin dc = 0", "alter iin dcc = 0")])
+def test_garbled_dc_deck_fails(tmp_path, garble):
+    deck = load_deck("dc").replace(*garble)
+    with pytest.raises(BenchError):
+        bench("dc", "rccm_mirror.spice", mirror(rout=1e7), tmp_path, "dark_na", deck=deck)
+
+
 # range
 
 

@@ -108,3 +108,11 @@ def test_main_against_the_engine(tmp_path, capsys, scale, code):
     assert page.is_file()
     output = capsys.readouterr().out
     assert ("FAIL input resistance" in output) == (code == 1)
+
+
+@pytest.mark.parametrize("order", [(30.0, 20.0, 10.0), (10.0, 20.0, 30.0)])
+def test_page_takes_the_highest_corner_in_either_order(order):
+    found = [Point("sky130", corner, label, value, value) for corner, value in zip(CORNERS, order)
+             for label, _ in POINTS]
+    line = next(line for line in inputres.page({"sky130": found}).splitlines() if line.startswith("| 5uA |"))
+    assert line.endswith(f"| {100 * inputres.efficiency(30.0):.0f} % |")
