@@ -4,8 +4,9 @@ The ac bench prints rin_kohm, the real part of V(IIN) for 1 A into IIN at 1 kHz,
 bw row's 5 uA and the peaking row's nine currents from 50 nA to 15 uA, at each corner. The engine's figure at
 each point is 1 / (gm + gds) of the diode-connected N1 at the solved operating point, where N1 carries I_IN and
 P5's standing current. The check holds every bench figure within BOUND_PCT of the engine's, and the page gives
-both, with the injection efficiency R_D / (R_D + R_IN) ("Current mode read-out circuit for infrared photodiode
-applications in 0.35 um CMOS", Section 1) for the detector that the paper's Section 5 implies: 73 % at 25 kOhm.
+both, with the injection efficiency for the detector that the paper's Section 5 implies, 73 % at 25 kOhm
+("Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS"). Section 1 of the paper
+defines the efficiency through R_D and R_IN, and it is read here as R_D / (R_D + R_IN).
 
     python -m ginpix.inputres --run sky130=build/signoff/rccm_sky130 --run sg13g2=build/signoff/rccm_sg13g2 \\
         --out doc/input_resistance.md
@@ -119,10 +120,10 @@ def page(found):
         f"each bench figure within {BOUND_PCT:g} % of the engine's.",
         "",
         "The paper gives 25 kOhm at its largest signal and an injection efficiency of 73 % with it (\"Current "
-        "mode read-out circuit for infrared photodiode applications in 0.35 um CMOS\", Section 5). With the "
-        "efficiency R_D / (R_D + R_IN) of its Section 1, that is a detector of "
-        f"R_D = {rd:.1f} kOhm, and the efficiency column below puts that detector on the bench figure of the "
-        "highest corner.",
+        "Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS\", Section 5). Its Section 1 "
+        "defines the efficiency through the detector's resistance R_D and R_IN; read as R_D / (R_D + R_IN), "
+        f"that is a detector of R_D = {rd:.1f} kOhm, and the efficiency column below puts that detector on the "
+        "bench figure of the highest corner.",
     ]
     for kit_name, kit_points in found.items():
         lines += ["", f"## {TITLES.get(kit_name, kit_name)}", "",
@@ -136,10 +137,10 @@ def page(found):
             if missing:
                 raise InputResistanceError(f"{kit_name}: no figure at {label} and {', '.join(missing)}")
             cells = [f"{at[corner].bench_kohm:.4g} / {at[corner].engine_kohm:.4g}" for corner in CORNERS]
-            worst = max(at.values(), key=lambda point: abs(point.error_pct))
+            furthest = worst(list(at.values()))
             highest = max(point.bench_kohm for point in at.values())
             lines.append(f"| {label}A | " + " | ".join(cells)
-                         + f" | {worst.error_pct:+.1f} ({worst.corner}) | {100 * efficiency(highest):.0f} % |")
+                         + f" | {furthest.error_pct:+.1f} ({furthest.corner}) | {100 * efficiency(highest):.0f} % |")
         lines += ["", summary(kit_points)]
     lines.append("")
     return "\n".join(lines)

@@ -13,11 +13,9 @@ is not positive fails with a message and exit status 1, never as a zero. Only th
 signoff's post command runs it with any python3.
 """
 
-import os
 import sys
-from pathlib import Path
 
-from .step import StepError, read
+from .step import StepError, data_file, read
 
 SHARE = 0.9
 HEADER = ("iin_a", "iout_a")
@@ -62,13 +60,8 @@ def t90(time, iin, iout):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "startup.txt"
-    else:
-        print("FAIL startup: give startup.txt, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    path = data_file(sys.argv[1:] if argv is None else argv, "startup.txt", "startup")
+    if path is None:
         return 1
     try:
         found = t90(*read(path))

@@ -123,14 +123,19 @@ def figures(time, iin, iout):
     }
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
+def data_file(argv, name, bench):
+    """The file named on the command line, or the bench's own file in signoff's run folder; None without either."""
     if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "step.txt"
-    else:
-        print("FAIL step: give step.txt, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+        return Path(argv[0])
+    if os.environ.get("SIGNOFF_DIR"):
+        return Path(os.environ["SIGNOFF_DIR"]) / name
+    print(f"FAIL {bench}: give {name}, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
+    return None
+
+
+def main(argv=None):
+    path = data_file(sys.argv[1:] if argv is None else argv, "step.txt", "step")
+    if path is None:
         return 1
     try:
         found = figures(*read(path))

@@ -102,3 +102,16 @@ def test_garbled_rows_fail_in_the_reader(tmp_path):
     path.write_text("\n".join(text) + "\n")
     with pytest.raises(StepError, match="3 columns"):
         startup.t90(*startup.read(path))
+
+
+def test_without_a_file_or_run_folder_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert startup.main([]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_reads_the_run_folder_under_signoff(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "startup.txt", waveform(tau=1e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert startup.main([]) == 0
+    assert capsys.readouterr().out.startswith("t90_us = ")

@@ -4,7 +4,7 @@
 
 The ac bench prints rin_kohm, the real part of V(IIN) for 1 A into IIN at 1 kHz: the resistance that the detector sees. It runs at the bw row's 5 uA and at the peaking row's nine points, so the sign-off (`signoff run signoff/rccm_KIT.toml`) gives it from 50 nA to 15 uA at each corner. The engine's figure is 1 / (gm + gds) of N1, the diode at IIN, at the operating point that the DC loop solves on the committed sizes, where N1 carries I_IN and P5's standing current. `make check-input-resistance` holds each bench figure within 10 % of the engine's.
 
-The paper gives 25 kOhm at its largest signal and an injection efficiency of 73 % with it ("Current mode read-out circuit for infrared photodiode applications in 0.35 um CMOS", Section 5). With the efficiency R_D / (R_D + R_IN) of its Section 1, that is a detector of R_D = 67.6 kOhm, and the efficiency column below puts that detector on the bench figure of the highest corner.
+The paper gives 25 kOhm at its largest signal and an injection efficiency of 73 % with it ("Current Mode Read-out Circuit for Infrared Photodiode Applications in 0.35 um CMOS", Section 5). Its Section 1 defines the efficiency through the detector's resistance R_D and R_IN; read as R_D / (R_D + R_IN), that is a detector of R_D = 67.6 kOhm, and the efficiency column below puts that detector on the bench figure of the highest corner.
 
 ## SKY130
 
