@@ -360,15 +360,20 @@ def corner_figures(block, root="."):
         solution.v_x, _saturation_voltage(block, "N4", solution)))})
 
     # quiescent current and dark output at I_IN = 0
-    dark = block.solve(0.0, middle)
-    figures["iq"] = (1e6 * (block.i_ref + dark.i_n3 + dark.i_n8 + dark.i_s), {
-        "i_ref_ua": 1e6 * block.i_ref, "i_n3_ua": 1e6 * dark.i_n3, "i_n8_na": 1e9 * dark.i_n8,
-        "i_s_na": 1e9 * dark.i_s, "dark_output_na": 1e9 * dark.i_out})
+    figures["iq"] = quiescent(block, middle)
 
     # noise over the bench's band
     rms, quantities = noise(block, values, small, solution, f3db)
     figures["noise"] = (1e9 * rms, quantities)
     return figures
+
+
+def quiescent(block, vout):
+    """The supply current in uA at I_IN = 0, with the dark output and the currents it is made of."""
+    dark = block.solve(0.0, vout)
+    return 1e6 * (block.i_ref + dark.i_n3 + dark.i_n8 + dark.i_s), {
+        "i_ref_ua": 1e6 * block.i_ref, "i_n3_ua": 1e6 * dark.i_n3, "i_n8_na": 1e9 * dark.i_n8,
+        "i_s_na": 1e9 * dark.i_s, "dark_output_na": 1e9 * dark.i_out}
 
 
 def _region(block, name, solution):

@@ -2,7 +2,7 @@
 
     PYTHONPATH=. .venv/bin/python scripts/dark_output.py
 
-The DC loop is solved on the committed sizes at I_IN = 0 and V_OUT midway between 0.75 V and VDD, at the kit's
+The DC loop is solved on the committed sizes at I_IN = 0 (predict.quiescent, as for the iq row) and V_OUT midway between 0.75 V and VDD, at the kit's
 nominal VDD: the tables hold ss at -40 C and ff at 85 C beside the three sign-off corners, and no supply other
 than the nominal one. One line a kit and corner; a loop that does not solve fails with exit status 1.
 """
@@ -11,7 +11,7 @@ import sys
 
 from ginpix import kits, sizes
 from ginpix.dcloop import Block, LoopError
-from ginpix.predict import vout_mid
+from ginpix.predict import quiescent, vout_mid
 
 
 def main():
@@ -22,13 +22,13 @@ def main():
         for corner in kits.TABLE_CORNERS:
             block = Block(kit_name, data, corner)
             try:
-                dark = block.solve(0.0, vout_mid(block.kit))
+                iq, quantities = quiescent(block, vout_mid(block.kit))
             except LoopError as error:
                 print(f"FAIL {kit_name} {corner}: {error}", file=sys.stderr)
                 status = 1
                 continue
-            iq = block.i_ref + dark.i_n3 + dark.i_n8 + dark.i_s
-            print(f"{kit_name:<8}{corner:<11}{1e9 * dark.i_out:>10.1f}{1e10 * dark.i_s:>14.1f}{1e6 * iq:>9.3f}")
+            print(f"{kit_name:<8}{corner:<11}{quantities['dark_output_na']:>10.1f}"
+                  f"{10 * quantities['i_s_na']:>14.1f}{iq:>9.3f}")
     return status
 
 
