@@ -140,11 +140,11 @@ check-sizes: venv
 benchmark-size: venv
 	$(BIN)/python scripts/benchmark_size.py $(TABLE_KITS)
 
-# bw, rout, thd at 50 nA, noise, the input resistance at 5 uA and the settling of the step's falling edge against
-# hand relations and a second simulation, on the schematic
+# bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise
+# after the start-up from dark against hand relations and a second simulation, on the schematic
 handcheck: benches venv
 	mkdir -p build/handcheck
-	signoff sim char/sky130/handcheck.toml ac rout thd noise step handcheck --schematic --samples 0 --corner $(SIGNOFF_CORNERS) --out build/handcheck/run > build/handcheck/run.log
+	signoff sim char/sky130/handcheck.toml ac rout thd noise step startup handcheck --schematic --samples 0 --corner $(SIGNOFF_CORNERS) --out build/handcheck/run > build/handcheck/run.log
 	$(GINPIX).handcheck build/handcheck/run --corner $(SIGNOFF_CORNERS)
 
 # the first-cut note's unit operating points, bare-mirror Monte Carlo and loop operating points, outside CI

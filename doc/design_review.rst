@@ -91,7 +91,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - A review of the plan with a common-gate detector input (P8, P9, N7) beside the tracking bias. On SKY130 the input cannot bias with pfet_01v8 thresholds (G8 sits at 0 V and V(IIN) moves by 102 to 222 mV), and with a level shift the SKY130 step did not settle and the SG13G2 step overshot by 7.7 to 10.5 %. The input stage adds 20.6 to 23.5 nA of noise through the detector's capacitance, and with I_IN = 0 at power-up its loop stays open.
      - high
      - The common-gate input is not built. The tracking bias on the paper's diode input is built alone, and P5 keeps N1 biased in the dark.
-     - Not built, so no test covers the common-gate input. The step and start-up rows cover the tracking path in the sign-off runs of 2026-12-23: overshoot of 0.035 % at most on the SKY130 R/C extraction and 0.026 % at most on the SG13G2 schematic, and the gain 50 us after the supply ramp at 9.996 to 9.999 and 9.984 to 10.010. The peaking row reads 0 dB at all nine points on both. ``make edges`` of 2026-12-23 ran the step from 50 nA to 1 uA and from 1 to 15 uA (0.053 % overshoot at most) and the start-up at 50 nA, from I_IN = 0 and with I_REF before VDD at every sign-off corner of both kits, all within their rows, and the start-up from I_IN = 0 reached 90 % of its final output 2.2 to 4.3 us after the input's step, so the diode input with P5 comes up in the dark where the common-gate input's loop stayed open (note "Sizing engine", Loops at the edges of the range). ``make handcheck`` holds the settling of the step's falling edge against ln(100) C_in / gm1 at 50 nA within 15 %.
+     - Not built, so no test covers the common-gate input. The step and start-up rows cover the tracking path in the sign-off runs of 2026-12-23: overshoot of 0.035 % at most on the SKY130 R/C extraction and 0.026 % at most on the SG13G2 schematic, and the gain 50 us after the supply ramp at 9.996 to 9.999 and 9.984 to 10.010. The peaking row reads 0 dB at all nine points on both. ``make edges`` of 2026-12-23 ran the step from 50 nA to 1 uA and from 1 to 15 uA (0.053 % overshoot at most) and the start-up at 50 nA, from I_IN = 0 and with I_REF before VDD at every sign-off corner of both kits, all within their rows, and the start-up from I_IN = 0 reached 90 % of its final output 2.2 to 4.3 us after the input's step. The diode input comes up in the dark on P5's current alone, where the common-gate input's loop stayed open, though slowly: 10 us after the ramp the SKY130 pixel's I_OUT was still 0.4 to 29 nA against its 174 to 188 nA dark output (note "Sizing engine", Loops at the edges of the range). ``make handcheck`` holds the settling of the step's falling edge against ln(100) C_in / gm1 at 50 nA within 15 %, and the rise after the start-up from dark against the input pole within 30 %.
 
 Second review
 -------------

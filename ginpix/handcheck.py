@@ -1,4 +1,4 @@
-"""Holds six bench figures of the pixel against hand relations and a second simulation."""
+"""Holds seven bench figures of the pixel against hand relations and a second simulation."""
 
 import argparse
 import math
@@ -8,8 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import runs
+from . import runs, startup
 from .step import BAND as SETTLE_BAND
+from .step import StepError
 
 # stimulus of the thd bench
 THD_FREQUENCY_HZ = 10e3
@@ -28,9 +29,13 @@ NOISE_LOW_HZ = 1.0
 # input pole is the slowest one: an exponential diode that discharges C_in from far above its final current
 # comes within 1 % of it after ln(100) C_in / gm1, to 0.3 %, while N1 near 68 nA is in moderate inversion
 # and the poles at X, G4 and E add their own tails, which the SKY130 schematic puts at 3.7 to 4.9 % over the
-# hand. A factor of 2 is 6 dB or 50 to 100 %, far outside every tolerance.
+# hand. The start-up from dark steps I_IN from 0 to 50 nA while IIN is still charging from P5's current, so
+# the hand takes N1's current at the step from the bench's own I_OUT there and lets the input pole of the
+# final current bring it to 90 %; C_in and gm1 fall with the voltage on the way up, which the hand holds at
+# their final values, and the SKY130 schematic reads 8 to 22 % under it. A factor of 2 is 6 dB or 50 to
+# 100 %, far outside every tolerance.
 TOLERANCES = {"bw_mhz": 3.0, "rout_mohm": 2.0, "thd_db": 1.5, "out_na": 1.0, "rin_kohm": 3.0,
-              "settle_fall_us": 15.0}
+              "settle_fall_us": 15.0, "t90_us": 30.0}
 
 # row of values.csv, suffix of its place, unit
 BENCH_ROWS = {
@@ -40,9 +45,14 @@ BENCH_ROWS = {
     "out_na": ("noise", "", "nA RMS"),
 }
 
-# figures that no row holds, read from the logs of the bench at the corner's own point: bench, log; the
-# step bench's figures come from its post script, whose output signoff keeps in post.log
-LOG_FIGURES = {"rin_kohm": ("ac", "run.log"), "settle_fall_us": ("step", "post.log")}
+# the start-up bench's run from dark, I_IN = 0 until 20 us and 50 nA after, as signoff names its folder
+DARK_START = "_iin_late_1_iin_start_50n"
+
+# figures that no row holds, read from the logs of a bench: bench, what follows the corner in its folder's
+# name, log; the step and start-up benches' figures come from their post scripts, whose output signoff keeps
+# in post.log
+LOG_FIGURES = {"rin_kohm": ("ac", "", "run.log"), "settle_fall_us": ("step", "", "post.log"),
+               "t90_us": ("startup", DARK_START, "post.log")}
 
 HAND_FIGURES = ("pole_gm1_us", "pole_cin_pf", "thd_gm1_us", "thd_id1_na", "thd_cin_pf",
                 "rout_vlow_v", "rout_ilow_ua", "rout_vhigh_v", "rout_ihigh_ua")
@@ -104,6 +114,18 @@ def settle_us(gm_us, cin_pf, band=SETTLE_BAND):
     if cin_pf <= 0:
         raise HandcheckError(f"input capacitance of {cin_pf:g} pF is not positive")
     return math.log(1 / band) * cin_pf / gm_us
+
+
+def rise_us(gm_us, cin_pf, start_share, share=startup.SHARE):
+    """Time for an exponential diode on C_in, fed its final current, to go from start_share of that current to
+    share of it: C_in / gm1 (ln(1 / start_share - 1) - ln(1 / share - 1)), gm1 at the final current."""
+    if gm_us <= 0:
+        raise HandcheckError(f"gm1 of {gm_us:g} uS is not positive")
+    if cin_pf <= 0:
+        raise HandcheckError(f"input capacitance of {cin_pf:g} pF is not positive")
+    if not 0 < start_share < share:
+        raise HandcheckError(f"I_OUT at the step is {start_share:g} of its final value, not between 0 and {share:g}")
+    return cin_pf / gm_us * (math.log(1 / start_share - 1) - math.log(1 / share - 1))
 
 
 def rin_kohm(gm_us):
@@ -171,6 +193,7 @@ def hand_figures(hand, frequency, density, bw_mhz):
         "out_na": band_rms(frequency, density, NOISE_LOW_HZ, math.pi / 2 * bw_mhz * 1e6) * 1e9,
         "rin_kohm": rin_kohm(hand["pole_gm1_us"]),
         "settle_fall_us": settle_us(hand["thd_gm1_us"], hand["thd_cin_pf"]),
+        "t90_us": rise_us(hand["thd_gm1_us"], hand["thd_cin_pf"], hand["t90_start_share"]),
     }
 
 
@@ -206,14 +229,28 @@ def read_bench_figures(path, corner):
 
 
 def read_log_figures(benches, corner):
-    """rin_kohm and settle_fall_us at this corner, from the logs of the ac and step benches."""
+    """rin_kohm, settle_fall_us and t90_us at this corner, from the logs of the ac, step and start-up benches."""
     figures = {}
-    for figure, (bench, log) in LOG_FIGURES.items():
-        path = Path(benches) / "spec" / bench / corner / log
+    for figure, (bench, point, log) in LOG_FIGURES.items():
+        path = Path(benches) / "spec" / bench / (corner + point) / log
         if not path.is_file():
             raise HandcheckError(f"{path} is missing: run the {bench} bench first")
         figures[figure] = read_run_log(path, (figure,))[figure]
     return figures
+
+
+def start_share(path):
+    """I_OUT on the last sample before I_IN's step, as a share of I_OUT on the last sample, from startup.txt."""
+    if not Path(path).is_file():
+        raise HandcheckError(f"{path} is missing: run the start-up bench from dark first")
+    try:
+        time, iin, iout = startup.read(path)
+        edge = startup.input_step(time, iin)
+    except (StepError, startup.StartupError) as error:
+        raise HandcheckError(f"{path}: {error}") from None
+    if edge is None:
+        raise HandcheckError(f"{path}: I_IN does not step, so this is not the run from dark")
+    return iout[edge - 1] / iout[-1]
 
 
 def read_run_log(path, names=HAND_FIGURES):
@@ -263,6 +300,7 @@ def check_corner(runs, benches, corner):
     bench.update(read_log_figures(benches, corner))
     folder = Path(runs) / "spec" / "handcheck" / corner
     printed = read_run_log(folder / "run.log")
+    printed["t90_start_share"] = start_share(Path(benches) / "spec" / "startup" / (corner + DARK_START) / "startup.txt")
     frequency, density = read_spectrum(folder / "onoise.txt")
     return compare(corner, bench, hand_figures(printed, frequency, density, bench["bw_mhz"]))
 
@@ -271,7 +309,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ginpix.handcheck",
                                      description="Compares bench figures with hand figures, one line a figure.")
     parser.add_argument("runs", help="--out folder of signoff sim that ran the handcheck bench")
-    parser.add_argument("--benches", help="--out folder of the ac, rout, thd, noise and step benches (default: runs)")
+    parser.add_argument("--benches", help="--out folder of the ac, rout, thd, noise, step and start-up benches (default: runs)")
     parser.add_argument("--corner", default="typical", help="corners, with commas between them")
     args = parser.parse_args(argv)
 

@@ -16,6 +16,9 @@ LOG = Path("spec") / "handcheck" / "typical" / "run.log"
 SPECTRUM = Path("spec") / "handcheck" / "typical" / "onoise.txt"
 AC_LOG = Path("spec") / "ac" / "typical" / "run.log"
 STEP_LOG = Path("spec") / "step" / "typical" / "post.log"
+START = Path("spec") / "startup" / "typical_iin_late_1_iin_start_50n"
+START_LOG = START / "post.log"
+START_DATA = START / "startup.txt"
 
 
 # The case keeps flat names because git ignores spec/ and *.log, and the fixture
@@ -24,7 +27,8 @@ STEP_LOG = Path("spec") / "step" / "typical" / "post.log"
 def runs(tmp_path):
     folder = tmp_path / "runs"
     for name, path in (("values.csv", VALUES), ("run_log.txt", LOG), ("onoise.txt", SPECTRUM),
-                       ("ac_run_log.txt", AC_LOG), ("step_post_log.txt", STEP_LOG)):
+                       ("ac_run_log.txt", AC_LOG), ("step_post_log.txt", STEP_LOG),
+                       ("startup_post_log.txt", START_LOG), ("startup.txt", START_DATA)):
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(CASE / name, folder / path)
     return folder
@@ -119,7 +123,7 @@ def test_band_rms_beyond_spectrum_fails(low, high):
 
 
 @pytest.mark.parametrize("figure, hand", [("bw_mhz", 7.26), ("rout_mohm", 3724.0), ("out_na", 46.17),
-                                          ("rin_kohm", 22.6), ("settle_fall_us", 3.02)])
+                                          ("rin_kohm", 22.6), ("settle_fall_us", 3.02), ("t90_us", 4.9)])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_relative_tolerance_edges(figure, hand, sign):
     tolerance = handcheck.TOLERANCES[figure]
@@ -140,7 +144,8 @@ def test_thd_tolerance_edges(sign):
                                                  ("rout_mohm", 3724.0, -3724.0), ("out_na", 92.3, 46.17),
                                                  ("thd_db", -35.8, -41.84), ("thd_db", 41.84, -41.84),
                                                  ("rin_kohm", 45.2, 22.6), ("rin_kohm", 11.3, 22.6),
-                                                 ("settle_fall_us", 6.04, 3.02), ("settle_fall_us", 1.51, 3.02)])
+                                                 ("settle_fall_us", 6.04, 3.02), ("settle_fall_us", 1.51, 3.02),
+                                                 ("t90_us", 9.8, 4.9), ("t90_us", 2.45, 4.9)])
 def test_factor_of_two_or_swapped_sense_fails(figure, bench, hand):
     assert not Comparison("typical", figure, bench, hand).passed
 
@@ -156,9 +161,9 @@ def test_case_passes(runs, capsys):
     code, output = run_main(runs, capsys)
     assert code == 0
     lines = output.out.splitlines()
-    assert [line.split()[1] for line in lines[1:7]] == ["bw_mhz", "rout_mohm", "thd_db", "out_na", "rin_kohm",
-                                                        "settle_fall_us"]
-    assert "all 6 figures within" in lines[-1]
+    assert [line.split()[1] for line in lines[1:8]] == ["bw_mhz", "rout_mohm", "thd_db", "out_na", "rin_kohm",
+                                                        "settle_fall_us", "t90_us"]
+    assert "all 7 figures within" in lines[-1]
 
 
 def test_case_hand_figures(runs):
@@ -171,6 +176,8 @@ def test_case_hand_figures(runs):
     # 1 / 50 uS, and ln(100) times 1 pF over 1 uS
     assert comparisons["rin_kohm"].hand == pytest.approx(20.0, rel=1e-12)
     assert comparisons["settle_fall_us"].hand == pytest.approx(4.605170, rel=1e-6)
+    # I_OUT at a tenth of its final value at the step: 1 us (ln 9 - ln(1/9))
+    assert comparisons["t90_us"].hand == pytest.approx(2 * math.log(9), rel=1e-9)
 
 
 # The noise band follows the ac bench's figure, so a bandwidth off by itself would fail two lines.
@@ -179,13 +186,15 @@ def test_case_hand_figures(runs):
                                              (AC_LOG, "rin_kohm = 2.02e+01", "rin_kohm = 2.07e+01"),
                                              (AC_LOG, "rin_kohm = 2.02e+01", "rin_kohm = 1.93e+01"),
                                              (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = 5.4"),
-                                             (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = 3.9")])
+                                             (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = 3.9"),
+                                             (START_LOG, "t90_us = 4.0", "t90_us = 5.8"),
+                                             (START_LOG, "t90_us = 4.0", "t90_us = 3.0")])
 def test_one_figure_out_fails_wherever_it_stands(runs, capsys, where, old, new):
     edit(runs / where, old, new)
     code, output = run_main(runs, capsys)
     assert code == 1
     assert output.out.count("FAIL") == 1
-    assert "1 of 6 figures outside" in output.out
+    assert "1 of 7 figures outside" in output.out
 
 
 def test_doubled_bandwidth_fails_bandwidth_and_noise(runs, capsys):
@@ -199,7 +208,7 @@ def test_doubled_bandwidth_fails_bandwidth_and_noise(runs, capsys):
 def test_bench_run_elsewhere(runs, tmp_path, capsys):
     benches = tmp_path / "benches"
     (benches / "spec").mkdir(parents=True)
-    for path in (VALUES, AC_LOG, STEP_LOG):
+    for path in (VALUES, AC_LOG, STEP_LOG, START_LOG, START_DATA):
         (benches / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.move(runs / path, benches / path)
     assert handcheck.main([str(runs), "--benches", str(benches)]) == 0
@@ -214,7 +223,7 @@ def test_unknown_corner_fails(runs, capsys):
 # broken inputs
 
 
-@pytest.mark.parametrize("path", [VALUES, LOG, SPECTRUM, AC_LOG, STEP_LOG])
+@pytest.mark.parametrize("path", [VALUES, LOG, SPECTRUM, AC_LOG, STEP_LOG, START_LOG, START_DATA])
 def test_missing_file_fails(runs, capsys, path):
     (runs / path).unlink()
     code, output = run_main(runs, capsys)
@@ -264,6 +273,9 @@ def test_missing_hand_figure_fails(runs, capsys, name):
     (AC_LOG, "rin_kohm = 2.02e+01", "rin_ohm = 2.02e+04", "has no rin_kohm"),
     (STEP_LOG, "settle_fall_us = 4.8", "settle_fall_us = ", "settle_fall_us is not a number"),
     (STEP_LOG, "settle_fall_us = 4.8", "settle_rise_us = 4.8", "printed twice"),
+    (START_LOG, "t90_us = 4.0", "t90_us = 4.0x", "t90_us is not a number"),
+    (START_DATA, "time iin_a iout_a", "time iout_a iin_a", "expected a header"),
+    (START_DATA, "3.000000e-06 0.000000e+00 1.000000e-07", "3.000000e-06 0.000000e+00", "expected 3 columns"),
 ])
 def test_garbled_line_fails(runs, capsys, path, old, new, message):
     edit(runs / path, old, new)
@@ -297,3 +309,23 @@ def test_settling_of_a_dead_pole_fails(gm_us, cin_pf):
 def test_input_resistance_of_no_gm_fails():
     with pytest.raises(HandcheckError, match="not positive"):
         handcheck.rin_kohm(0.0)
+
+
+def test_start_without_a_step_fails(runs, capsys):
+    path = runs / START_DATA
+    path.write_text(path.read_text().replace("5.000000e-08", "0.000000e+00"))
+    code, output = run_main(runs, capsys)
+    assert code == 2
+    assert "no input current" in output.err
+
+
+@pytest.mark.parametrize("share", [0.0, 0.9, 1.2])
+def test_rise_from_outside_its_range_fails(share):
+    with pytest.raises(HandcheckError, match="not between"):
+        handcheck.rise_us(1.0, 1.0, share)
+
+
+@pytest.mark.parametrize("start, expected", [(0.05, math.log(19) + math.log(9)), (0.3, math.log(7 / 3) + math.log(9))])
+def test_rise_of_an_exponential_diode(start, expected):
+    # dx/dt = (1 - e^x) / tau for x = ln(I / I_final); from start to 0.9 in tau (ln(1/start - 1) - ln(1/9))
+    assert handcheck.rise_us(2.0, 1.0, start) == pytest.approx(0.5 * expected, rel=1e-12)

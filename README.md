@@ -44,7 +44,7 @@ make test       # tests, the whole sign-off of the SKY130 pixel and the schemati
                 # and compared with the committed sizes
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA and the settling of the step's falling edge against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) and `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise after the start-up from dark against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) and `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 

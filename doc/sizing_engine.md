@@ -213,13 +213,13 @@ The engine's sigma lies 4 to 6 % above that of 300 seeds at every corner of both
 | start-up from dark, I_IN's step to 90 % of the final I_OUT (us) | 4.02 / 3.75 / 4.32 | 2.32 / 2.36 / 2.23 |
 | startup with I_REF before VDD | 9.998 / 9.996 / 9.999 | 9.995 / 9.985 / 10.010 |
 
-I_OUT / I_IN at 50 nA after start-up reads 13.54 to 13.80 on SKY130 and 11.56 to 11.86 on SG13G2, because P5's standing current is a large share of N1's there; that is why the start-up bench also prints startup_err_pct, I_OUT against the operating point of its own sources, which the rows at 50 nA hold. The largest overshoot at the edges is 0.053 % of the step, and the start-up from dark comes up within 4.3 us of the input's step.
+I_OUT / I_IN at 50 nA after start-up reads 13.54 to 13.80 on SKY130 and 11.56 to 11.86 on SG13G2, because P5's standing current is a large share of N1's there; that is why the start-up bench also prints startup_err_pct, I_OUT against the operating point of its own sources, which the rows at 50 nA hold. The largest overshoot at the edges is 0.053 % of the step, and the start-up from dark reaches 90 % of its final output within 4.3 us of the input's step. When I_IN arrives at 20 us, 10 us after the ramp, neither pixel is yet up in the dark: I_OUT is 0.4 to 29 nA on SKY130 against a dark output of 174 to 188 nA, and 8 to 54 nA on SG13G2 against 53 to 70 nA, because only P5's standing current, 17 to 18 nA on SKY130 and under 5 nA on SG13G2, charges IIN with its detector. So t90 holds the rest of that charge, and the rise starts from 0.06 to 4.2 % of the final I_OUT on SKY130 and 1.4 to 9.2 % on SG13G2 (the runs' startup.txt). `make handcheck` holds t90 against an exponential diode fed its final current from the bench's own I_OUT at the step, C_in / gm1 (ln(1 / s - 1) - ln(1 / 0.9 - 1)) with s that share and gm1 and C_in at 50 nA from the hand-check deck: on the SKY130 schematic 3.88 against 4.53 us at typical, 3.62 against 3.95 us at slow_hot and 4.17 against 5.33 us at fast_cold (-8 to -22 %, within its 30 % tolerance; C_in and gm1 are smaller on the way up than at the final current, which the hand holds fixed).
 
 The slowest pole of the pixel is the input pole at the bottom of the range. For the step that falls to 50 nA, a subthreshold diode that discharges C_in from far above its final current comes within 1 % of that current after ln(100) C_in / gm1, to 0.3 %. `make handcheck` holds the step bench's settle_fall_us against that figure, with gm1 and C_in at 50 nA from the hand-check deck, at every sign-off corner on the SKY130 schematic: 3.14 against 3.02 us at typical, 3.59 against 3.46 us at slow_hot and 2.65 against 2.53 us at fast_cold (+3.7 to +4.9 %, within its 15 % tolerance; the run of 2026-12-23). The edge from 1 uA to 50 nA settles in the same time (3.13 us at typical on the extraction), and the falls to 1 uA take a tenth of it, as the pole at 1 uA is about ten times faster.
 
 ## Input resistance
 
-The ac bench's rin_kohm, the resistance that the detector sees at IIN at 1 kHz, stands beside the engine's 1 / (gm + gds) of N1 from 50 nA to 15 uA at the three corners of both kits in the note "Input resistance", made from the sign-off runs and held there within 10 %. It runs from 524 to 741 kOhm at 50 nA down to 11.5 to 16.5 kOhm at 15 uA on SKY130, and from 461 to 688 kOhm down to 6.9 to 10.6 kOhm on SG13G2. `make handcheck` also holds it at 5 uA against 1 / gm1 of the hand-check deck, within 0.3 %.
+The ac bench's rin_kohm, the resistance that the detector sees at IIN at 1 kHz, stands beside the engine's 1 / (gm + gds) of N1 from 50 nA to 15 uA at the three corners of both kits in the note "Input resistance", made from the sign-off runs and held there within 10 %. It runs from 524 to 741 kOhm at 50 nA down to 11.5 to 16.5 kOhm at 15 uA on SKY130, and from 461 to 688 kOhm down to 6.9 to 10.6 kOhm on SG13G2. `make handcheck` also holds it at 5 uA against 1 / gm1 of the hand-check deck, within 0.3 %. Between the peaking row's nine points, `signoff sim signoff/rccm_K.toml ac --at iin=70n,150n,300n,700n,1.5u,3u,7u,12u` (SKY130 on the R/C extraction, SG13G2 with `--schematic`, 2026-12-23) read 0 dB of peaking at every corner of both kits, and rin_kohm fell steadily with the current between the points, from 410 to 578 kOhm at 70 nA to 12.8 to 18.1 kOhm at 12 uA on SKY130 and from 343 to 516 kOhm to 7.8 to 12.0 kOhm on SG13G2.
 
 ## Run time
 
