@@ -21,7 +21,7 @@ SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings edges input-resistance check-input-resistance extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings edges input-resistance check-input-resistance extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 cace datasheet check-datasheet pending clean
 
 all: size benches layout
 	for kit in $(KITS); do $(GINPIX) table --kit $$kit || exit 1; done
@@ -160,6 +160,8 @@ test: benches layout
 	signoff run signoff/rccm_sg13g2.toml
 	$(GINPIX) predict --kit sg13g2 --values build/signoff/rccm_sg13g2/spec/values.csv
 	$(MAKE) -s check-input-resistance
+	$(MAKE) -s cace
+	$(MAKE) -s check-datasheet
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s check-noise-prediction
 	$(MAKE) -s handcheck
@@ -167,6 +169,50 @@ test: benches layout
 	$(MAKE) -s check-tables
 	$(MAKE) -s opcheck
 	$(MAKE) -s check-sizes
+
+# CACE on the schematic of both kits and on its own R/C extraction of the SKY130 layout, each held against the
+# sign-off's figures of the same netlist: SG13G2 and the SKY130 extraction against the sign-off runs just made,
+# the SKY130 schematic against signoff sim of the same benches. Every run goes first, then the checks.
+CACE = HOME=$(XSCHEM_HOME) PDK_ROOT=$(PDK_ROOT) PYTHONPATH=$(CURDIR) $(BIN)/cace
+CACE_FLAGS := --max-runs 1 -j 2 --no-progress-bar --parallel-parameters 1
+CACE_BENCHES := ac thd rout compliance noise range step startup
+CACE_SKY130_SCHEMATIC := build/cace/sky130/signoff/dc/spec/values.csv,build/cace/sky130/signoff/benches/spec/values.csv
+cace: benches layout venv $(XSCHEM_HOME)/.xschem
+	for kit in $(KITS); do $(GINPIX) cace --kit $$kit || exit 1; done
+	rm -rf build/cace/sky130/runs build/cace/sg13g2/runs build/cace/sky130/signoff build/cace/*/netlist build/cace/*/report.json
+	status=0; \
+	$(CACE) cace/sky130/rccm.yaml --source schematic --run-path build/cace/sky130/runs/schematic $(CACE_FLAGS) > build/cace/sky130/schematic.log 2>&1 || status=1; \
+	$(CACE) cace/sky130/rccm.yaml --source rcx --run-path build/cace/sky130/runs/rcx $(CACE_FLAGS) > build/cace/sky130/rcx.log 2>&1 || status=1; \
+	$(CACE) cace/sg13g2/rccm.yaml --source schematic --run-path build/cace/sg13g2/runs/schematic $(CACE_FLAGS) > build/cace/sg13g2/schematic.log 2>&1 || status=1; \
+	signoff sim signoff/rccm_sky130.toml dc --schematic --samples 30 --out build/cace/sky130/signoff/dc > build/cace/sky130/signoff-dc.log 2>&1; \
+	signoff sim signoff/rccm_sky130.toml $(CACE_BENCHES) --schematic --samples 0 --out build/cace/sky130/signoff/benches > build/cace/sky130/signoff-benches.log 2>&1; \
+	$(GINPIX).cacecheck --kit sky130 --date $$(date +%F) --report build/cace/sky130/report.json \
+	  --run schematic=build/cace/sky130/runs/schematic,$(CACE_SKY130_SCHEMATIC) \
+	  --command "schematic=cace cace/sky130/rccm.yaml --source schematic" \
+	  --against "schematic=signoff sim signoff/rccm_sky130.toml (the same benches) --schematic" \
+	  --run rcx=build/cace/sky130/runs/rcx,build/signoff/rccm_sky130/spec/values.csv \
+	  --command "rcx=cace cace/sky130/rccm.yaml --source rcx" \
+	  --against "rcx=signoff run signoff/rccm_sky130.toml" || status=1; \
+	$(GINPIX).cacecheck --kit sg13g2 --date $$(date +%F) --report build/cace/sg13g2/report.json \
+	  --run schematic=build/cace/sg13g2/runs/schematic,build/signoff/rccm_sg13g2/spec/values.csv \
+	  --command "schematic=cace cace/sg13g2/rccm.yaml --source schematic" \
+	  --against "schematic=signoff run signoff/rccm_sg13g2.toml" || status=1; \
+	exit $$status
+
+# doc/datasheet_<kit>.md and its plots from the last sign-off and CACE runs, over the committed pages
+datasheet: venv
+	for kit in $(KITS); do \
+	  $(GINPIX) datasheet --kit $$kit --run build/signoff/rccm_$$kit --cace build/cace/$$kit/report.json \
+	    --out doc/datasheet_$$kit.md --plots doc/datasheet_$$kit || exit 1; \
+	done
+
+# the same pages from the runs just made, beside the committed ones, dates left out
+check-datasheet: venv
+	for kit in $(KITS); do \
+	  $(GINPIX) datasheet --kit $$kit --run build/signoff/rccm_$$kit --cace build/cace/$$kit/report.json \
+	    --out build/datasheet/datasheet_$$kit.md --plots build/datasheet/datasheet_$$kit || exit 1; \
+	  $(GINPIX).datasheet --compare doc/datasheet_$$kit.md build/datasheet/datasheet_$$kit.md || exit 1; \
+	done
 
 # gm/ID tables and Pelgrom fits of both kits, from ngspice sweeps, over the committed ones
 tables: venv

@@ -1,4 +1,4 @@
-"""Command line: ginpix render, table, tables, compare-tables, size, compare-sizes and predict."""
+"""Command line: ginpix render, table, tables, compare-tables, size, compare-sizes, predict, cace and datasheet."""
 
 import argparse
 import os
@@ -84,9 +84,18 @@ def predict_check(args):
     return 1 if failed else 0
 
 
+# commands with parsers of their own
+DELEGATED = {"cace": "ginpix.cace", "datasheet": "ginpix.datasheet"}
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in DELEGATED:
+        import importlib
+        return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
     parser = argparse.ArgumentParser(prog="ginpix")
-    commands = parser.add_subparsers(dest="command", required=True)
+    commands = parser.add_subparsers(dest="command", required=True,
+                                     description="also cace and datasheet, each with its own --help")
     for name in ("render", "table"):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)

@@ -43,5 +43,9 @@ let peaking_db = vecmax(response) - gain_db
 * the resistance that the detector sees at IIN at 1 kHz: the real part of V(IIN) for 1 A into it
 let rin_kohm = real(v(iin)[0]) / 1e3
 print gain_db bw_mhz peaking_db rin_kohm
+* the response in dB over frequency, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt response
 .endc
 "}

@@ -79,5 +79,10 @@ else
   let vout_high_v = vo[j] + (1 - dev[j]) / (dev[j+1] - dev[j]) * (vo[j+1] - vo[j])
 end
 print err_pct vout_low_v vout_high_v
+* I_OUT and its deviation over V_OUT, for the datasheet's plot
+let iout_ua = -i(vout) * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata compliance.txt iout_ua dev
 .endc
 "}

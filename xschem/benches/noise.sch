@@ -46,6 +46,10 @@ noise v(nout) iin dec 50 1 $&fjoin
 let below = onoise_total
 set below = $curplot
 setplot previous
+* the output noise spectrum in A/sqrt(Hz) below the join, for the datasheet's plot
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt onoise_spectrum
 let flast = frequency[length(frequency) - 1]
 let fstop = \{$acplot\}.fstop
 noise v(nout) iin lin 2 $&flast $&fstop

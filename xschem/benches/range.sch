@@ -37,5 +37,11 @@ alter iin dc = 10u
 op
 let gain_10u = -i(vout) / 10e-6
 print gain_10u
+* I_OUT over the whole input range, for the datasheet's plot
+dc iin 0 15u 10n
+let iout_a = -i(vout)
+set wr_singlescale
+set wr_vecnames
+wrdata range.txt iout_a
 .endc
 "}

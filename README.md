@@ -40,11 +40,12 @@ make            # sizes both kits, renders and netlists both, lays out SKY130, p
 make test       # tests, the whole sign-off of the SKY130 pixel and the schematic sign-off of the SG13G2
                 # pixel, each with the engine's predictions held against it, the extracted-gain match,
                 # the noise prediction, the hand checks, the input-range study of both kits, the rebuilt
-                # device tables of both kits and their check against ngspice, and both kits sized afresh
-                # and compared with the committed sizes
+                # device tables of both kits and their check against ngspice, both kits sized afresh
+                # and compared with the committed sizes, CACE on both kits held against the sign-off,
+                # and both datasheets made again and compared with the committed ones
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise after the start-up from dark against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) and `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, pyyaml, matplotlib and cace 2.13.0, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise after the start-up from dark against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one), `make cace` (CACE on both kits, held against the sign-off, below), `make datasheet` (doc/datasheet_sky130.md and doc/datasheet_sg13g2.md with their plots, written over the committed ones) and `make check-datasheet` (both pages made again under build/ and compared with the committed ones but for their dates). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 
@@ -68,6 +69,7 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 | KLayout (Python module, through PYTHON_EXE) | the layout check |
 | netgen | LVS, called by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
+| CACE 2.13.0 (Python package `cace`, installed by `make venv`) | the characterisation datasheets cace/<kit>/rccm.yaml, run on the same benches |
 | Python 3.11, make, patch | the package, the build and the fault patches |
 
 `signoff run` ends with a verdict on its last line, and only a last line of SIGNOFF PASS is signed off.
@@ -89,7 +91,7 @@ The step bench writes its waveform, and ginpix/step.py, run by signoff after eac
 
 `signoff run signoff/rccm_sky130.toml` judges what has just been built, on the netlist extracted with wire resistance and capacitance. SIGNOFF OPEN means that everything that failed stands on signoff/pending with its reason, and `make pending` prints that list. The run of 2026-12-23 on the engine's sizes ended SIGNOFF PASS rccm_sky130 with faults 9 of 9. Its figures beside the engine's are in the note "Sizing engine". The stretch rows noise (38.6 to 42.3 nA RMS against 10 nA) and area (1214.5 against 300 um2) were missed there, and both stand on signoff/pending.
 
-The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists, that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The run of 2026-12-23 met every ROW/schematic item, gain_mc at fast_cold included (-5.01 and +5.04 %). It still ended SIGNOFF FAIL, because the pending list then held a row for the earlier gain_mc miss on the schematic, under which nothing failed any more. That row has since been removed, and the run has not been repeated.
+The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, and signoff/rccm_sg13g2.toml holds them to the SG13G2 rows. Until the SG13G2 layout exists, that configuration has `layout = ""`, so every row is judged on the schematic (the items ROW/schematic) and stays on signoff/pending until it is met after extraction. The runs of 2026-12-23 met every ROW/schematic item and ended SIGNOFF OPEN, because the rows still wait for the layout.
 
 `ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain, gain_1u and gain_10u within 2 %, peaking within 0.5 dB at each of its nine points, and every other row within 25 % (THD as a ratio). overshoot is predicted only from the linear model and startup not at all, so neither is held, and the check says so on its second line. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
 
