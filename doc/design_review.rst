@@ -41,7 +41,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - The schematic and the SPICE netlist came from separate templates. Writing N2 as one device of unit width with nf = 10 gave a gain near 1 in CACE and 10 in signoff, and nothing compared the two.
      - medium
      - Only the xschem schematic and symbol are rendered from the sizes (``ginpix render``). ``make netlist`` netlists ``netlist/sky130/rccm.spice`` from that schematic with xschem. N2 is ten instances, and m is never set on a subcircuit of our own.
-     - ``make netlist``, then the gain row of the dc bench, which reads the netlisted schematic. LVS in the sign-off run compares the layout with the same netlist.
+     - ``make netlist``, then the gain row of the dc bench, which reads the netlisted schematic. LVS in the sign-off run compares the layout with the same netlist. ``make cace`` now compares the two directly: CACE netlists xschem/<kit>/rccm.sch with its own xschem call, runs the same benches and holds every row against the sign-off's figure, the gain within 0.5 %. In its run of 2026-12-23 the gain agreed within 0.005 % on both kits and every other figure within 0.16 %.
    * - F7
      - signoff fails a figure that meets a lone maximum only by being negative, unless the bench lists it in as_printed. Every passing thd_db is negative.
      - low
@@ -51,7 +51,7 @@ The first plan of the RCCM pixel ("ginpix-sizer architecture") went through one 
      - Without an SG13G2 layout, every binding row of rccm_sg13g2 fails as having no layout yet. A blanket rccm_sg13g2:spec:* entry on the pending list would also hide a schematic regression.
      - medium
      - The locked pending list names the seven SG13G2 rows one by one, and the ROW/schematic items keep holding the schematic to each row until the layout exists.
-     - ``signoff run signoff/rccm_sg13g2.toml`` in CI, with ``layout = ""``, so a schematic regression of any row fails CI. The run of 2026-12-23 met every ROW/schematic item, gain_mc at fast_cold included. It ended SIGNOFF FAIL only on the pending row of the earlier gain_mc miss, under which nothing failed any more, and that row has since been removed. The SG13G2 layout is later work, and drc, lvs, pex, lef and the faults have nothing to judge until it exists.
+     - ``signoff run signoff/rccm_sg13g2.toml`` in CI, with ``layout = ""``, so a schematic regression of any row fails CI. The runs of 2026-12-23 met every ROW/schematic item, gain_mc at fast_cold included, and ended SIGNOFF OPEN. The SG13G2 layout is later work, and drc, lvs, pex, lef and the faults have nothing to judge until it exists.
    * - F11
      - The sign-off extracted wiring capacitance only. With wire resistance as well, the gain on the first layout read 10.130, 10.115 and 10.150 instead of about 10.03, gain_mc reached 6.27 % at fast_cold and the rout bench left its window at fast_cold. The sources of N1 and the ten N2 units met VSS through the row's tap ring, strapped at one end, so N2's 50 uA set a drop along the ring between N1's source and theirs.
      - high

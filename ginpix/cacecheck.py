@@ -7,7 +7,7 @@ import math
 import sys
 from pathlib import Path
 
-from . import cace, kits
+from . import cace, kits, runs
 
 # the gain rows are held to 0.5 %, every other figure to 5 %
 GAIN_ROWS = ("gain", "gain_1u", "gain_10u", "startup")
@@ -26,32 +26,22 @@ def tolerance(row):
 
 def number(text, where):
     try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise CheckError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise CheckError(f"{where}: '{text}' is not a finite number")
-    return value
+        return runs.number(text, where)
+    except (TypeError, runs.RunError) as error:
+        raise CheckError(str(error) if isinstance(error, runs.RunError) else f"{where}: no figure") from None
 
 
 def signoff_values(path):
     """{(row, where): [values]} from a sign-off's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no sign-off values")
-    values = {}
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or header[:3] != ["row", "where", "value"]:
-            raise CheckError(f"{path}: not a sign-off values file (header {header})")
-        for number_of_line, fields in enumerate(reader, start=2):
-            if len(fields) < 3:
-                raise CheckError(f"{path}:{number_of_line}: '{','.join(fields)}' has no value")
-            values.setdefault((fields[0], fields[1]), []).append(
-                number(fields[2], f"{path}:{number_of_line}"))
-    if not values:
+    try:
+        found = runs.read_values(path)
+    except runs.RunError as error:
+        raise CheckError(str(error)) from None
+    if not found:
         raise CheckError(f"{path}: no figures")
+    values = {}
+    for value in found:
+        values.setdefault((value.row, value.where), []).append(value.value)
     return values
 
 

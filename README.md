@@ -95,6 +95,26 @@ The benches are the same for SG13G2, netlisted against xschem/sg13g2/rccm.sym, a
 
 `ginpix predict --kit K --values build/signoff/rccm_K/spec/values.csv` holds every prediction of sizes/K.json against the run's figure at the same corner: the gain, gain_1u and gain_10u within 2 %, peaking within 0.5 dB at each of its nine points, and every other row within 25 % (THD as a ratio). overshoot is predicted only from the linear model and startup not at all, so neither is held, and the check says so on its second line. It prints a line for each row and corner, says which netlist the figures came from (the R/C extraction for SKY130, the schematic for SG13G2), and fails on a miss that is not listed as predict:K:ROW on signoff/pending, on a listed row under which nothing misses, and on a figure that the run does not hold.
 
+## CACE and the datasheets
+
+The client characterises blocks with CACE, so each kit has a CACE datasheet, cace/sky130/rccm.yaml and cace/sg13g2/rccm.yaml. `ginpix cace --kit K` writes it from sizes/K.json (I_REF) and the locked limits file, so every limit is the specification's own, and CI fails when the committed file differs from a fresh one. The same command makes CACE's testbench templates under build/cace/K/templates/ from the benches in xschem/benches/. Each template is the bench's schematic with one more code block, which loads the corner's models, VDD and temperature from build/cace/K/corners/, sets the mismatch seed and I_REF from CACE's conditions and includes CACE's netlist of the block. CACE reads one line of figures from each run, so every figure that the bench prints is also written to CACE's data file. The step bench's figures come from cace/scripts/step.py, which reads the run's step.txt with ginpix/step.py, and gain_mc's two edges, mean - 3 sigma and mean + 3 sigma over the 30 seeds of a corner, from cace/scripts/mismatch.py. Stretch rows are marked in the datasheet so that CACE prints them and never fails them. The SG13G2 datasheet names ihp-sg13g2 as its PDK, which CACE exports as PDK, and CACE places the kit's .spiceinit beside every SG13G2 deck.
+
+| CACE parameter | Rows | Bench | Points at each corner |
+|---|---|---|---|
+| gain, iq | gain, iq | dc | 5 uA, and 0 for iq |
+| gain_mc | gain_mc | dc | seeds 1 to 30, both edges |
+| bw, peaking | bw, peaking | ac | 5 uA, and the peaking row's nine points |
+| thd | thd | thd | 50 nA, 500 nA, 5 uA and 10 uA |
+| rout, compliance, noise | rout, compliance, compliance_low, noise | rout, compliance, noise | as the bench |
+| range | gain_1u, gain_10u | range | 1 and 10 uA |
+| overshoot, startup | overshoot, startup | step, startup | as the bench |
+
+`make cace` runs CACE on the schematic of both kits and on CACE's own R/C extraction of the SKY130 layout (Magic with extresist, from build/gds/rccm.gds). It then holds every figure against the sign-off's figure of the same bench, corner and netlist with ginpix/cacecheck.py, the gain rows (gain, gain_1u, gain_10u, startup) within 0.5 % and every other figure within 5 %. The SG13G2 schematic and the SKY130 extraction are held against the sign-off runs that `make test` has just made, and the SKY130 schematic against `signoff sim` of the same benches on the schematic. Each line of the check names the tool that made the row's figure. A row for which CACE gives no figure is printed as a miss with `signoff sim` named as the only source, and it fails the check unless it stands on signoff/pending as tests:cace:KIT:NETLIST:ROW. The report goes to build/cace/K/report.json.
+
+In the run of `make cace` on 2026-12-23 CACE ran every row on both kits. On the two schematics every figure agreed with the sign-off's within 0.16 %, which is the rounding of CACE's summary, and gain_mc's edges came out the same because both use the seeds 1 to 30. On the SKY130 extraction 12 of 14 rows were held, and the largest difference among their points was 1.35 % (thd at 10 uA and fast_cold). compliance (0.0043 against 0.0057 % at fast_cold) and overshoot (0.0008 against 0.0031 % at slow_hot) were not held. Both figures are thousandths of their limits and move with how the two extractions split the wiring, and both stand on signoff/pending. CACE's extraction holds about 4,400 resistors, so its runs take about 9 minutes of the 20 that `make cace` takes on this machine.
+
+`ginpix datasheet --kit K` writes doc/datasheet_K.md and its plots under doc/datasheet_K/ from measured figures only. The page describes the block, its ports, sizes and corners, and gives every row with its limit, its worst figure and where it falls, its margin, the netlist and, beside it, CACE's worst figure and how many of its points were held. A row with no figure is printed as not measured. The plots (the gain over the input range, the AC response, the compliance curve and the output noise spectrum) are drawn from the data files that the range, ac, compliance and noise benches write into each run folder (range.txt, ac.txt, compliance.txt and noise.txt). `make test` makes both pages again under build/datasheet/ and fails if they differ from the committed ones in anything but their date stamps.
+
 ## Layout
 
 The SKY130 layout is a Magic Tcl script, mag/sky130/rccm.tcl, that reads sizes/sky130.json. N1 and the ten N2 units form one row with N1 in the middle and a dummy at each end, inside a p-tap guard ring. N1's gate contact sits under its own drain column, which carries IIN. N4, N3 and N8 sit in that order in a second p-tap ring, with N3 and N8 side by side and each gate pad on the device's left. P10, P11, P1, P3, P2, P4 and P5 sit in that order in an n-well with an n-tap ring. P10 and P11 come first with a gate bar of their own on E, which keeps it apart from the IBIAS bar of P1 to P4 that runs on into P5, and P5's devices are folded into lines under one gate. A channel of metal2 tracks between the two rows carries the nets, and every port is labelled on metal in the top cell. The sources of N1 and the N2 units land on a wide metal1 bus under the row, which meets the VSS track only at N1's source column. N2 carries ten times N1's current, so a rail fed from one end would move the ratio by its own drop (0.9 to 1.2 % on the first layout, as the fault source_bus_removed shows). `make check-extracted-gain` holds the gain on the R/C extraction within 0.3 % of the schematic's at every corner. layout/check_layout.py reads the GDS and confirms N1 at the centroid of the row, a dummy at each end and an unbroken guard ring around it, and it leaves N8, whose drain is on a net of its own, out of the mirror. The bounding box measured 1214.5 um2 in the sign-off run of 2026-12-23, against the stretch row's 300 um2.
