@@ -566,7 +566,7 @@ def description(kit):
         "",
         "N1 is diode-connected on IIN, and ten N2 units of the same size mirror its current into node X. N4 "
         "cascodes N2 up to IOUT, and N3 drives N4's gate so that V_DS2 is held at V_GS3 and I_OUT barely moves "
-        "with V_OUT. N8, a narrow copy of N1, sinks k I_IN, which the P10/P11 mirror adds to N3's bias, so V_GS3 "
+        "with V_OUT. N8, a narrow copy of N1, sinks k (I_IN + I_P5), which the P10/P11 mirror adds to N3's bias, so V_GS3 "
         "follows V_GS1 and the ratio holds over the input range. The column sinks I_REF from IBIAS, and P1 to P4 "
         "derive N3's standing bias from it. P5 feeds a small standing current into IIN to keep N1 biased in the "
         "dark, so I_OUT is not zero at I_IN = 0.",
