@@ -21,7 +21,7 @@ SIGNOFF_CORNERS := typical,slow_hot,fast_cold
 TABLE_KITS := sky130 sg13g2
 BENCHES := $(basename $(notdir $(wildcard xschem/benches/*.sch)))
 
-.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings edges input-resistance check-input-resistance extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 cace datasheet check-datasheet pending clean
+.PHONY: all venv render netlist benches layout lef check-layout test check-extracted-gain handcheck char mc-long crossings edges input-resistance check-input-resistance extraction-study tables check-tables opcheck benchmark-tables check-noise-prediction size check-sizes benchmark-size input-study check-input-study crossings-sg13g2 cace datasheet check-datasheet model check-model pending clean
 
 all: size benches layout
 	for kit in $(KITS); do $(GINPIX) table --kit $$kit || exit 1; done
@@ -153,7 +153,7 @@ char: benches venv
 	signoff sim char/sky130/char.toml unit mirror op compliance --schematic --out build/char/firstcut > build/char/firstcut.log
 	$(GINPIX).firstcut build/char/firstcut --samples 100
 
-test: benches layout
+test: benches layout model
 	$(BIN)/python -m pytest -q
 	signoff run signoff/rccm_sky130.toml
 	$(GINPIX) predict --kit sky130 --values build/signoff/rccm_sky130/spec/values.csv --report build/signoff/rccm_sky130/report.json
@@ -161,6 +161,7 @@ test: benches layout
 	$(GINPIX) predict --kit sg13g2 --values build/signoff/rccm_sg13g2/spec/values.csv
 	$(MAKE) -s check-input-resistance
 	$(MAKE) -s cace
+	$(MAKE) -s check-model
 	$(MAKE) -s check-datasheet
 	$(MAKE) -s check-extracted-gain
 	$(MAKE) -s check-noise-prediction
@@ -213,6 +214,18 @@ check-datasheet: venv
 	    --out build/datasheet/datasheet_$$kit.md --plots build/datasheet/datasheet_$$kit || exit 1; \
 	  $(GINPIX).datasheet --compare doc/datasheet_$$kit.md build/datasheet/datasheet_$$kit.md || exit 1; \
 	done
+
+# the Verilog-A model: va/<kit>/rccm.lib from the sizes, over the committed files, and va/rccm.va compiled by OpenVAF
+model: venv
+	for kit in $(KITS); do $(GINPIX).model --kit $$kit --write || exit 1; done
+	$(GINPIX).model --compile
+
+# the dc, ac, compliance and range benches on the model at the sign-off corners, against the sign-off runs just made
+check-model: model benches
+	status=0; \
+	for kit in $(KITS); do \
+	  $(GINPIX).model --kit $$kit --report build/model/$$kit/report.json || status=1; \
+	done; exit $$status
 
 # gm/ID tables and Pelgrom fits of both kits, from ngspice sweeps, over the committed ones
 tables: venv

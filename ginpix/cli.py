@@ -1,4 +1,4 @@
-"""Command line: ginpix render, table, tables, compare-tables, size, compare-sizes, predict, cace and datasheet."""
+"""Command line: ginpix render, table, tables, compare-tables, size, compare-sizes, predict, cace, datasheet and model."""
 
 import argparse
 import os
@@ -85,7 +85,7 @@ def predict_check(args):
 
 
 # commands with parsers of their own
-DELEGATED = {"cace": "ginpix.cace", "datasheet": "ginpix.datasheet"}
+DELEGATED = {"cace": "ginpix.cace", "datasheet": "ginpix.datasheet", "model": "ginpix.model"}
 
 
 def main(argv=None):
@@ -95,7 +95,7 @@ def main(argv=None):
         return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
     parser = argparse.ArgumentParser(prog="ginpix")
     commands = parser.add_subparsers(dest="command", required=True,
-                                     description="also cace and datasheet, each with its own --help")
+                                     description="also cace, datasheet and model, each with its own --help")
     for name in ("render", "table"):
         command = commands.add_parser(name)
         command.add_argument("--kit", required=True)

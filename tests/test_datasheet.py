@@ -1,6 +1,7 @@
 """ginpix datasheet: the page written from a sign-off run and a CACE report."""
 
 import csv
+import json
 import re
 import shutil
 from pathlib import Path
@@ -213,3 +214,34 @@ def test_the_page_is_the_same_when_made_twice(tree):
     assert sorted(first[1]) == ["ac.png", "ac_points.png", "compliance.png", "gain.png", "noise.png"]
     assert "![Gain over the input range](datasheet_sky130/gain.png)" in first[0]
     assert made() == first
+
+
+MODEL = Path("build/model/sky130/report.json")
+MODEL_REPORT = {"kit": "sky130", "missing": ["dark at fast_cold (model)"], "results": [
+    {"figure": "gain", "corner": "typical", "model": 10.0009, "transistors": 9.99803, "difference": 0.0287,
+     "unit": "%", "tolerance": 0.5, "held": True},
+    {"figure": "compliance_low", "corner": "slow_hot", "model": 0.5589, "transistors": 0.4819,
+     "difference": 0.077, "unit": "V", "tolerance": 0.05, "held": False}]}
+
+
+def test_the_model_section(tree, figures_only):
+    (tree / MODEL).parent.mkdir(parents=True)
+    (tree / MODEL).write_text(json.dumps(MODEL_REPORT))
+    text = written(tree)
+    assert "| gain at 5 uA | typical | 10.001 | 9.998 | +0.0287 % | 0.5 % | held |" in text
+    assert "| compliance edge (V) | slow_hot | 0.5589 | 0.4819 | +0.077 V | 0.05 V | missed |" in text
+    assert "Not measured: dark at fast_cold (model)." in text
+
+
+def test_without_a_model_report(tree, figures_only):
+    text = written(tree)
+    assert "No model report was found at build/model/sky130/report.json, so the model's figures are not given." in text
+
+
+@pytest.mark.parametrize("report", ['{"kit": "sky130", "results": [', json.dumps({**MODEL_REPORT, "kit": "nokit"}),
+                                    json.dumps({**MODEL_REPORT, "results": [{"figure": "gain", "model": "high"}]})])
+def test_a_garbled_model_report_fails(tree, capsys, report):
+    (tree / MODEL).parent.mkdir(parents=True)
+    (tree / MODEL).write_text(report)
+    assert generate(tree) != 0
+    assert "report.json" in failure(capsys)

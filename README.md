@@ -42,10 +42,11 @@ make test       # tests, the whole sign-off of the SKY130 pixel and the schemati
                 # the noise prediction, the hand checks, the input-range study of both kits, the rebuilt
                 # device tables of both kits and their check against ngspice, both kits sized afresh
                 # and compared with the committed sizes, CACE on both kits held against the sign-off,
-                # and both datasheets made again and compared with the committed ones
+                # the Verilog-A model held against the transistors, and both datasheets made again
+                # and compared with the committed ones
 ```
 
-`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, pyyaml, matplotlib and cace 2.13.0, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise after the start-up from dark against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one), `make cace` (CACE on both kits, held against the sign-off, below), `make datasheet` (doc/datasheet_sky130.md and doc/datasheet_sg13g2.md with their plots, written over the committed ones) and `make check-datasheet` (both pages made again under build/ and compared with the committed ones but for their dates). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
+`make` builds a virtual environment in .venv with the `ginpix` package (numpy, scipy, sympy, jinja2, pyyaml, matplotlib and cace 2.13.0, and pytest for the tests). Other targets are `make render` (xschem schematic and symbol of both kits from the sizes), `make netlist` (netlist/<kit>/rccm.spice, netlisted from that schematic by xschem), `make benches` (every bench of xschem/benches/ netlisted for both kits under build/benches/<kit>/, with the SG13G2 kit's .spiceinit beside its decks), `make layout` (build/gds/rccm.gds and build/lef/rccm.lef from the Magic script), `make lef` (copies the built LEF over the committed one), `make check-layout`, `make check-extracted-gain`, `make handcheck` (bw, rout, thd at 50 nA, noise, the input resistance at 5 uA, the settling of the step's falling edge and the rise after the start-up from dark against hand relations, on the schematic), `make tables` (the device tables of both kits, written over the committed ones), `make check-tables` (the tables rebuilt under build/ and compared with the committed ones), `make opcheck` (the tables against ngspice operating points and the Pelgrom fits against 30-pair Monte Carlo), `make size` (sizes/<kit>.json of both kits from the engine, written over the committed ones), `make check-sizes` (both kits sized again under build/ and compared), `make check-noise-prediction` (the engine's noise prediction against the noise bench on the schematic), `make input-study` (the page "Figures of the input-range study" of both kits, written over the committed one), `make check-input-study` (that page made again under build/, its two held figures checked and the page compared with the committed one), `make input-resistance` (the page "Input resistance" from the last sign-off runs of both kits, written over the committed one) `make check-input-resistance` (that page made again under build/, every point held within 10 % of the engine and the page compared with the committed one), `make cace` (CACE on both kits, held against the sign-off, below), `make model` (va/<kit>/rccm.lib from the sizes, written over the committed files, and va/rccm.va compiled by OpenVAF into build/model/rccm.osdi), `make check-model` (the model against the transistors, below), `make datasheet` (doc/datasheet_sky130.md and doc/datasheet_sg13g2.md with their plots, written over the committed ones) and `make check-datasheet` (both pages made again under build/ and compared with the committed ones but for their dates). Eight targets run studies outside CI: `make char` (the first-cut note's operating points and bare-mirror Monte Carlo), `make crossings` (every bench at the SKY130 crossing corners on the R/C extraction), `make crossings-sg13g2` (every bench at the SG13G2 crossing corners on the schematic), `make extraction-study` (the dc bench on the schematic and on the capacitance-only extraction), `make mc-long` (the dc bench with 300 seeds at the sign-off corners, on the SKY130 extraction and the SG13G2 schematic), `make edges` (the step bench from 50 nA to 1 uA and from 1 to 15 uA, and the start-up bench at 50 nA, from I_IN = 0 and with I_REF before VDD, on both kits), `make benchmark-tables` and `make benchmark-size`. `.ci/run` is what CI runs.
 
 ## Device tables
 
@@ -69,6 +70,7 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 | KLayout (Python module, through PYTHON_EXE) | the layout check |
 | netgen | LVS, called by `signoff` |
 | `signoff` | the project's sign-off: DRC, LVS, extraction, the benches over corners and mismatch, the faults |
+| OpenVAF | compiling the Verilog-A model |
 | CACE 2.13.0 (Python package `cace`, installed by `make venv`) | the characterisation datasheets cace/<kit>/rccm.yaml, run on the same benches |
 | Python 3.11, make, patch | the package, the build and the fault patches |
 
@@ -114,6 +116,14 @@ The client characterises blocks with CACE, so each kit has a CACE datasheet, cac
 In the run of `make cace` on 2026-12-23 CACE ran every row on both kits. On the two schematics every figure agreed with the sign-off's within 0.16 %, which is the rounding of CACE's summary, and gain_mc's edges came out the same because both use the seeds 1 to 30. On the SKY130 extraction 12 of 14 rows were held, and the largest difference among their points was 1.35 % (thd at 10 uA and fast_cold). compliance (0.0043 against 0.0057 % at fast_cold) and overshoot (0.0008 against 0.0031 % at slow_hot) were not held. Both figures are thousandths of their limits and move with how the two extractions split the wiring, and both stand on signoff/pending. CACE's extraction holds about 4,400 resistors, so its runs take about 9 minutes of the 20 that `make cace` takes on this machine.
 
 `ginpix datasheet --kit K` writes doc/datasheet_K.md and its plots under doc/datasheet_K/ from measured figures only. The page describes the block, its ports, sizes and corners, and gives every row with its limit, its worst figure and where it falls, its margin, the netlist and, beside it, CACE's worst figure and how many of its points were held. A row with no figure is printed as not measured. The plots (the gain over the input range, the AC response, the compliance curve and the output noise spectrum) are drawn from the data files that the range, ac, compliance and noise benches write into each run folder (range.txt, ac.txt, compliance.txt and noise.txt). `make test` makes both pages again under build/datasheet/ and fails if they differ from the committed ones in anything but their date stamps.
+
+## Verilog-A model
+
+A system designer simulates a column of pixels with a behavioural model, va/rccm.va, rather than with transistors. It has the block's five ports. IIN is N1 as a linear conductance (gm1 + gds1 at 5 uA) with the capacitance at IIN beside the detector's, which sets the input pole, and P5's standing current flows into it from VDD. IOUT carries N1's current times the mirror ratio, which is interpolated in ln(I) between eight points, plus the output conductance about the mid V_OUT. Below the compliance edge vlow the output falls away as 1 - exp(-ln(100) V_OUT / vlow), so it is exactly 1 % short at vlow. IBIAS is a resistor to VDD that takes I_REF at the engine's V(IBIAS).
+
+`ginpix model --kit K --write` writes va/K/rccm.lib, one section a corner, from the engine's figures in sizes/K.json. C_in is that of the bw prediction, with the bench's 0.5 pF detector taken out, and the conductance is 2 pi C_in times the engine's input pole. The ratio points are the engine's gain over the input range at 50 nA to 15 uA, divided out by the standing current, and its dark output at I_IN = 0. rout and the compliance edge are the engine's rout and compliance_low. The model is therefore made from the engine's figures alone and never from a run of the benches. `make check-model` (ginpix/model.py) runs the dc, ac, compliance and range decks on the model at the three corners, each in its own folder with the compiled model loaded in its .spiceinit, and holds the figures against the sign-off run just made (the R/C extraction on SKY130, the schematic on SG13G2). The gains at 5, 1 and 10 uA must agree within 0.5 %, f-3dB and the dark output within 10 %, and the compliance edge within 50 mV. tests/test_model.py also holds the model's own gain, dark output, f-3dB and compliance edge at typical against its parameters worked by hand.
+
+In the run of `make check-model` on 2026-12-24 all 18 figures of each kit were held. The gains agreed within 0.05 %. f-3dB was 1.0 to 1.3 % high on SKY130 and 4.8 to 5.1 % low on SG13G2, where the engine's input pole sits below the schematic's f-3dB. The dark output read 4.5 to 6.7 % high on SG13G2, as the engine's does. Both datasheets list the model's figures beside the transistors'.
 
 ## Layout
 

@@ -136,6 +136,31 @@ I_OUT (top) and its deviation from the mid-V_OUT gain (bottom) against V_OUT. Th
 
 Spectral density of the output noise current from the noise bench, which the noise row integrates from 1 Hz to pi/2 times f-3dB.
 
+## Verilog-A model
+
+The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio over the input range with the output resistance, and I_OUT falls away below the compliance edge. OpenVAF compiles it (`make model`), and va/sky130/rccm.lib holds its parameters at each corner, written by `ginpix model --kit sky130 --write` from the engine's figures in sizes/sky130.json. `make check-model` runs the dc, ac, compliance and range benches on the model and holds its figures against the transistors of the sign-off run (R/C extraction): the gains within 0.5 %, f-3dB and the dark output within 10 % and the compliance edge within 50 mV.
+
+| Figure | Corner | Model | Transistors | Difference | Tolerance | Status |
+|---|---|---|---|---|---|---|
+| gain at 5 uA | typical | 10.001 | 9.998 | +0.029 % | 0.5 % | held |
+| gain at 1 uA | typical | 10.159 | 10.157 | +0.0203 % | 0.5 % | held |
+| gain at 10 uA | typical | 9.9663 | 9.9659 | +0.00451 % | 0.5 % | held |
+| f-3dB (MHz) | typical | 6.072 | 5.9952 | +1.28 % | 10 % | held |
+| compliance edge (V) | typical | 0.5006 | 0.4872 | +0.0134 V | 0.05 V | held |
+| dark output (nA) | typical | 179.14 | 178.79 | +0.193 % | 10 % | held |
+| gain at 5 uA | slow_hot | 9.9973 | 9.9963 | +0.0098 % | 0.5 % | held |
+| gain at 1 uA | slow_hot | 10.159 | 10.163 | -0.0403 % | 0.5 % | held |
+| gain at 10 uA | slow_hot | 9.9565 | 9.9599 | -0.0342 % | 0.5 % | held |
+| f-3dB (MHz) | slow_hot | 5.3963 | 5.3337 | +1.17 % | 10 % | held |
+| compliance edge (V) | slow_hot | 0.50894 | 0.4819 | +0.027 V | 0.05 V | held |
+| dark output (nA) | slow_hot | 183.47 | 187.54 | -2.17 % | 10 % | held |
+| gain at 5 uA | fast_cold | 10.002 | 9.9992 | +0.0267 % | 0.5 % | held |
+| gain at 1 uA | fast_cold | 10.152 | 10.154 | -0.0234 % | 0.5 % | held |
+| gain at 10 uA | fast_cold | 9.9717 | 9.9697 | +0.0201 % | 0.5 % | held |
+| f-3dB (MHz) | fast_cold | 7.1543 | 7.0835 | +1 % | 10 % | held |
+| compliance edge (V) | fast_cold | 0.5147 | 0.51483 | -0.000123 V | 0.05 V | held |
+| dark output (nA) | fast_cold | 170.08 | 173.89 | -2.19 % | 10 % | held |
+
 ## Runs
 
 | Run | Tool | Command | Netlist | Run date |
