@@ -7,7 +7,7 @@ from pathlib import Path
 
 import yaml
 
-from . import kits, sizes
+from . import kits, sizes, topology
 
 # the rows that CACE characterises
 ROWS = ("gain", "gain_mc", "bw", "thd", "rout", "compliance", "compliance_low", "iq", "noise",
@@ -35,13 +35,6 @@ SCRIPTS = {"step": ("step.py", ("overshoot_rise_pct", "overshoot_fall_pct", "ove
                                 "settle_rise_us", "settle_fall_us"))}
 MISMATCH_SCRIPT = ("mismatch.py", ("gain_mc_low", "gain_mc_high"))
 
-PORTS = {
-    "IIN": ("input", "photodiode anode, I_IN flows into the pin (50 nA to 10 uA)"),
-    "IOUT": ("output", "ten times the input current, sunk from the column line between 0.75 V and VDD"),
-    "IBIAS": ("input", "bias reference current I_REF, sunk from the pin"),
-    "VDD": ("inout", "supply"),
-    "VSS": ("inout", "ground"),
-}
 
 
 class CaceError(ValueError):
@@ -165,7 +158,8 @@ def datasheet(kit_name, root="."):
         "scripts": "cace/scripts",
         "runs": f"build/cace/{kit.name}/runs",
     }
-    if data.get("layout"):
+    # only a kit with a Magic layout script has a layout for CACE to extract
+    if (Path(root) / "mag" / kit.name / "rccm.tcl").is_file():
         paths["layout"] = "build/gds"
     return {
         "name": "rccm",
@@ -174,9 +168,10 @@ def datasheet(kit_name, root="."):
         "PDK": kit.pdk,
         "cace_format": 5.2,
         "paths": paths,
-        "pins": {name: {"display": name, "description": about, "type": "signal" if name[0] == "I" else "power",
-                        "direction": direction}
-                 for name, (direction, about) in PORTS.items()},
+        "pins": {name: {"display": name, "description": about.format(vdd=kit.vdd),
+                        "type": "signal" if name[0] == "I" else "power",
+                        "direction": direction if direction in ("input", "output") else "inout"}
+                 for name, (direction, about) in topology.PORT_ROLES.items()},
         "default_conditions": {
             "corner": {"display": "Corner", "description": "the specification's corner: process, VDD and "
                                                            "temperature", "typical": "typical"},

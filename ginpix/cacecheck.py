@@ -25,10 +25,12 @@ def tolerance(row):
 
 
 def number(text, where):
+    if text is None:
+        raise CheckError(f"{where}: no figure")
     try:
         return runs.number(text, where)
-    except (TypeError, runs.RunError) as error:
-        raise CheckError(str(error) if isinstance(error, runs.RunError) else f"{where}: no figure") from None
+    except runs.RunError as error:
+        raise CheckError(str(error)) from None
 
 
 def signoff_values(path):

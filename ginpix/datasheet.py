@@ -550,15 +550,6 @@ def make_plots(spec, corners, rows, folder, display):
 
 # the page
 
-PORTS = {
-    "IIN": ("input", "photodiode anode, I_IN flows into the pin"),
-    "IOUT": ("output", "amplified current, sunk from the column line (I_OUT = 10 I_IN)"),
-    "IBIAS": ("input", "bias reference, the column sinks I_REF from the pin"),
-    "VDD": ("supply", "{vdd:g} V"),
-    "VSS": ("ground", "substrate and sources"),
-}
-
-
 def table(header, lines):
     rows = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     rows += ["| " + " | ".join(str(cell).replace("|", r"\|") for cell in line) + " |" for line in lines]
@@ -671,7 +662,7 @@ def page(kit, rows, corners, ports, size_data, sizes_path, values, signoff_run, 
     lines += ["", "## Ports", ""]
     cells = []
     for port in ports:
-        direction, what = PORTS.get(port, ("", "not described"))
+        direction, what = topology.PORT_ROLES.get(port, ("", "not described"))
         cells.append([port, direction, what.format(vdd=kit.vdd)])
     lines += table(["Port", "Direction", "Description"], cells)
 

@@ -192,8 +192,7 @@ def transistor_figures(run, corners):
         values = runs.read_values(run / "spec" / "values.csv")
     except runs.RunError as error:
         raise ModelError(str(error)) from None
-    names = {"gain": "gain", "gain_1u": "gain_1u", "gain_10u": "gain_10u", "bw": "bw_mhz",
-             "compliance_low": "vout_low_v"}
+    names = {row: printed for row, (_, printed, _, _) in FIGURES.items() if row != "dark"}
     for value in values:
         if value.row in names and value.where in found:
             found[value.where][names[value.row]] = value.value

@@ -3,6 +3,14 @@
 from dataclasses import dataclass
 
 PORTS = ("IIN", "IOUT", "IBIAS", "VDD", "VSS")
+# direction and what each port carries, for the datasheets
+PORT_ROLES = {
+    "IIN": ("input", "photodiode anode, I_IN flows into the pin"),
+    "IOUT": ("output", "amplified current, sunk from the column line (I_OUT = 10 I_IN)"),
+    "IBIAS": ("input", "bias reference, the column sinks I_REF from the pin"),
+    "VDD": ("supply", "{vdd:g} V"),
+    "VSS": ("ground", "substrate and sources"),
+}
 GAIN = 10
 
 

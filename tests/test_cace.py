@@ -301,3 +301,9 @@ def test_missing_values_and_unknown_kit_fail(tmp_path):
     assert cacecheck.main(["--kit", "sky130", *common, "--run", f"schematic={runs},{tmp_path / 'none.csv'}"]) == 1
     assert cacecheck.main(["--kit", "nokit", *common, "--run", f"schematic={runs},{tmp_path / 'values.csv'}"]) == 1
     assert cacecheck.main(["--kit", "sky130", *common]) == 1
+
+
+def test_only_a_kit_with_a_layout_names_one():
+    # CACE's default source extracts paths.layout, so SG13G2 must not point at the SKY130 GDS
+    assert cace.datasheet("sky130", ROOT)["paths"]["layout"] == "build/gds"
+    assert "layout" not in cace.datasheet("sg13g2", ROOT)["paths"]

@@ -245,3 +245,19 @@ def test_a_garbled_model_report_fails(tree, capsys, report):
     (tree / MODEL).write_text(report)
     assert generate(tree) != 0
     assert "report.json" in failure(capsys)
+
+
+def test_compare_ignores_the_dates_and_nothing_else(tmp_path, capsys):
+    committed, built = tmp_path / "committed.md", tmp_path / "built.md"
+    committed.write_text("| sign-off | `signoff run` | (date 2026-12-23) |\n| gain | 9.9963 |\n")
+    built.write_text("| sign-off | `signoff run` | (date 2027-01-04) |\n| gain | 9.9963 |\n")
+    assert datasheet.compare(committed, built) == 0
+    built.write_text("| sign-off | `signoff run` | (date 2027-01-04) |\n| gain | 9.9964 |\n")
+    assert datasheet.compare(committed, built) == 1
+    assert "FAIL datasheet" in capsys.readouterr().out
+
+
+def test_compare_without_a_page_fails(tmp_path, capsys):
+    (tmp_path / "built.md").write_text("page\n")
+    assert datasheet.compare(tmp_path / "none.md", tmp_path / "built.md") == 1
+    assert "FAIL datasheet" in capsys.readouterr().out
