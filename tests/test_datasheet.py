@@ -261,3 +261,14 @@ def test_compare_without_a_page_fails(tmp_path, capsys):
     (tmp_path / "built.md").write_text("page\n")
     assert datasheet.compare(tmp_path / "none.md", tmp_path / "built.md") == 1
     assert "FAIL datasheet" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_worst_cace_figure_in_either_order(tree, figures_only, order):
+    report = json.loads((tree / CACE).read_text())
+    points = [{"row": "rout", "netlist": "rcx", "tool": "cace", "where": corner, "cace": value, "signoff": value,
+               "difference_pct": 0.0, "tolerance_pct": 5.0, "held": True}
+              for corner, value in (("typical", 24000.0), ("fast_cold", 19000.0))]
+    report["rows"] += [points[index] for index in order]
+    (tree / CACE).write_text(json.dumps(report))
+    assert row_of(written(tree), "rout")["cace"].startswith("19000 MOhm on the R/C extraction at fast_cold")
