@@ -100,4 +100,4 @@ A second reading of the plan raised two cases. The first was run on the thd benc
 
 1. **The thd row at 50 nA was given up although a standing input current meets it.** The thd bench on the schematic at 50 nA gave -37.3 dB (typical), -36.0 dB (slow_hot) and -39.1 dB (fast_cold), so the row failed at every corner, by more than the review expected. A standing current of about 10 nA, as suggested, gave -39.6 dB at slow_hot and still missed. P5, four W 0.42, L 20 pfets in series from VDD to IIN with their gates on IBIAS, feeds 13 nA at slow_hot and 18 nA at fast_cold. After extraction the row holds with -40.2 dB at slow_hot. The cost is a dark output offset of 0.14 to 0.19 uA, a gain of 10.03 at 5 uA, and an I_OUT / I_IN on the rout bench at 1 uA of up to 10.264 at the sign-off corners and 10.294 at the ss, -40 C crossing corner, inside its 9.7 to 10.3 window. Status: fixed, and covered by the thd, gain and rout rows in the sign-off run.
 
-2. **The pixel has no row select.** Eight pixels on one column line would add their output currents, and every bench holds a single pixel on its own voltage source, so no row catches it. A select input with switches that steer IOUT either to the column line or to a biased dump line, so that the loop stays regulated while a pixel is not read, belongs to the eight-pixel column tile. Its switch must be counted in the pixel's compliance, gain and area figures, and a bench must hold two pixels on one line. Status: not built yet, and listed on the pending list as column_tile_sky130:row_select.
+2. **The pixel has no row select.** Eight pixels on one column line would add their output currents, and every bench holds a single pixel on its own voltage source, so no row catches it. A select input with switches that steer IOUT either to the column line or to a biased dump line, so that the loop stays regulated while a pixel is not read, belongs to the eight-pixel column tile. Its switch must be counted in the pixel's compliance, gain and area figures, and a bench must hold two pixels on one line. Status: not built yet, and listed on the pending list under tile_sky130:*, the column tile with its select cells.

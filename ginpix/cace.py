@@ -117,6 +117,9 @@ def parameter(name, rows, bench, variables, corners):
     units = sorted({row["unit"] for row in rows if row.get("unit")})
     about = "; ".join(f"{row['name']}: {row.get('about', '')}" + (" (stretch row, printed and never failed)"
                                                                    if row.get("stretch") else "") for row in rows)
+    notes = [topology.ROW_NOTES[row["name"]] for row in rows if row["name"] in topology.ROW_NOTES]
+    if notes:
+        about = " ".join([about + "."] + notes)
     return {
         "display": f"{name} ({', '.join(units)})" if units else name,
         "description": about,

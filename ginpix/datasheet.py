@@ -626,19 +626,21 @@ def read_model(path, kit_name):
 
 
 MODEL_FIGURES = {"gain": "gain at 5 uA", "gain_1u": "gain at 1 uA", "gain_10u": "gain at 10 uA",
-                 "bw": "f-3dB (MHz)", "compliance_low": "compliance edge (V)", "dark": "dark output (nA)"}
+                 "bw": "f-3dB at 5 uA (MHz)", "compliance_low": "compliance edge (V)", "dark": "dark output (nA)"}
 
 
 def model_lines(kit, model, model_path, signoff_netlist):
     lines = ["", "## Verilog-A model", "",
-             f"The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 with the "
-             f"capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio "
-             f"over the input range with the output resistance, and I_OUT falls away below the compliance edge. "
+             f"The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 at "
+             f"5 uA with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the "
+             f"mirror ratio over the input range with the output resistance, and I_OUT falls away below the "
+             f"compliance edge. Its input pole is that of 5 uA at every input current. Below 5 uA the "
+             f"transistors' pole falls with the current, so the model responds faster than the pixel there. "
              f"OpenVAF compiles it (`make model`), and va/{kit.name}/rccm.lib holds its parameters at each corner, "
              f"written by `ginpix model --kit {kit.name} --write` from the engine's figures in "
              f"sizes/{kit.name}.json. `make check-model` runs the dc, ac, compliance and range benches on the model "
              f"and holds its figures against the transistors of the sign-off run ({signoff_netlist}): the gains "
-             f"within 0.5 %, f-3dB and the dark output within 10 % and the compliance edge within 50 mV.", ""]
+             f"within 0.5 %, f-3dB at 5 uA and the dark output within 10 % and the compliance edge within 50 mV.", ""]
     if model is None:
         return lines + [f"No model report was found at {model_path}, so the model's figures are not given."]
     cells = []
@@ -715,6 +717,9 @@ def page(kit, rows, corners, ports, size_data, sizes_path, values, signoff_run, 
 
     lines += ["", "### What each row measures", ""]
     lines += table(["Row", "Figure", "Measured"], [[row.name, row.figure, row.about] for row in rows])
+    notes = [topology.ROW_NOTES[row.name] for row in rows if row.name in topology.ROW_NOTES]
+    if notes:
+        lines += [""] + [" ".join(notes)]
 
     lines += ["", "## Plots", "",
               "The plots are drawn from the data files that the benches of the sign-off run wrote."]

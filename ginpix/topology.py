@@ -12,6 +12,11 @@ PORT_ROLES = {
     "VSS": ("ground", "substrate and sources"),
 }
 GAIN = 10
+# conditions that a row's locked text leaves out, for the datasheets
+ROW_NOTES = {
+    "gain_mc": "The gain's mismatch spread (gain_mc) grows as the input current falls below 5 uA, where no row "
+               "holds it.",
+}
 
 
 @dataclass(frozen=True)

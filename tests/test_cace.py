@@ -36,6 +36,14 @@ def test_committed_datasheet_is_the_rendered_one(kit):
         cace.datasheet(kit, ROOT), sort_keys=False, width=110, default_flow_style=None)
 
 
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_gain_mc_names_its_input_current(kit):
+    about = cace.datasheet(kit, ROOT)["parameters"]["gain_mc"]["description"]
+    assert "at I_IN = 5 uA DC" in about
+    assert "grows as the input current falls below 5 uA" in about
+    assert "grows" not in cace.datasheet(kit, ROOT)["parameters"]["gain"]["description"]
+
+
 def test_every_row_has_one_parameter():
     members = [row for rows in cace.PARAMETERS.values() for row in rows]
     assert sorted(members) == sorted(cace.ROWS)

@@ -233,6 +233,19 @@ def test_the_model_section(tree, figures_only):
     assert "Not measured: dark at fast_cold (model)." in text
 
 
+def test_the_model_section_names_the_current_of_its_pole(tree, figures_only):
+    text = written(tree)
+    assert "Its input pole is that of 5 uA at every input current." in text
+    assert "f-3dB at 5 uA and the dark output within 10 %" in text
+
+
+def test_gain_mc_names_its_input_current(tree, figures_only):
+    text = written(tree)
+    assert "| gain_mc | dc.gain_err_pct | gain error (gain/10 - 1) in percent at I_IN = 5 uA DC," in text
+    measures = text.split("### What each row measures")[1].split("## Plots")[0]
+    assert "The gain's mismatch spread (gain_mc) grows as the input current falls below 5 uA" in measures
+
+
 def test_without_a_model_report(tree, figures_only):
     text = written(tree)
     assert "No model report was found at build/model/sky130/report.json, so the model's figures are not given." in text

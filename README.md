@@ -78,7 +78,7 @@ The project needs these tools on PATH, with the SKY130 and IHP SG13G2 PDKs under
 
 ## Benches and rows
 
-The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`, and each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, the peaking at the DC input current iin, and rin_kohm, the resistance that the detector sees at IIN at 1 kHz), thd, rout, compliance and noise serve the specification's rows. The thd row is held at twelve points, 50, 70, 100, 130, 160, 200, 300 and 500 nA and 1, 2, 5 and 10 uA, because the specification asks for every DC input in that range.
+The benches are drawn once in xschem/benches/ and netlisted for the kit by `make benches`, and each prints its figures as "name = number". dc (the gain at 5 uA, the quiescent current and the dark output), ac (the bandwidth at 5 uA, the peaking at the DC input current iin, and rin_kohm, the resistance that the detector sees at IIN at 1 kHz), thd, rout, compliance and noise serve the specification's rows. The gain_mc row is held on the dc bench at 5 uA only, and the mismatch spread of the gain grows as the input current falls, so that on SKY130, in runs outside CI, it passes 6 % at 1 uA at typical and fast_cold, where no row holds it. The thd row is held at twelve points, 50, 70, 100, 130, 160, 200, 300 and 500 nA and 1, 2, 5 and 10 uA, because the specification asks for every DC input in that range.
 
 Five rows of our own stand in the locked limits files (signoff/rccm_sky130.limits.toml and signoff/rccm_sg13g2.limits.toml) beside the specification's rows, with the reason for each limit in its `about`. A camera needs the same gain at every photocurrent, and a pixel that rings or fails to start is no pixel. The rows are:
 
@@ -104,7 +104,7 @@ The client characterises blocks with CACE, so each kit has a CACE datasheet, cac
 | CACE parameter | Rows | Bench | Points at each corner |
 |---|---|---|---|
 | gain, iq | gain, iq | dc | 5 uA, and 0 for iq |
-| gain_mc | gain_mc | dc | seeds 1 to 30, both edges |
+| gain_mc | gain_mc | dc | 5 uA, seeds 1 to 30, both edges |
 | bw, peaking | bw, peaking | ac | 5 uA, and the peaking row's nine points |
 | thd | thd | thd | 50 nA, 500 nA, 5 uA and 10 uA |
 | rout, compliance, noise | rout, compliance, compliance_low, noise | rout, compliance, noise | as the bench |
@@ -119,11 +119,11 @@ In the run of `make cace` on 2026-12-23 CACE ran every row on both kits. On the 
 
 ## Verilog-A model
 
-A system designer simulates a column of pixels with a behavioural model, va/rccm.va, rather than with transistors. It has the block's five ports. IIN is N1 as a linear conductance (gm1 + gds1 at 5 uA) with the capacitance at IIN beside the detector's, which sets the input pole, and P5's standing current flows into it from VDD. IOUT carries N1's current times the mirror ratio, which is interpolated in ln(I) between eight points, plus the output conductance about the mid V_OUT. Below the compliance edge vlow the output falls away as 1 - exp(-ln(100) V_OUT / vlow), so it is exactly 1 % short at vlow. IBIAS is a resistor to VDD that takes I_REF at the engine's V(IBIAS).
+A system designer simulates a column of pixels with a behavioural model, va/rccm.va, rather than with transistors. It has the block's five ports. IIN is N1 as a linear conductance (gm1 + gds1 at 5 uA) with the capacitance at IIN beside the detector's, which sets the input pole, and P5's standing current flows into it from VDD. Its input pole is that of 5 uA at every input current. Below 5 uA the transistors' pole falls with the current, so the model responds faster than the pixel there. IOUT carries N1's current times the mirror ratio, which is interpolated in ln(I) between eight points, plus the output conductance about the mid V_OUT. Below the compliance edge vlow the output falls away as 1 - exp(-ln(100) V_OUT / vlow), so it is exactly 1 % short at vlow. IBIAS is a resistor to VDD that takes I_REF at the engine's V(IBIAS).
 
-`ginpix model --kit K --write` writes va/K/rccm.lib, one section a corner, from the engine's figures in sizes/K.json. C_in is that of the bw prediction, with the bench's 0.5 pF detector taken out, and the conductance is 2 pi C_in times the engine's input pole. The ratio points are the engine's gain over the input range at 50 nA to 15 uA, divided out by the standing current, and its dark output at I_IN = 0. rout and the compliance edge are the engine's rout and compliance_low. The model is therefore made from the engine's figures alone and never from a run of the benches. `make check-model` (ginpix/model.py) runs the dc, ac, compliance and range decks on the model at the three corners, each in its own folder with the compiled model loaded in its .spiceinit, and holds the figures against the sign-off run just made (the R/C extraction on SKY130, the schematic on SG13G2). The gains at 5, 1 and 10 uA must agree within 0.5 %, f-3dB and the dark output within 10 %, and the compliance edge within 50 mV. tests/test_model.py also holds the model's own gain, dark output, f-3dB and compliance edge at typical against its parameters worked by hand.
+`ginpix model --kit K --write` writes va/K/rccm.lib, one section a corner, from the engine's figures in sizes/K.json. C_in is that of the bw prediction, with the bench's 0.5 pF detector taken out, and the conductance is 2 pi C_in times the engine's input pole. The ratio points are the engine's gain over the input range at 50 nA to 15 uA, divided out by the standing current, and its dark output at I_IN = 0. rout and the compliance edge are the engine's rout and compliance_low. The model is therefore made from the engine's figures alone and never from a run of the benches. `make check-model` (ginpix/model.py) runs the dc, ac, compliance and range decks on the model at the three corners, each in its own folder with the compiled model loaded in its .spiceinit, and holds the figures against the sign-off run just made (the R/C extraction on SKY130, the schematic on SG13G2). The gains at 5, 1 and 10 uA must agree within 0.5 %, f-3dB at 5 uA and the dark output within 10 %, and the compliance edge within 50 mV. tests/test_model.py also holds the model's own gain, dark output, f-3dB and compliance edge at typical against its parameters worked by hand.
 
-In the run of `make check-model` on 2026-12-24 all 18 figures of each kit were held. The gains agreed within 0.05 %. f-3dB was 1.0 to 1.3 % high on SKY130 and 4.8 to 5.1 % low on SG13G2, where the engine's input pole sits below the schematic's f-3dB. The dark output read 4.5 to 6.7 % high on SG13G2, as the engine's does. Both datasheets list the model's figures beside the transistors'.
+In the run of `make check-model` on 2026-12-24 all 18 figures of each kit were held. The gains agreed within 0.05 %. f-3dB at 5 uA was 1.0 to 1.3 % high on SKY130 and 4.8 to 5.1 % low on SG13G2, where the engine's input pole sits below the schematic's f-3dB. The dark output read 4.5 to 6.7 % high on SG13G2, as the engine's does. Both datasheets list the model's figures beside the transistors'.
 
 ## Layout
 

@@ -91,7 +91,7 @@ Not run by CACE: area.
 | Row | Figure | Measured |
 |---|---|---|
 | gain | dc.gain | I_OUT/I_IN at I_IN = 5 uA DC, V_OUT midway between 0.75 V and VDD |
-| gain_mc | dc.gain_err_pct | gain error (gain/10 - 1) in percent, mismatch only, 30 fixed seeds at each corner; both edges of mean +- 3 sigma are held |
+| gain_mc | dc.gain_err_pct | gain error (gain/10 - 1) in percent at I_IN = 5 uA DC, V_OUT midway between 0.75 V and VDD, mismatch only, 30 fixed seeds at each corner; both edges of mean +- 3 sigma are held |
 | bw | ac.bw_mhz | -3 dB bandwidth of I_OUT/I_IN at I_IN = 5 uA with 0.5 pF of detector capacitance at IIN |
 | thd | thd.thd_db | THD of I_OUT by .four, 10 kHz input at 50 % modulation of the DC input current, at points through the range from 50 nA to 10 uA |
 | rout | rout.rout_mohm | small-signal output resistance at I_IN = 1 uA, V_OUT midway between 0.75 V and VDD |
@@ -105,6 +105,8 @@ Not run by CACE: area.
 | iq | dc.iq_ua | supply current at I_IN = 0, bias reference included |
 | noise | noise.out_na | output noise current integrated from 1 Hz to pi/2 times f-3dB, I_IN = 5 uA, 0.5 pF at IIN |
 | area | rccm.area_um2 | layout area of the whole block, guard rings included |
+
+The gain's mismatch spread (gain_mc) grows as the input current falls below 5 uA, where no row holds it.
 
 ## Plots
 
@@ -142,26 +144,26 @@ Spectral density of the output noise current from the noise bench, which the noi
 
 ## Verilog-A model
 
-The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio over the input range with the output resistance, and I_OUT falls away below the compliance edge. OpenVAF compiles it (`make model`), and va/sg13g2/rccm.lib holds its parameters at each corner, written by `ginpix model --kit sg13g2 --write` from the engine's figures in sizes/sg13g2.json. `make check-model` runs the dc, ac, compliance and range benches on the model and holds its figures against the transistors of the sign-off run (schematic): the gains within 0.5 %, f-3dB and the dark output within 10 % and the compliance edge within 50 mV.
+The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 at 5 uA with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio over the input range with the output resistance, and I_OUT falls away below the compliance edge. Its input pole is that of 5 uA at every input current. Below 5 uA the transistors' pole falls with the current, so the model responds faster than the pixel there. OpenVAF compiles it (`make model`), and va/sg13g2/rccm.lib holds its parameters at each corner, written by `ginpix model --kit sg13g2 --write` from the engine's figures in sizes/sg13g2.json. `make check-model` runs the dc, ac, compliance and range benches on the model and holds its figures against the transistors of the sign-off run (schematic): the gains within 0.5 %, f-3dB at 5 uA and the dark output within 10 % and the compliance edge within 50 mV.
 
 | Figure | Corner | Model | Transistors | Difference | Tolerance | Status |
 |---|---|---|---|---|---|---|
 | gain at 5 uA | typical | 9.9966 | 9.9949 | +0.0171 % | 0.5 % | held |
 | gain at 1 uA | typical | 10.141 | 10.139 | +0.0227 % | 0.5 % | held |
 | gain at 10 uA | typical | 9.9689 | 9.9701 | -0.0122 % | 0.5 % | held |
-| f-3dB (MHz) | typical | 6.5389 | 6.8807 | -4.97 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | typical | 6.5389 | 6.8807 | -4.97 % | 10 % | held |
 | compliance edge (V) | typical | 0.32273 | 0.32588 | -0.00315 V | 0.05 V | held |
 | dark output (nA) | typical | 58.516 | 54.859 | +6.67 % | 10 % | held |
 | gain at 5 uA | slow_hot | 9.9849 | 9.9845 | +0.00431 % | 0.5 % | held |
 | gain at 1 uA | slow_hot | 10.134 | 10.134 | +0.00248 % | 0.5 % | held |
 | gain at 10 uA | slow_hot | 9.9572 | 9.9615 | -0.0432 % | 0.5 % | held |
-| f-3dB (MHz) | slow_hot | 5.5251 | 5.8058 | -4.83 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | slow_hot | 5.5251 | 5.8058 | -4.83 % | 10 % | held |
 | compliance edge (V) | slow_hot | 0.34139 | 0.34377 | -0.00238 V | 0.05 V | held |
 | dark output (nA) | slow_hot | 73.846 | 70.021 | +5.46 % | 10 % | held |
 | gain at 5 uA | fast_cold | 10.012 | 10.01 | +0.0227 % | 0.5 % | held |
 | gain at 1 uA | fast_cold | 10.157 | 10.153 | +0.0378 % | 0.5 % | held |
 | gain at 10 uA | fast_cold | 9.983 | 9.9814 | +0.0157 % | 0.5 % | held |
-| f-3dB (MHz) | fast_cold | 7.9848 | 8.4143 | -5.1 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | fast_cold | 7.9848 | 8.4143 | -5.1 % | 10 % | held |
 | compliance edge (V) | fast_cold | 0.30924 | 0.31251 | -0.00327 V | 0.05 V | held |
 | dark output (nA) | fast_cold | 55.056 | 52.677 | +4.52 % | 10 % | held |
 
@@ -169,7 +171,7 @@ The behavioural model va/rccm.va has the block's five ports. IIN is N1's conduct
 
 | Run | Tool | Command | Netlist | Run date |
 |---|---|---|---|---|
-| sign-off | signoff 1.6c | `signoff run signoff/rccm_sg13g2.toml` | schematic | (date 2026-12-23) |
-| CACE, schematic | cace 2.13.0 | `cace cace/sg13g2/rccm.yaml --source schematic`, held against `signoff run signoff/rccm_sg13g2.toml` | schematic | (date 2026-12-23) |
+| sign-off | signoff 1.6c | `signoff run signoff/rccm_sg13g2.toml` | schematic | (date 2026-12-24) |
+| CACE, schematic | cace 2.13.0 | `cace cace/sg13g2/rccm.yaml --source schematic`, held against `signoff run signoff/rccm_sg13g2.toml` | schematic | (date 2026-12-24) |
 
 The sign-off run's own verdict is OPEN.

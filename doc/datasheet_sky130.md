@@ -87,7 +87,7 @@ Not run by CACE: area.
 | Row | Figure | Measured |
 |---|---|---|
 | gain | dc.gain | I_OUT/I_IN at I_IN = 5 uA DC, V_OUT midway between 0.75 V and VDD |
-| gain_mc | dc.gain_err_pct | gain error (gain/10 - 1) in percent, mismatch only, 30 fixed seeds at each corner; both edges of mean +- 3 sigma are held |
+| gain_mc | dc.gain_err_pct | gain error (gain/10 - 1) in percent at I_IN = 5 uA DC, V_OUT midway between 0.75 V and VDD, mismatch only, 30 fixed seeds at each corner; both edges of mean +- 3 sigma are held |
 | bw | ac.bw_mhz | -3 dB bandwidth of I_OUT/I_IN at I_IN = 5 uA with 0.5 pF of detector capacitance at IIN |
 | thd | thd.thd_db | THD of I_OUT by .four, 10 kHz input at 50 % modulation of the DC input current, at points through the range from 50 nA to 10 uA |
 | rout | rout.rout_mohm | small-signal output resistance at I_IN = 1 uA, V_OUT midway between 0.75 V and VDD |
@@ -101,6 +101,8 @@ Not run by CACE: area.
 | iq | dc.iq_ua | supply current at I_IN = 0, bias reference included |
 | noise | noise.out_na | output noise current integrated from 1 Hz to pi/2 times f-3dB, I_IN = 5 uA, 0.5 pF at IIN |
 | area | rccm.area_um2 | layout area of the whole block, guard rings included |
+
+The gain's mismatch spread (gain_mc) grows as the input current falls below 5 uA, where no row holds it.
 
 ## Plots
 
@@ -138,26 +140,26 @@ Spectral density of the output noise current from the noise bench, which the noi
 
 ## Verilog-A model
 
-The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio over the input range with the output resistance, and I_OUT falls away below the compliance edge. OpenVAF compiles it (`make model`), and va/sky130/rccm.lib holds its parameters at each corner, written by `ginpix model --kit sky130 --write` from the engine's figures in sizes/sky130.json. `make check-model` runs the dc, ac, compliance and range benches on the model and holds its figures against the transistors of the sign-off run (R/C extraction): the gains within 0.5 %, f-3dB and the dark output within 10 % and the compliance edge within 50 mV.
+The behavioural model va/rccm.va has the block's five ports. IIN is N1's conductance gm1 + gds1 at 5 uA with the capacitance at IIN beside the detector's and P5's standing current, IOUT carries the mirror ratio over the input range with the output resistance, and I_OUT falls away below the compliance edge. Its input pole is that of 5 uA at every input current. Below 5 uA the transistors' pole falls with the current, so the model responds faster than the pixel there. OpenVAF compiles it (`make model`), and va/sky130/rccm.lib holds its parameters at each corner, written by `ginpix model --kit sky130 --write` from the engine's figures in sizes/sky130.json. `make check-model` runs the dc, ac, compliance and range benches on the model and holds its figures against the transistors of the sign-off run (R/C extraction): the gains within 0.5 %, f-3dB at 5 uA and the dark output within 10 % and the compliance edge within 50 mV.
 
 | Figure | Corner | Model | Transistors | Difference | Tolerance | Status |
 |---|---|---|---|---|---|---|
 | gain at 5 uA | typical | 10.001 | 9.998 | +0.029 % | 0.5 % | held |
 | gain at 1 uA | typical | 10.159 | 10.157 | +0.0203 % | 0.5 % | held |
 | gain at 10 uA | typical | 9.9663 | 9.9659 | +0.00451 % | 0.5 % | held |
-| f-3dB (MHz) | typical | 6.072 | 5.9952 | +1.28 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | typical | 6.072 | 5.9952 | +1.28 % | 10 % | held |
 | compliance edge (V) | typical | 0.5006 | 0.4872 | +0.0134 V | 0.05 V | held |
 | dark output (nA) | typical | 179.14 | 178.79 | +0.193 % | 10 % | held |
 | gain at 5 uA | slow_hot | 9.9973 | 9.9963 | +0.0098 % | 0.5 % | held |
 | gain at 1 uA | slow_hot | 10.159 | 10.163 | -0.0403 % | 0.5 % | held |
 | gain at 10 uA | slow_hot | 9.9565 | 9.9599 | -0.0342 % | 0.5 % | held |
-| f-3dB (MHz) | slow_hot | 5.3963 | 5.3337 | +1.17 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | slow_hot | 5.3963 | 5.3337 | +1.17 % | 10 % | held |
 | compliance edge (V) | slow_hot | 0.50894 | 0.4819 | +0.027 V | 0.05 V | held |
 | dark output (nA) | slow_hot | 183.47 | 187.54 | -2.17 % | 10 % | held |
 | gain at 5 uA | fast_cold | 10.002 | 9.9992 | +0.0267 % | 0.5 % | held |
 | gain at 1 uA | fast_cold | 10.152 | 10.154 | -0.0234 % | 0.5 % | held |
 | gain at 10 uA | fast_cold | 9.9717 | 9.9697 | +0.0201 % | 0.5 % | held |
-| f-3dB (MHz) | fast_cold | 7.1543 | 7.0835 | +1 % | 10 % | held |
+| f-3dB at 5 uA (MHz) | fast_cold | 7.1543 | 7.0835 | +1 % | 10 % | held |
 | compliance edge (V) | fast_cold | 0.5147 | 0.51483 | -0.000123 V | 0.05 V | held |
 | dark output (nA) | fast_cold | 170.08 | 173.89 | -2.19 % | 10 % | held |
 
@@ -165,8 +167,8 @@ The behavioural model va/rccm.va has the block's five ports. IIN is N1's conduct
 
 | Run | Tool | Command | Netlist | Run date |
 |---|---|---|---|---|
-| sign-off | signoff 1.6c | `signoff run signoff/rccm_sky130.toml` | R/C extraction | (date 2026-12-23) |
-| CACE, schematic | cace 2.13.0 | `cace cace/sky130/rccm.yaml --source schematic`, held against `signoff sim signoff/rccm_sky130.toml (the same benches) --schematic` | schematic | (date 2026-12-23) |
-| CACE, rcx | cace 2.13.0 | `cace cace/sky130/rccm.yaml --source rcx`, held against `signoff run signoff/rccm_sky130.toml` | R/C extraction | (date 2026-12-23) |
+| sign-off | signoff 1.6c | `signoff run signoff/rccm_sky130.toml` | R/C extraction | (date 2026-12-24) |
+| CACE, schematic | cace 2.13.0 | `cace cace/sky130/rccm.yaml --source schematic`, held against `signoff sim signoff/rccm_sky130.toml (the same benches) --schematic` | schematic | (date 2026-12-24) |
+| CACE, rcx | cace 2.13.0 | `cace cace/sky130/rccm.yaml --source rcx`, held against `signoff run signoff/rccm_sky130.toml` | R/C extraction | (date 2026-12-24) |
 
 The sign-off run's own verdict is PASS.
